@@ -1,0 +1,65 @@
+cobtune calibration transient
+.include ../cells/control_logic.spice
+.include ../cells/cobtune.spice
+
+.param ten=0.5u
+
+* supplies and references
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+vcm vcmsrc 0 0.9
+rvcm vcmsrc vcm 1k
+* iref starts with pd falling
+iref vdda iref pwl(0 0 {ten} 0 {ten+2n} 2u)
+riref vdda iref 50meg
+
+* clock, enable and power-down, real edges through 1 kOhm
+vclk clksrc 0 pulse(0 {vccd} 20n 1n 1n 30.25n 62.5n)
+rclk clksrc clk 1k
+ven ensrc 0 pwl(0 0 {ten} 0 {ten+1n} {vccd})
+ren ensrc en 1k
+vpd pdsrc 0 pwl(0 {vccd} {ten} {vccd} {ten+1n} 0)
+rpd pdsrc pd 1k
+
+* differential input through 1 kOhm a side
+vdiff vd 0 0
+vic ic 0 0.9
+einp sp ic vd 0 0.5
+einn sn ic vd 0 -0.5
+rinp sp inp 1k
+rinn sn inn 1k
+
+* device under test, ADC sampling capacitors as load
+xdut inp inn outp outn vcm iref clk en pd code0 code1 code2 code3 code4 code5 lock vdda 0 vccd 0 cobtune
+xadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+.control
+save v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.rst) v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn) v(vccd)
+tran 1n 12u 0 4n
+
+* lock and code
+meas tran tlock when v(lock)=0.9 rise=1
+let lock_us = (tlock - 0.5u)*1e6
+echo "lock_us = $&lock_us"
+let half = v(vccd)/2
+let code = 0
+let weight = 1
+foreach k 0 1 2 3 4 5
+meas tran bitv find v(code$k) at=11.9u
+if bitv gt half[0]
+let code = code + weight
+end
+let weight = 2*weight
+end
+echo "code = $&code"
+
+* replica difference at the first release
+meas tran trelease when v(xdut.rst)=0.9 fall=1
+let rdiff = (v(xdut.xcalibrator.cp) - v(xdut.xcalibrator.cn))*1e3
+meas tran release_mv find rdiff at=trelease
+
+* mismatch draw of a few devices, compared with the response deck
+print @m.xdut.xfilter.xinta.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xcalibrator.xreplica.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xfilter.xintb.xgm.xu5.msky130_fd_pr__nfet_01v8[delvto]
+.endc
+.end

@@ -1,0 +1,57 @@
+cobtune response and noise at a held code
+.include ../cells/control_held.spice
+.include ../cells/cobtune.spice
+
+* the command bench appends held, the code that the calibration locked
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+vcm vcmsrc 0 0.9
+rvcm vcmsrc vcm 1k
+iref vdda iref 2u
+riref vdda iref 50meg
+vclk clk 0 0
+ven en 0 0
+vpd pd 0 0
+
+* differential input through 1 kOhm a side
+vdiff vd 0 dc 0 ac 1
+vic ic 0 0.9
+einp sp ic vd 0 0.5
+einn sn ic vd 0 -0.5
+rinp sp inp 1k
+rinn sn inn 1k
+
+xdut inp inn outp outn vcm iref clk en pd code0 code1 code2 code3 code4 code5 lock vdda 0 vccd 0 cobtune
+xadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+.control
+* mismatch draw of a few devices, compared with the calibration deck
+op
+print @m.xdut.xfilter.xinta.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xcalibrator.xreplica.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xfilter.xintb.xgm.xu5.msky130_fd_pr__nfet_01v8[delvto]
+let held_code = (v(code0) gt 0.9) + 2*(v(code1) gt 0.9) + 4*(v(code2) gt 0.9) + 8*(v(code3) gt 0.9) + 16*(v(code4) gt 0.9) + 32*(v(code5) gt 0.9)
+echo "held_code = $&held_code"
+
+* response at the held code
+ac dec 40 1k 10meg
+let h = v(outp) - v(outn)
+let hdb = db(h)
+let ph = 180/pi*cph(h)
+meas ac dc_db find hdb at=1k
+meas ac f0 when ph=-90
+meas ac gain_f0 find hdb when ph=-90
+meas ac peak max hdb
+let f0_khz = f0/1e3
+let gain_f0_db = gain_f0 - dc_db
+let peaking_db = peak - dc_db
+echo "f0_khz = $&f0_khz"
+echo "gain_f0_db = $&gain_f0_db"
+echo "peaking_db = $&peaking_db"
+
+* input-referred noise, the clocked parts idle
+noise v(outp,outn) vdiff dec 20 1 250k
+setplot noise2
+let noise_uvrms = inoise_total*1e6
+echo "noise_uvrms = $&noise_uvrms"
+.endc
+.end

@@ -1,0 +1,58 @@
+cobtune feedback loops opened for AC
+.include ../cells/bias.spice
+.include ../cells/transconductor.spice
+.include ../cells/dummy_pair.spice
+
+.param code=32
+vdda vdda 0 {vdd}
+vcm vcmsrc 0 0.9
+rvcm vcmsrc vcm 1k
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+iref vdda iref 2u
+riref vdda iref 50meg
+xbias iref vgate vcasp pd pdb vdda 0 bias
+vb0 b0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vb4 b4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vb5 b5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+
+* CMFB loop, two transconductors on one loaded output node
+* the loop opens between the node and both sense inputs, and the AC drive is common mode
+xgm2 vcm vcm np nn sp sn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda 0 transconductor fingers=5
+xgmq nn np np nn sp sn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda 0 transconductor fingers=7
+xdumfb np nn vgate vdda 0 dummy_pair fingers=5
+xcp1 np 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcp2 np 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcp3 np 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcn1 nn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcn2 nn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcn3 nn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+lbrkp np sp 1t
+lbrkn nn sn 1t
+cinjp cminj sp 1t
+cinjn cminj sn 1t
+vcminj cminj 0 dc 0 ac 1
+
+* gate-line driver loop, opened between the line and the reference diode's gate
+idrv vdda drvref 2u
+rdrv vdda drvref 50meg
+xdriver drvref line mirror vdda 0 bias_driver
+xlineload lineload line 0 0 sky130_fd_pr__nfet_01v8 w=1700 l=4 nf=1700 ad=493 as=493 pd=4386 ps=4386
+vlineload lineload 0 0.3
+cw_line line 0 2p
+lbrkd line mirror 1t
+cinjd drvinj mirror 1t
+vdrvinj drvinj 0 dc 0 ac 1
+
+.control
+set wr_singlescale
+ac dec 20 10 1g
+let cmfb = -(v(np) + v(nn))/(v(sp) + v(sn))
+wrdata loop_cmfb.txt cmfb
+let driver = -v(line)/v(mirror)
+wrdata loop_driver.txt driver
+.endc
+.end

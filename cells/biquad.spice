@@ -1,0 +1,32 @@
+* cobtune biquad
+.include integrator.spice
+.include dummy_pair.spice
+.include tgate.spice
+
+.subckt biquad inp inn outp outn vcm vgate vcasp pda pdab b0 b1 b2 b3 b4 b5 vdda vssa
+
+* input integrator and its feedback
+XintA inp inn n1p n1n n1p n1n vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vssa integrator
+Xgmfb outn outp n1p n1n n1p n1n vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vssa transconductor fingers=5
+
+* node 1 balance, 2 pF MIM and 7 dummy fingers
+Xbalp n1p vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+Xbaln n1n vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+Xdummy n1p n1n vgate vdda vssa dummy_pair fingers=7
+
+* output integrator and damping
+XintB n1p n1n outp outn outp outn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vssa integrator
+* 7 fingers against 5 gives Q = 5/7
+Xgmq outn outp outp outn outp outn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vssa transconductor fingers=7
+
+* power-down clamps to vcm
+Xclamp1p n1p vcm pda pdab vdda vssa tgate
+Xclamp1n n1n vcm pda pdab vdda vssa tgate
+Xclamp2p outp vcm pda pdab vdda vssa tgate
+Xclamp2n outn vcm pda pdab vdda vssa tgate
+
+* wire estimates, node 1 crosses the cell
+Cw_n1p n1p vssa 30f
+Cw_n1n n1n vssa 30f
+
+.ends biquad

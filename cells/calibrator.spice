@@ -1,0 +1,53 @@
+* cobtune calibrator
+.include integrator.spice
+.include dummy_pair.spice
+.include ladder.spice
+.include comparator.spice
+.include tgate.spice
+
+.subckt calibrator vcm vgate vcasp r0 r1 r2 r3 r4 r5 rst rstb hold holdb ina inab inb inbb chop chopb strobe cmp pda pdab vdda vssa
+
+* step and threshold taps
+Xladder sp sn sc thp thn vcm vgate vdda vssa ladder
+
+* input chopper
+Xinap sp rip ina inab vdda vssa tgate
+Xinan sn rin ina inab vdda vssa tgate
+Xinbp sp rin inb inbb vdda vssa tgate
+Xinbn sn rip inb inbb vdda vssa tgate
+* park both inputs on the centre tap outside the window
+Xholdp sc rip hold holdb vdda vssa tgate
+Xholdn sc rin hold holdb vdda vssa tgate
+
+* replica integrator
+* half a unit less in the fixed part, so the bisection floor is the nearest code of the filter
+Xreplica rip rin rop ron cp cn vcm vgate vcasp r0 r1 r2 r3 r4 r5 vdda vssa integrator trim=0.5
+
+* output chopper
+Xoutap rop cp chopb chop vdda vssa tgate
+Xoutan ron cn chopb chop vdda vssa tgate
+Xoutbp rop cn chop chopb vdda vssa tgate
+Xoutbn ron cp chop chopb vdda vssa tgate
+
+* balance to the filter's nodes, 2 pF and 12 dummy fingers
+Xbalp cp vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+Xbaln cn vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+Xdummy cp cn vgate vdda vssa dummy_pair fingers=12
+
+* reset short
+Xshort cp cn rst rstb vdda vssa tgate
+
+* power-down clamps to vcm
+Xclampp cp vcm pda pdab vdda vssa tgate
+Xclampn cn vcm pda pdab vdda vssa tgate
+
+* comparator against the threshold taps
+Xcomparator cp cn thp thn rst rstb strobe cmp vgate vdda vssa comparator
+
+* wire estimates
+Cw_cp cp vssa 30f
+Cw_cn cn vssa 30f
+Cw_rip rip vssa 10f
+Cw_rin rin vssa 10f
+
+.ends calibrator

@@ -1,0 +1,22 @@
+* cobtune top level
+.include control.spice
+.include bias.spice
+.include biquad.spice
+.include calibrator.spice
+
+.subckt cobtune inp inn outp outn vcm iref clk en pd code0 code1 code2 code3 code4 code5 lock vdda vssa vccd vssd
+
+* calibration logic and its buffers
+Xcontrol clk en pd cmp code0 code1 code2 code3 code4 code5 rep0 rep1 rep2 rep3 rep4 rep5
++ rst rstb hold holdb ina inab inb inbb chop chopb strobe lock pda pdab vccd vssd control
+
+* gate line and cascode bias
+Xbias iref vgate vcasp pda pdab vdda vssa bias
+
+* filter
+Xfilter inp inn outp outn vcm vgate vcasp pda pdab code0 code1 code2 code3 code4 code5 vdda vssa biquad
+
+* replica and comparator
+Xcalibrator vcm vgate vcasp rep0 rep1 rep2 rep3 rep4 rep5 rst rstb hold holdb ina inab inb inbb chop chopb strobe cmp pda pdab vdda vssa calibrator
+
+.ends cobtune

@@ -1,0 +1,116 @@
+* Auto-zeroed comparator
+
+* Two-stage preamp
+.subckt comparator_preamp in1p in1n out1p out1n out2p out2n vgate vdda vssa
+* first stage, 40 unit tail
+XT1 tail1 vgate vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=4 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2
+* small pair gates against input attenuation
+XM1A out1n in1p tail1 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1B out1p in1n tail1 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 300 kohm, gain near 7
+XR1A vdda out1n vssa sky130_fd_pr__res_high_po w=0.35 l=300
+XR1B vdda out1p vssa sky130_fd_pr__res_high_po w=0.35 l=300
+
+* second stage, 40 unit tail
+XT2 tail2 vgate vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=4 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2
+XM2A out2n out1p tail2 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2B out2p out1n tail2 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR2A vdda out2n vssa sky130_fd_pr__res_high_po w=0.35 l=300
+XR2B vdda out2p vssa sky130_fd_pr__res_high_po w=0.35 l=300
+.ends comparator_preamp
+
+* StrongARM latch
+.subckt comparator_latch inp inn outa outb strobe vdda vssa
+XTAIL tail strobe vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide lvt pair, offset divided by the preamp gain
+XIA xa inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XIB xb inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* cross-coupled pairs
+XNA outa outb xa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB outb outa xb vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPA outa outb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB outb outa vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* precharge while strobe is low
+XRA outa strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRB outb strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRXA xa strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRXB xb strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends comparator_latch
+
+* NAND gate
+.subckt comparator_nand a b y vdda vssa
+XPA y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPB y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNA y a mid vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNB mid b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends comparator_nand
+
+* Inverter
+.subckt comparator_inv a y vdda vssa
+XP y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XN y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends comparator_inv
+
+* Comparator
+.subckt comparator rep_p rep_n thp thn az azb strobe cmp vgate vdda vssa
+* Delay the release of the output storage
+* The preamp needs about 40 ns to carry the first-stage switch charge to its output, so the
+* falling edge is slowed by an RC while the rising edge stays fast. A resistor sets the delay
+* because a mirror from vgate would kick the gate line.
+XDP late azb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDN slow azb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* about 200 kohm
+XDR late slow vssa sky130_fd_pr__res_high_po w=0.35 l=200
+* gate as delay capacitor, about 0.2 pF
+XDC vssa late vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XI1 late storeb vdda vssa comparator_inv
+XI2 storeb store vdda vssa comparator_inv
+XI3 store sampleb vdda vssa comparator_inv
+XI4 sampleb sample vdda vssa comparator_inv
+
+* Far plates, threshold while sampling, replica after
+XFTPN fpp sample thp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFTPP fpp sampleb thp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFTNN fpn sample thn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFTNP fpn sampleb thn vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFRPN fpp sampleb rep_p vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFRPP fpp sample rep_p vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFRNN fpn sampleb rep_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFRNP fpn sample rep_n vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wire estimates
+Cwfpp fpp vssa 5f
+Cwfpn fpn vssa 5f
+
+* Input capacitors, bottom plate on the far side
+XCIP in1p fpp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCIN in1n fpn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* First stage feedback switches, minimum size for low charge
+XZPN in1p az out1n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZPP in1p azb out1n vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZNN in1n az out1p vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZNP in1n azb out1p vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+XPRE in1p in1n out1p out1n out2p out2n vgate vdda vssa comparator_preamp
+
+* Output storage capacitors
+XCOP out2p lap sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCON out2n lan sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* Latch inputs held at thn until the late release
+XOPN lap store thn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XOPP lap storeb thn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XONN lan store thn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XONP lan storeb thn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+XSA lap lan outa outb strobe vdda vssa comparator_latch
+
+* Set-reset latch, outa low sets
+XNQ outa qb q vdda vssa comparator_nand
+XNQB outb q qb vdda vssa comparator_nand
+* dummy load matching the output inverter
+XIQ q qdummy vdda vssa comparator_inv
+XIO qb cmp vdda vssa comparator_inv
+.ends comparator

@@ -1,0 +1,87 @@
+* cobtune transconductor
+.subckt transconductor inp inn outp outn sensep sensen vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vssa fingers=5 trim=1
+
+* input pair
+* long L puts the pair near 0.2 V overdrive, so gm is 9 to 10 uS at 1 to 1.2 uA a side
+Xpair1 outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w={fingers} l=20 nf={fingers} ad={0.29*fingers} as={0.29*fingers} pd={2.58*fingers} ps={2.58*fingers}
+Xpair2 outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w={fingers} l=20 nf={fingers} ad={0.29*fingers} as={0.29*fingers} pd={2.58*fingers} ps={2.58*fingers}
+Cw_tail tail vssa 5f
+
+* tail DAC, fixed part and trim unit
+* unit is w=1 l=4 at 49 nA; fingers/5 scales every unit with the pair
+Xfix tail vdda fixd vssa sky130_fd_pr__nfet_01v8 w={10*fingers/5} l=0.15 nf=20 ad={2.9*fingers/5} as={2.9*fingers/5} pd={25.8*fingers/5} ps={25.8*fingers/5}
+Xfixu fixd vgate vssa vssa sky130_fd_pr__nfet_01v8 w={20*fingers/5} l=4 nf=20 ad={5.8*fingers/5} as={5.8*fingers/5} pd={51.6*fingers/5} ps={51.6*fingers/5}
+* trim=1 gives the main 21st unit, trim=0.5 the replica's half unit
+Xtrim tail vdda trimd vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtrimu trimd vgate vssa vssa sky130_fd_pr__nfet_01v8 w={trim*fingers/5} l=4 nf=1 ad={0.29*trim*fingers/5} as={0.29*trim*fingers/5} pd={2*(trim*fingers/5+0.29)} ps={2*(trim*fingers/5+0.29)}
+
+* tail DAC, switched bits
+* switch width follows the bit weight, so every unit sees the same drop
+Xs0 tail b0 d0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xu0 d0 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={1*fingers/5} l=4 nf=1 ad={0.29*fingers/5} as={0.29*fingers/5} pd={2*(fingers/5+0.29)} ps={2*(fingers/5+0.29)}
+Xs1 tail b1 d1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xu1 d1 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={2*fingers/5} l=4 nf=2 ad={0.58*fingers/5} as={0.58*fingers/5} pd={5.16*fingers/5} ps={5.16*fingers/5}
+Xs2 tail b2 d2 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
+Xu2 d2 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={4*fingers/5} l=4 nf=4 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+Xs3 tail b3 d3 vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=8 ad=1.16 as=1.16 pd=12.64 ps=12.64
+Xu3 d3 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={8*fingers/5} l=4 nf=8 ad={2.32*fingers/5} as={2.32*fingers/5} pd={20.64*fingers/5} ps={20.64*fingers/5}
+Xs4 tail b4 d4 vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
+Xu4 d4 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={16*fingers/5} l=4 nf=16 ad={4.64*fingers/5} as={4.64*fingers/5} pd={41.28*fingers/5} ps={41.28*fingers/5}
+Xs5 tail b5 d5 vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=32 ad=4.64 as=4.64 pd=50.56 ps=50.56
+Xu5 d5 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={32*fingers/5} l=4 nf=32 ad={9.28*fingers/5} as={9.28*fingers/5} pd={82.56*fingers/5} ps={82.56*fingers/5}
+
+* cascoded PMOS loads
+* W/L of 1/2 keeps the load at 0.25 V overdrive, gm below the pair's
+Xload1 loadn vpl vdda vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=8 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+Xload2 loadp vpl vdda vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=8 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+Xcas1 outn vcasp loadn vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=1 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+Xcas2 outp vcasp loadp vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=1 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+
+* common-mode sense followers
+* the sense resistors hang from followers, so the integrating node sees no 1/R
+Xfol1 vdda sensep folp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfol2 vdda sensen foln vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfol3 vdda vcm folr vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink1 folp vgate vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+Xsink2 foln vgate vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+Xsink3 folr vgate vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+* 400 kOhm each, so the differential swing draws under a quarter of the follower bias
+Xsense1 folp cms vssa sky130_fd_pr__res_high_po w=0.35 l=420
+Xsense2 foln cms vssa sky130_fd_pr__res_high_po w=0.35 l=420
+
+* error amplifier
+* lvt pair in its own well, so it works from the followers' low level at the slow corner
+Xerr1 errn cms errs errs sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+Xerr2 errr folr errs errs sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+* long L, since its Vsd differs from its reference diode by about 0.3 V
+Xerrtail errs vpe vdda vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=8 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+Xdiode1 errn errn vssa vssa sky130_fd_pr__nfet_01v8 w={2*fingers/5} l=4 nf=2 ad={0.58*fingers/5} as={0.58*fingers/5} pd={5.16*fingers/5} ps={5.16*fingers/5}
+Xdiode2 errr errr vssa vssa sky130_fd_pr__nfet_01v8 w={2*fingers/5} l=4 nf=2 ad={0.58*fingers/5} as={0.58*fingers/5} pd={5.16*fingers/5} ps={5.16*fingers/5}
+
+* load gate from the sensed side
+* the error amplifier steers a copy of the tail, so the loads follow the code and the loop only trims the residue
+Xmirror vpl errn vssa vssa sky130_fd_pr__nfet_01v8 w={2*fingers/5} l=4 nf=2 ad={0.58*fingers/5} as={0.58*fingers/5} pd={5.16*fingers/5} ps={5.16*fingers/5}
+* cascoded like the loads, so the reference sees their Vsd
+Xcasref vpl vcasp loadr vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=1 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+Xloadref loadr vpl vdda vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=8 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+
+* error amplifier tail, a DAC copy of the tail
+Xtailref vpe vpe vdda vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=8 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+* a copy of the pair at vcm holds the copy's units at the tail's Vds
+Xpaircopy vpe vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt w={2*fingers} l=20 nf={2*fingers} ad={0.58*fingers} as={0.58*fingers} pd={5.16*fingers} ps={5.16*fingers}
+Xcfix ctail vdda cfixd vssa sky130_fd_pr__nfet_01v8 w={10*fingers/5} l=0.15 nf=20 ad={2.9*fingers/5} as={2.9*fingers/5} pd={25.8*fingers/5} ps={25.8*fingers/5}
+Xcfixu cfixd vgate vssa vssa sky130_fd_pr__nfet_01v8 w={21*fingers/5} l=4 nf=21 ad={6.09*fingers/5} as={6.09*fingers/5} pd={54.18*fingers/5} ps={54.18*fingers/5}
+Xcs0 ctail b0 c0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcu0 c0 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={1*fingers/5} l=4 nf=1 ad={0.29*fingers/5} as={0.29*fingers/5} pd={2*(fingers/5+0.29)} ps={2*(fingers/5+0.29)}
+Xcs1 ctail b1 c1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xcu1 c1 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={2*fingers/5} l=4 nf=2 ad={0.58*fingers/5} as={0.58*fingers/5} pd={5.16*fingers/5} ps={5.16*fingers/5}
+Xcs2 ctail b2 c2 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
+Xcu2 c2 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={4*fingers/5} l=4 nf=4 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+Xcs3 ctail b3 c3 vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=8 ad=1.16 as=1.16 pd=12.64 ps=12.64
+Xcu3 c3 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={8*fingers/5} l=4 nf=8 ad={2.32*fingers/5} as={2.32*fingers/5} pd={20.64*fingers/5} ps={20.64*fingers/5}
+Xcs4 ctail b4 c4 vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
+Xcu4 c4 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={16*fingers/5} l=4 nf=16 ad={4.64*fingers/5} as={4.64*fingers/5} pd={41.28*fingers/5} ps={41.28*fingers/5}
+Xcs5 ctail b5 c5 vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=32 ad=4.64 as=4.64 pd=50.56 ps=50.56
+Xcu5 c5 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={32*fingers/5} l=4 nf=32 ad={9.28*fingers/5} as={9.28*fingers/5} pd={82.56*fingers/5} ps={82.56*fingers/5}
+
+.ends transconductor

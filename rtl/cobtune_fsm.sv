@@ -1,0 +1,133 @@
+// Calibration sequencer
+
+`timescale 1ps / 1ps
+
+module cobtune_fsm (
+  input  logic       clk,
+  input  logic       en,
+  input  logic       pd,
+  input  logic       cmp,
+  output logic [5:0] code_main,
+  output logic [5:0] code_rep,
+  output logic       rst,
+  output logic       hold,
+  output logic       ina,
+  output logic       inb,
+  output logic       chop,
+  output logic       strobe,
+  output logic       lock
+);
+
+  localparam logic [5:0] MID_CODE = 6'd32;
+  localparam int WAKE_CYCLES = 48;
+  localparam int TRIAL_CYCLES = 20;
+
+  typedef enum logic [1:0] {WAKE, TRIAL, DONE} phase_t;
+
+  logic       run;
+  logic [1:0] wake_sync;
+  logic       ready;
+
+  phase_t     phase, phase_next;
+  logic [5:0] count, count_next;
+  logic [2:0] bit_index, bit_index_next;
+  logic [5:0] result, result_next;
+  logic [5:0] trial_next;
+
+  // Synchronise the release of en and pd
+  assign run = en & ~pd;
+
+  always_ff @(posedge clk or negedge run) begin
+    if (!run) wake_sync <= 2'b00;
+    else      wake_sync <= {wake_sync[0], 1'b1};
+  end
+
+  assign ready = wake_sync[1];
+
+  // Step the sequence
+  always_comb begin
+    phase_next = phase;
+    count_next = count + 6'd1;
+    bit_index_next = bit_index;
+    result_next = result;
+
+    case (phase)
+      WAKE: begin
+        if (count == 6'(WAKE_CYCLES)) begin
+          phase_next = TRIAL;
+          count_next = '0;
+        end
+      end
+
+      TRIAL: begin
+        if (count == 6'(TRIAL_CYCLES - 1)) begin
+          count_next = '0;
+          if (!cmp) result_next = result | (6'd1 << bit_index);
+          if (bit_index == 3'd0) phase_next = DONE;
+          else bit_index_next = bit_index - 3'd1;
+        end
+      end
+
+      default: count_next = count;
+    endcase
+
+    trial_next = result_next | (6'd1 << bit_index_next);
+  end
+
+  always_ff @(posedge clk or negedge ready) begin
+    if (!ready) begin
+      phase <= WAKE;
+      count <= '0;
+      bit_index <= 3'd5;
+      result <= '0;
+    end else begin
+      phase <= phase_next;
+      count <= count_next;
+      bit_index <= bit_index_next;
+      result <= result_next;
+    end
+  end
+
+  // Register the replica controls
+  always_ff @(posedge clk or negedge ready) begin
+    if (!ready) begin
+      code_rep <= MID_CODE;
+      rst <= 1'b1;
+      hold <= 1'b1;
+      ina <= 1'b0;
+      inb <= 1'b0;
+      chop <= 1'b0;
+      strobe <= 1'b0;
+    end else if (phase_next == TRIAL) begin
+      code_rep <= trial_next;
+      rst <= count_next < 6'd2;
+      hold <= count_next < 6'd2 || count_next >= 6'd18;
+      ina <= count_next >= 6'd2 && count_next < 6'd10;
+      inb <= count_next >= 6'd10 && count_next < 6'd18;
+      chop <= count_next >= 6'd10;
+      strobe <= count_next == 6'(TRIAL_CYCLES - 1);
+    end else begin
+      code_rep <= MID_CODE;
+      rst <= 1'b1;
+      hold <= 1'b1;
+      ina <= 1'b0;
+      inb <= 1'b0;
+      chop <= 1'b0;
+      strobe <= 1'b0;
+    end
+  end
+
+  // Raise lock a cycle after the last decision
+  always_ff @(posedge clk or negedge ready) begin
+    if (!ready) lock <= 1'b0;
+    else        lock <= phase == DONE;
+  end
+
+  // Load the main code
+  // Only pd resets the main code, so that en low leaves the filter at its calibrated code.
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd)         code_main <= MID_CODE;
+    else if (ready) code_main <= phase == DONE ? result : MID_CODE;
+  end
+
+endmodule

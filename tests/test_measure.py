@@ -1,0 +1,125 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import loopgain, thd
+
+
+def write_sine(path, harmonics, start_offset=0.0, frequency=50e3, step=20e-9, stop=110e-6, glitch=False):
+    time = np.arange(0, stop, step)
+    value = sum(a * np.sin(2 * math.pi * k * frequency * time + 0.3 * k) for k, a in harmonics.items())
+    value = value + start_offset * np.exp(-time / 2e-6)
+    lines = [f"{t:.9e} {v:.9e}" for t, v in zip(time, value)]
+    if glitch:
+        lines[len(lines) // 2] = "1.0e-05 garbage"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(main, argv, capsys):
+    code = main(argv)
+    return code, capsys.readouterr().out
+
+
+def test_thd_known_harmonics(tmp_path, capsys):
+    record = write_sine(tmp_path / "out.txt", {1: 0.05, 2: 5e-4, 3: 2.5e-4}, start_offset=0.2)
+    code, out = run(thd.main, [str(record), "--freq", "50e3", "--start", "20e-6", "--periods", "4"], capsys)
+    expected = 20 * math.log10(math.hypot(5e-4, 2.5e-4) / 0.05)
+    assert code == 0
+    assert float(out.split("=")[1]) == pytest.approx(expected, abs=0.05)
+
+
+def test_thd_clean_sine_is_far_down(tmp_path, capsys):
+    record = write_sine(tmp_path / "out.txt", {1: 0.05})
+    code, out = run(thd.main, [str(record), "--freq", "50e3", "--start", "20e-6", "--periods", "4"], capsys)
+    assert code == 0 and float(out.split("=")[1]) < -100
+
+
+def test_thd_follows_the_given_frequency(tmp_path, capsys):
+    record = write_sine(tmp_path / "out.txt", {1: 0.05, 2: 5e-3})
+    code, right = run(thd.main, [str(record), "--freq", "50e3", "--start", "20e-6", "--periods", "4"], capsys)
+    assert code == 0 and float(right.split("=")[1]) == pytest.approx(-20, abs=0.05)
+    code, doubled = run(thd.main, [str(record), "--freq", "100e3", "--start", "20e-6", "--periods", "4"], capsys)
+    assert code == 0 and abs(float(doubled.split("=")[1]) + 20) > 10
+
+
+def test_thd_window_outside_record_fails(tmp_path, capsys):
+    record = write_sine(tmp_path / "out.txt", {1: 0.05})
+    code, _ = run(thd.main, [str(record), "--freq", "50e3", "--start", "80e-6", "--periods", "4"], capsys)
+    assert code == 1
+
+
+def test_thd_missing_and_garbled_inputs_fail(tmp_path, capsys):
+    assert run(thd.main, [str(tmp_path / "none.txt"), "--freq", "50e3", "--start", "0", "--periods", "1"], capsys)[0] == 1
+    record = write_sine(tmp_path / "bad.txt", {1: 0.05}, glitch=True)
+    assert run(thd.main, [str(record), "--freq", "50e3", "--start", "20e-6", "--periods", "4"], capsys)[0] == 1
+    (tmp_path / "empty.txt").write_text("")
+    assert run(thd.main, [str(tmp_path / "empty.txt"), "--freq", "50e3", "--start", "0", "--periods", "1"], capsys)[0] == 1
+
+
+def test_thd_uneven_samples_fail(tmp_path, capsys):
+    time = np.sort(np.random.default_rng(7).uniform(0, 100e-6, 5000))
+    value = 0.05 * np.sin(2 * math.pi * 50e3 * time)
+    path = tmp_path / "uneven.txt"
+    path.write_text("\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, value)))
+    assert run(thd.main, [str(path), "--freq", "50e3", "--start", "20e-6", "--periods", "4"], capsys)[0] == 1
+
+
+def two_pole(frequency, gain, first, second, sign=1):
+    s = 1j * frequency
+    return sign * gain / ((1 + s / first) * (1 + s / second))
+
+
+def exact_margin(gain, first, second):
+    grid = np.logspace(0, 10, 200001)
+    loop = two_pole(grid, gain, first, second)
+    k = np.argmin(abs(abs(loop) - 1))
+    return 180 + math.degrees(np.angle(loop[k]))
+
+
+def write_loop(folder, name, loop, frequency):
+    lines = [f"{f:.9e} {v.real:.9e} {v.imag:.9e}" for f, v in zip(frequency, loop)]
+    (folder / f"loop_{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_loop_margin_of_two_poles(tmp_path, capsys):
+    frequency = np.logspace(1, 9, 161)
+    write_loop(tmp_path, "a", two_pole(frequency, 1000, 1e3, 1e6), frequency)
+    code, out = run(loopgain.main, [str(tmp_path), "a"], capsys)
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert code == 0
+    assert float(figures["a_pm_deg"]) == pytest.approx(exact_margin(1000, 1e3, 1e6), abs=0.5)
+    assert float(figures["a_ugf_mhz"]) == pytest.approx(0.786, rel=0.03)
+
+
+@pytest.mark.parametrize("order", [["wide", "narrow"], ["narrow", "wide"]])
+def test_loop_lowest_margin_in_either_order(tmp_path, capsys, order):
+    frequency = np.logspace(1, 9, 161)
+    write_loop(tmp_path, "wide", two_pole(frequency, 100, 1e3, 1e6), frequency)
+    write_loop(tmp_path, "narrow", two_pole(frequency, 10000, 1e3, 1e6), frequency)
+    code, out = run(loopgain.main, [str(tmp_path), *order], capsys)
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert code == 0
+    assert float(figures["phase_margin_deg"]) == pytest.approx(exact_margin(10000, 1e3, 1e6), abs=0.5)
+    assert float(figures["phase_margin_deg"]) < float(figures["wide_pm_deg"])
+
+
+def test_loop_positive_feedback_fails(tmp_path, capsys):
+    frequency = np.logspace(1, 9, 161)
+    write_loop(tmp_path, "a", two_pole(frequency, 1000, 1e3, 1e6, sign=-1), frequency)
+    assert run(loopgain.main, [str(tmp_path), "a"], capsys)[0] == 1
+
+
+def test_loop_without_crossing_fails(tmp_path, capsys):
+    frequency = np.logspace(1, 4, 61)
+    write_loop(tmp_path, "a", two_pole(frequency, 1000, 1e3, 1e6), frequency)
+    assert run(loopgain.main, [str(tmp_path), "a"], capsys)[0] == 1
+
+
+def test_loop_missing_and_garbled_inputs_fail(tmp_path, capsys):
+    assert run(loopgain.main, [str(tmp_path), "absent"], capsys)[0] == 1
+    (tmp_path / "loop_bad.txt").write_text("1 2 3\n4 5 x\n")
+    assert run(loopgain.main, [str(tmp_path), "bad"], capsys)[0] == 1
+    (tmp_path / "loop_short.txt").write_text("1 2\n3 4\n")
+    assert run(loopgain.main, [str(tmp_path), "short"], capsys)[0] == 1
