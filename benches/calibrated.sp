@@ -54,10 +54,17 @@ let weight = 2*weight
 end
 echo "code = $&code"
 
-* replica difference at the first release
-meas tran trelease when v(xdut.rst)=0.9 fall=1
+* largest replica difference left by the reset short at a release
 let rdiff = (v(xdut.xcalibrator.cp) - v(xdut.xcalibrator.cn))*1e3
-meas tran release_mv find rdiff at=trelease
+let release_mv = 0
+foreach k 1 2 3 4 5 6
+meas tran trelease when v(xdut.rst)=0.9 fall=$k
+meas tran left find rdiff at=trelease
+if abs(left) gt abs(release_mv)
+let release_mv = left
+end
+end
+echo "release_mv = $&release_mv"
 
 * mismatch draw of a few devices, compared with the response deck
 print @m.xdut.xfilter.xinta.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xcalibrator.xreplica.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xfilter.xintb.xgm.xu5.msky130_fd_pr__nfet_01v8[delvto]

@@ -34,7 +34,7 @@ ccmp cmp 0 50f
 xcontrol clk en pd cmp
 + code_main0 code_main1 code_main2 code_main3 code_main4 code_main5
 + code_rep0 code_rep1 code_rep2 code_rep3 code_rep4 code_rep5
-+ rst rstb hold holdb ina inab inb inbb chop chopb strobe lock pda pdab
++ rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe lock pda pdab
 + vccd vssd control
 
 * Load the outputs
@@ -52,8 +52,10 @@ clina ina 0 50f
 clinab inab 0 50f
 clinb inb 0 50f
 clinbb inbb 0 50f
-clchop chop 0 50f
-clchopb chopb 0 50f
+clchoa choa 0 50f
+clchoab choab 0 50f
+clchob chob 0 50f
+clchobb chobb 0 50f
 clstrobe strobe 0 20f
 cllock lock 0 20f
 clpda pda 0 50f

@@ -5,7 +5,7 @@
 .include comparator.spice
 .include tgate.spice
 
-.subckt calibrator vcm vgate vcasp r0 r1 r2 r3 r4 r5 rst rstb hold holdb ina inab inb inbb chop chopb strobe cmp pda pdab vdda vssa
+.subckt calibrator vcm vgate vcasp r0 r1 r2 r3 r4 r5 rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe cmp pda pdab vdda vssa
 
 * step and threshold taps
 Xladder sp sn sc thp thn vcm vgate vdda vssa ladder
@@ -24,10 +24,10 @@ Xholdn sc rin hold holdb vdda vssa tgate
 Xreplica rip rin rop ron cp cn vcm vgate vcasp r0 r1 r2 r3 r4 r5 vdda vssa integrator trim=0.5
 
 * output chopper
-Xoutap rop cp chopb chop vdda vssa tgate
-Xoutan ron cn chopb chop vdda vssa tgate
-Xoutbp rop cn chop chopb vdda vssa tgate
-Xoutbn ron cp chop chopb vdda vssa tgate
+Xoutap rop cp choa choab vdda vssa tgate
+Xoutan ron cn choa choab vdda vssa tgate
+Xoutbp rop cn chob chobb vdda vssa tgate
+Xoutbn ron cp chob chobb vdda vssa tgate
 
 * balance to the filter's nodes, 2 pF and 12 dummy fingers
 Xbalp cp vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -35,7 +35,8 @@ Xbaln cn vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 Xdummy cp cn vgate vdda vssa dummy_pair fingers=12
 
 * reset short
-Xshort cp cn rst rstb vdda vssa tgate
+* four times the unit switch, so two reset cycles are ten time constants at the slow corner
+Xshort cp cn rst rstb vdda vssa tgate size=4
 
 * power-down clamps to vcm
 Xclampp cp vcm pda pdab vdda vssa tgate

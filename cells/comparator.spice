@@ -39,13 +39,13 @@ XRXA xa strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0
 XRXB xb strobe vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends comparator_latch
 
-* NAND gate
-.subckt comparator_nand a b y vdda vssa
-XPA y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPB y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNA y a mid vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNB mid b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-.ends comparator_nand
+* NOR gate
+.subckt comparator_nor a b y vdda vssa
+XPA mid a vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XPB y b mid vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XNA y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNB y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends comparator_nor
 
 * Inverter
 .subckt comparator_inv a y vdda vssa
@@ -56,7 +56,7 @@ XN y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd
 * Comparator
 .subckt comparator rep_p rep_n thp thn az azb strobe cmp vgate vdda vssa
 * Delay the release of the output storage
-* The preamp needs about 40 ns to carry the first-stage switch charge to its output, so the
+* The preamp needs about 30 ns to carry the first-stage switch charge to its output, so the
 * falling edge is slowed by an RC while the rising edge stays fast. A resistor sets the delay
 * because a mirror from vgate would kick the gate line.
 XDP late azb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -71,13 +71,14 @@ XI3 store sampleb vdda vssa comparator_inv
 XI4 sampleb sample vdda vssa comparator_inv
 
 * Far plates, threshold while sampling, replica after
-XFTPN fpp sample thp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt NMOS so that the gates conduct near mid-supply at the slow corner
+XFTPN fpp sample thp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFTPP fpp sampleb thp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFTNN fpn sample thn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFTNN fpn sample thn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFTNP fpn sampleb thn vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFRPN fpp sampleb rep_p vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFRPN fpp sampleb rep_p vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFRPP fpp sample rep_p vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFRNN fpn sampleb rep_n vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFRNN fpn sampleb rep_n vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFRNP fpn sample rep_n vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wire estimates
 Cwfpp fpp vssa 5f
@@ -100,16 +101,23 @@ XCOP out2p lap sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCON out2n lan sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Latch inputs held at thn until the late release
-XOPN lap store thn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* lvt NMOS, since the PMOS barely conducts at 0.87 V when cold
+XOPN lap store thn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOPP lap storeb thn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XONN lan store thn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XONN lan store thn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XONP lan storeb thn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 XSA lap lan outa outb strobe vdda vssa comparator_latch
 
-* Set-reset latch, outa low sets
-XNQ outa qb q vdda vssa comparator_nand
-XNQB outb q qb vdda vssa comparator_nand
+* Buffer the latch outputs
+* Inverters keep the state of the set-reset latch from loading outa and outb unevenly,
+* which would give the StrongARM a hysteresis.
+XIA outa seta vdda vssa comparator_inv
+XIB outb setb vdda vssa comparator_inv
+
+* Set-reset latch, seta high sets
+XNQ setb qb q vdda vssa comparator_nor
+XNQB seta q qb vdda vssa comparator_nor
 * dummy load matching the output inverter
 XIQ q qdummy vdda vssa comparator_inv
 XIO qb cmp vdda vssa comparator_inv

@@ -3,7 +3,7 @@
 .subckt control clk en pd cmp
 + code_main0 code_main1 code_main2 code_main3 code_main4 code_main5
 + code_rep0 code_rep1 code_rep2 code_rep3 code_rep4 code_rep5
-+ rst rstb hold holdb ina inab inb inbb chop chopb strobe lock pda pdab
++ rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe lock pda pdab
 + vccd vssd
 
 * Sequencer and its bridges
@@ -53,9 +53,20 @@ xiina b_ina vssd vssd vccd vccd inab sky130_fd_sc_hd__inv_2
 xbinba a_inb vssd vssd vccd vccd b_inb sky130_fd_sc_hd__buf_2
 xbinbb b_inb vssd vssd vccd vccd inb sky130_fd_sc_hd__buf_2
 xiinb b_inb vssd vssd vccd vccd inbb sky130_fd_sc_hd__inv_2
+
+* Split chop into two phases that never overlap
+* Each phase waits until the other's drivers have fallen, so the output chopper breaks before it makes.
+* An overlap of one nanosecond shorts the replica capacitors through two switches and loses several percent of the ramp.
 xbchopa a_chop vssd vssd vccd vccd b_chop sky130_fd_sc_hd__buf_2
-xbchopb b_chop vssd vssd vccd vccd chop sky130_fd_sc_hd__buf_2
-xichop b_chop vssd vssd vccd vccd chopb sky130_fd_sc_hd__inv_2
+xichop b_chop vssd vssd vccd vccd n_chop sky130_fd_sc_hd__inv_2
+xnora b_chop late_b vssd vssd vccd vccd phase_a sky130_fd_sc_hd__nor2_1
+xnorb n_chop late_a vssd vssd vccd vccd phase_b sky130_fd_sc_hd__nor2_1
+xbchoa phase_a vssd vssd vccd vccd choa sky130_fd_sc_hd__buf_2
+xichoa phase_a vssd vssd vccd vccd choab sky130_fd_sc_hd__inv_2
+xbchob phase_b vssd vssd vccd vccd chob sky130_fd_sc_hd__buf_2
+xichob phase_b vssd vssd vccd vccd chobb sky130_fd_sc_hd__inv_2
+xdla choa vssd vssd vccd vccd late_a sky130_fd_sc_hd__clkdlybuf4s25_1
+xdlb chob vssd vssd vccd vccd late_b sky130_fd_sc_hd__clkdlybuf4s25_1
 
 * Buffer strobe and lock
 xbstrobea a_strobe vssd vssd vccd vccd b_strobe sky130_fd_sc_hd__buf_2

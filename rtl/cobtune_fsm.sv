@@ -20,7 +20,11 @@ module cobtune_fsm (
 
   localparam logic [5:0] MID_CODE = 6'd32;
   localparam int WAKE_CYCLES = 48;
-  localparam int TRIAL_CYCLES = 20;
+  localparam int PHASE_A_START = 2;
+  localparam int PARK_CYCLE = 10;
+  localparam int PHASE_B_START = 11;
+  localparam int HOLD_START = 19;
+  localparam int TRIAL_CYCLES = 21;
 
   typedef enum logic [1:0] {WAKE, TRIAL, DONE} phase_t;
 
@@ -99,12 +103,14 @@ module cobtune_fsm (
       chop <= 1'b0;
       strobe <= 1'b0;
     end else if (phase_next == TRIAL) begin
+      // Park the inputs for one cycle between the halves, and swap the outputs as it ends.
+      // The pair's channel charge then lands half on each connection and cancels, and the window holds 16 signal cycles.
       code_rep <= trial_next;
-      rst <= count_next < 6'd2;
-      hold <= count_next < 6'd2 || count_next >= 6'd18;
-      ina <= count_next >= 6'd2 && count_next < 6'd10;
-      inb <= count_next >= 6'd10 && count_next < 6'd18;
-      chop <= count_next >= 6'd10;
+      rst <= count_next < 6'(PHASE_A_START);
+      hold <= count_next < 6'(PHASE_A_START) || count_next == 6'(PARK_CYCLE) || count_next >= 6'(HOLD_START);
+      ina <= count_next >= 6'(PHASE_A_START) && count_next < 6'(PARK_CYCLE);
+      inb <= count_next >= 6'(PHASE_B_START) && count_next < 6'(HOLD_START);
+      chop <= count_next >= 6'(PHASE_B_START);
       strobe <= count_next == 6'(TRIAL_CYCLES - 1);
     end else begin
       code_rep <= MID_CODE;

@@ -5,7 +5,7 @@
 module fsm_tb;
 
   localparam real HALF_PERIOD = 31.25;
-  localparam int LOCK_CYCLES = 171;
+  localparam int LOCK_CYCLES = 177;
   localparam int LOCK_LIMIT = 400;
 
   logic       clk = 1'b0;
@@ -22,6 +22,7 @@ module fsm_tb;
   int target = 0;
   int window_start = 0;
   int windows = 0;
+  int parks = 0;
   int window_faults = 0;
   int overlaps = 0;
 
@@ -55,9 +56,11 @@ module fsm_tb;
       if (hold || !ina) window_faults = window_faults + 1;
     end
     if (!rst && !hold_was && hold) begin
-      windows = windows + 1;
-      if (edges - window_start != 16 || !inb_was || inb) window_faults = window_faults + 1;
+      if (ina_was && !ina && !chop && edges - window_start == 8) parks = parks + 1;
+      else if (inb_was && !inb && edges - window_start == 17) windows = windows + 1;
+      else window_faults = window_faults + 1;
     end
+    if (!rst_was && hold_was && !hold && !(inb && chop && edges - window_start == 9)) window_faults = window_faults + 1;
   end
 
   task automatic check(input bit condition, input string name);
@@ -186,7 +189,8 @@ module fsm_tb;
     // Check the switch controls
     $display("switch control timing");
     check(overlaps == 0, $sformatf("ina and inb high together %0d times", overlaps));
-    check(windows > 0 && window_faults == 0, $sformatf("%0d of %0d windows not 16 cycles or edges not shared", window_faults, windows));
+    check(windows > 0 && parks >= windows && window_faults == 0,
+          $sformatf("%0d faults in %0d windows with %0d parks: halves of 8 cycles, one parked cycle, shared edges", window_faults, windows, parks));
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
