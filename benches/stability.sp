@@ -2,6 +2,8 @@ cobtune feedback loops opened for AC
 .include ../cells/bias.spice
 .include ../cells/transconductor.spice
 .include ../cells/dummy_pair.spice
+.include ../cells/comparator.spice
+.include ../cells/ladder.spice
 
 .param code=32
 vdda vdda 0 {vdd}
@@ -47,12 +49,46 @@ lbrkd line mirror 1t
 cinjd drvinj mirror 1t
 vdrvinj drvinj 0 dc 0 ac 1
 
+* auto-zero loop, the first preamp stage in unity feedback through copies of its reset switches
+xpre prep pren pre1p pre1n pre2p pre2n vgate vdda 0 comparator_preamp
+xazpn pre1n vdda azp 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xazpp pre1n 0 azp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xaznn pre1p vdda azn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xaznp pre1p 0 azn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcinp prep prefar sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinn pren prefar sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+vprefar prefar 0 0.9
+xcstp pre2p prelat sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcstn pre2n prelat sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+vprelat prelat 0 0.9
+lbrkap azp prep 1t
+lbrkan azn pren 1t
+cinjap prep preinjp 1t
+cinjan pren preinjn 1t
+vpreinjp preinjp 0 dc 0 ac 0.5
+vpreinjn preinjn 0 dc 0 ac -0.5
+
+* ladder centre servo, opened between the centre tap and the buffer's feedback input
+xstring lsp lsn lsc lthp lthn vgate 0 ladder_string
+xservo vcm lfb lthp vgate vdda 0 ladder_buffer
+xlthp lthp 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xlthn lthn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xlsp lsp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xlsn lsn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+lbrkl lsc lfb 1t
+cinjl lfb linj 1t
+vlinj linj 0 dc 0 ac 1
+
 .control
 set wr_singlescale
-ac dec 20 10 1g
+ac dec 20 10 10g
 let cmfb = -(v(np) + v(nn))/(v(sp) + v(sn))
 wrdata loop_cmfb.txt cmfb
 let driver = -v(line)/v(mirror)
 wrdata loop_driver.txt driver
+let preamp = -(v(azp) - v(azn))/(v(prep) - v(pren))
+wrdata loop_preamp.txt preamp
+let ladder = -v(lsc)/v(lfb)
+wrdata loop_ladder.txt ladder
 .endc
 .end

@@ -16,7 +16,7 @@ from measure.thd import MeasureError
 KIT = re.compile(r"/libs\.tech/|/sky130_fd_pr/|sky130\.lib\.spice")
 INCLUDE = re.compile(r"""^\.inc\w*\s+["']?([^"'\s]+)""", re.I)
 COSIM = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(")')
-VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]@]*)\s*=\s*(\S+)")
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]@]*)\s*=\s*(\S*)")
 TROUBLE = re.compile(r"^\s*(error|fatal)\b|^error:|simulation\(s\) aborted|timestep too small|no such vector|"
                      r"mismatched xspice|can not be reused|\bfailed!|^\s*\w+\s*=\s*failed", re.I)
 

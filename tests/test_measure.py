@@ -1,9 +1,10 @@
 import math
+import os
 
 import numpy as np
 import pytest
 
-from measure import loopgain, thd
+from measure import loopgain, runtimes, thd
 
 
 def write_sine(path, harmonics, start_offset=0.0, frequency=50e3, step=20e-9, stop=110e-6, glitch=False):
@@ -123,3 +124,28 @@ def test_loop_missing_and_garbled_inputs_fail(tmp_path, capsys):
     assert run(loopgain.main, [str(tmp_path), "bad"], capsys)[0] == 1
     (tmp_path / "loop_short.txt").write_text("1 2\n3 4\n")
     assert run(loopgain.main, [str(tmp_path), "short"], capsys)[0] == 1
+
+
+def make_run(folder, name, start, stop):
+    point = folder / "spec" / name
+    point.mkdir(parents=True)
+    for file, stamp in (("run.sp", start), ("run.log", stop)):
+        (point / file).write_text("x")
+        os.utime(point / file, (stamp, stamp))
+
+
+@pytest.mark.parametrize("order", [("wake/tt", "thd/tt"), ("thd/tt", "wake/tt")])
+def test_runtimes_pick_the_longest(tmp_path, capsys, order):
+    lengths = {"wake/tt": 60, "thd/tt": 230}
+    for name in order:
+        make_run(tmp_path / "cobtune", name, 1000, 1000 + lengths[name])
+    assert runtimes.main([str(tmp_path / "cobtune")]) == 0
+    out = capsys.readouterr().out
+    assert "Longest run: cobtune:thd/tt, 230 s" in out
+    assert "4.8 CPU minutes" in out
+
+
+def test_runtimes_without_runs_fail(tmp_path, capsys):
+    assert runtimes.main([str(tmp_path)]) == 1
+    (tmp_path / "spec" / "wake" / "tt").mkdir(parents=True)
+    assert runtimes.main([str(tmp_path)]) == 1
