@@ -36,6 +36,7 @@ xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 save v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.rst) v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn) v(vccd)
+save v(xdut.strobe) v(xdut.xcalibrator.sp) v(xdut.xcalibrator.sn) v(xdut.rep0) v(xdut.rep1) v(xdut.rep2) v(xdut.rep3) v(xdut.rep4) v(xdut.rep5)
 tran 1n 12u 0 4n
 
 * lock and code
@@ -65,6 +66,16 @@ let release_mv = left
 end
 end
 echo "release_mv = $&release_mv"
+
+* replica's own f0 in the last trial, from its ramp against the step
+meas tran tlast when v(xdut.strobe)=0.9 rise=6
+meas tran ramp find rdiff at=tlast
+let stepv = (v(xdut.xcalibrator.sp) - v(xdut.xcalibrator.sn))*1e3
+meas tran stepmv find stepv at=tlast
+let replica_f0_khz = ramp/stepmv/(2*pi*1u)/1e3
+echo "replica_f0_khz = $&replica_f0_khz"
+let trial = (v(xdut.rep0) gt half) + 2*(v(xdut.rep1) gt half) + 4*(v(xdut.rep2) gt half) + 8*(v(xdut.rep3) gt half) + 16*(v(xdut.rep4) gt half) + 32*(v(xdut.rep5) gt half)
+meas tran replica_code find trial at=tlast
 
 * mismatch draw of a few devices, compared with the response deck
 print @m.xdut.xfilter.xinta.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xcalibrator.xreplica.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xfilter.xintb.xgm.xu5.msky130_fd_pr__nfet_01v8[delvto]

@@ -1,4 +1,4 @@
-cobtune transconductor gm range
+cobtune transconductor gm range, compression and tail headroom
 .include ../cells/bias.spice
 .include ../cells/transconductor.spice
 
@@ -30,22 +30,82 @@ voutp outp 0 0.9
 voutn outn 0 0.9
 xdut inp inn outp outn outp outn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda 0 transconductor
 
+* loaded node with two transconductors and their own CMFB loops, as at the filter output
+xnode vcm vcm np nn np nn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda 0 transconductor fingers=5
+xdamp nn np np nn np nn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda 0 transconductor fingers=7
+xcnp np 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xcnn nn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
 .control
-alterparam code=0
+set comp40 = 0
+set comp100 = 0
+set tailmove = 0
+foreach c 0 32 63
+alterparam code=$c
 reset
+
+* small-signal gm
 ac lin 1 1k 1k
-let gm = real(i(voutp) - i(voutn))*1e6
-set gm0 = "$&gm"
-alterparam code=63
-reset
-ac lin 1 1k 1k
-let gm = real(i(voutp) - i(voutn))*1e6
-set gm63 = "$&gm"
-let gm0_us = $gm0
-let gm63_us = $gm63
+let gm = real(i(voutp) - i(voutn))
+set gm$c = "$&gm"
+set gmnow = "$&gm"
+
+* output common mode of the loaded node, and the tail at rest
+op
+let base = i(voutp) - i(voutn)
+set basenow = "$&base"
+let tail = @m.xdut.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xpair2.msky130_fd_pr__nfet_01v8_lvt[id]
+set tailnow = "$&tail"
+let cm_mv = ((v(np) + v(nn))/2 - 0.9)*1e3
+echo "cm_mv_code$c = $&cm_mv"
+
+* large-signal gm at 40 and 100 mV
+alter vinp dc = 0.92
+alter vinn dc = 0.88
+op
+let squeeze = 100*(1 - (i(voutp) - i(voutn) - $basenow)/0.04/$gmnow)
+if squeeze gt $comp40
+set comp40 = "$&squeeze"
+end
+alter vinp dc = 0.95
+alter vinn dc = 0.85
+op
+let squeeze = 100*(1 - (i(voutp) - i(voutn) - $basenow)/0.1/$gmnow)
+if squeeze gt $comp100
+set comp100 = "$&squeeze"
+end
+
+* tail current over input common mode 0.85 to 0.95 V
+alter vinp dc = 0.85
+alter vinn dc = 0.85
+op
+let tail = @m.xdut.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xpair2.msky130_fd_pr__nfet_01v8_lvt[id]
+set taillow = "$&tail"
+alter vinp dc = 0.95
+alter vinn dc = 0.95
+op
+let tail = @m.xdut.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xpair2.msky130_fd_pr__nfet_01v8_lvt[id]
+let moved = 100*abs(tail - $taillow)/$tailnow
+if moved gt $tailmove
+set tailmove = "$&moved"
+end
+alter vinp dc = 0.9
+alter vinn dc = 0.9
+end
+
+let gm0_us = $gm0*1e6
+let gm32_us = $gm32*1e6
+let gm63_us = $gm63*1e6
 let gm_ratio = gm63_us/gm0_us
+let compression40_pct = $comp40
+let compression100_pct = $comp100
+let tail_cm_pct = $tailmove
 echo "gm0_us = $&gm0_us"
+echo "gm32_us = $&gm32_us"
 echo "gm63_us = $&gm63_us"
 echo "gm_ratio = $&gm_ratio"
+echo "compression40_pct = $&compression40_pct"
+echo "compression100_pct = $&compression100_pct"
+echo "tail_cm_pct = $&tail_cm_pct"
 .endc
 .end

@@ -32,8 +32,16 @@ xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 save v(lock) v(outp) v(outn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vccd) v(xdut.strobe) i(vdda)
+save v(xdut.xfilter.n1p) v(xdut.xfilter.n1n) v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn)
 save @m.xdut.xcalibrator.xreplica.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcalibrator.xreplica.xgm.xpair2.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 1n 22u 0 4n
+
+* integrating nodes held at vcm by the end of power-down, though they started at the rails
+let clamp = abs(v(outp) - 0.9)
+let clamp = clamp + abs(v(outn) - 0.9) + abs(v(xdut.xfilter.n1p) - 0.9) + abs(v(xdut.xfilter.n1n) - 0.9)
+let clamp = clamp + abs(v(xdut.xcalibrator.cp) - 0.9) + abs(v(xdut.xcalibrator.cn) - 0.9)
+let clamp_mv = clamp*1e3
+meas tran clamp_sum_mv find clamp_mv at=1.99u
 
 * power-down and active supply current
 meas tran ipd_avg avg i(vdda) from=0.2u to=1.9u

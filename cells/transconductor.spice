@@ -53,8 +53,8 @@ Xsense2 foln cms vssa sky130_fd_pr__res_high_po w=0.35 l=420
 * lvt pair in its own well, so it works from the followers' low level at the slow corner
 Xerr1 errn cms errs errs sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
 Xerr2 errr folr errs errs sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-* long L, since its Vsd differs from its reference diode by about 0.3 V
-Xerrtail errs vpe vdda vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=8 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+* lvt mirror, so the copy leg below its diode keeps its headroom at 1.62 V and -40 C
+Xerrtail errs vpe vdda vdda sky130_fd_pr__pfet_01v8_lvt w={4*fingers/5} l=4 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
 Xdiode1 errn errn vssa vssa sky130_fd_pr__nfet_01v8 w={2*fingers/5} l=4 nf=2 ad={0.58*fingers/5} as={0.58*fingers/5} pd={5.16*fingers/5} ps={5.16*fingers/5}
 Xdiode2 errr errr vssa vssa sky130_fd_pr__nfet_01v8 w={2*fingers/5} l=4 nf=2 ad={0.58*fingers/5} as={0.58*fingers/5} pd={5.16*fingers/5} ps={5.16*fingers/5}
 
@@ -66,7 +66,7 @@ Xcasref vpl vcasp loadr vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=1 nf=2 ad
 Xloadref loadr vpl vdda vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=8 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
 
 * error amplifier tail, a DAC copy of the tail
-Xtailref vpe vpe vdda vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=8 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+Xtailref vpe vpe vdda vdda sky130_fd_pr__pfet_01v8_lvt w={4*fingers/5} l=4 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
 * a copy of the pair at vcm holds the copy's units at the tail's Vds
 Xpaircopy vpe vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt w={2*fingers} l=20 nf={2*fingers} ad={0.58*fingers} as={0.58*fingers} pd={5.16*fingers} ps={5.16*fingers}
 Xcfix ctail vdda cfixd vssa sky130_fd_pr__nfet_01v8 w={10*fingers/5} l=0.15 nf=20 ad={2.9*fingers/5} as={2.9*fingers/5} pd={25.8*fingers/5} ps={25.8*fingers/5}
