@@ -1,0 +1,79 @@
+Design notes
+============
+
+Each failure met while the first transistor cut was brought up, with its cause and the fix now in the
+cells. Figures name the bench and corner that showed them.
+
+Gate-line driver rang for microseconds
+--------------------------------------
+The first beta-helper had a 10-unit bias sink and a 200 fF MIM from the reference node to the gate line.
+After pd fell the line overshot to eight times its final unit current and then rang with a period of
+several microseconds (``bias`` bench, tt). The opened loop showed -6 degrees of margin at 8.6 MHz,
+because the reference node and the 40 pF line form two integrators. The helper now sinks 100 units, which
+puts the line's pole near 1 MHz, and the reference node carries a 1 pF MIM in series with 80 kOhm, which
+adds a zero below the crossover. The driver loop has 59 to 74 degrees, and the unit current settles to
+0.5% in 1.2 to 1.3 us at every corner.
+
+CMFB error amplifier out of headroom
+------------------------------------
+The error amplifier was first a standard PMOS pair. Its threshold is close to 1 V in this kit, so with its
+gates at the followers' level its source sat at 1.55 V at tt and its tail had 0.25 V left. The output
+common mode settled 21 mV low (``biquad`` bench, tt). The pair is now lvt PMOS (pfet_01v8_lvt)
+in its own well, and the error is 3 mV at tt.
+
+At the slow corner and code 63 the output common mode was still 54 mV low (``transconductor`` bench,
+``cm_mv_code63``). The DAC copy that sets the error amplifier's tail feeds a PMOS diode, and a standard
+PMOS there needs 1.45 V at -40 C, which left the copy's units about 0.17 V. The diode and its mirror are
+lvt now, and the error is 16 mV.
+
+Replica lost part of its ramp at the chop
+-----------------------------------------
+With the first sequencer the replica locked two to three codes high, and the filter came out at
+258.5 kHz at tt. The replica ramped at the filter's rate within each half window but lost about 2.3 mV at
+the chop. Two causes were found.
+
+The output chopper's two phases came from one signal and its complement, so both switch pairs conducted
+for a fraction of a nanosecond at each swap. The replica capacitors were shorted through two switches for
+that time. The phases now come from a break-before-make generator of kit NOR and delay cells in the
+control block.
+
+The larger part remained. The replica pair is long (L = 20 um) and holds about 0.5 pF of gate
+capacitance. When the chop swings its gates by the whole step, about 40% of the change in channel charge
+leaves through the drains, and it lands on whichever capacitors the outputs face just after the swap. The
+loss is 2 k Vs / C, about 4% of the threshold, and it does not show in the filter, whose inputs never
+jump. The sequencer now parks the replica inputs on the ladder's centre tap for one clock cycle between
+the two halves and swaps the outputs as that cycle ends. The charge then comes out half before and half
+after the swap, and the charges at the release and at the hold cancel each other. The window spans
+17 cycles and holds exactly 16 cycles of signal at every corner, so a trial takes 21 cycles and lock
+comes at 177 cycles (11.08 us) in place of 171.
+
+Reset short too weak at the slow corner
+---------------------------------------
+At the slow corner the replica locked at code 32 whatever the chop timing. Its first trial read low and
+the later ones read 8% high. The unit transmission gate across the replica capacitors had a time constant
+of about 50 ns at 1.62 V and -40 C, so two reset cycles left 6 to 8 mV of the previous trial at the next
+release, while the first trial, after the long wake phase, started clean. The short is now four unit
+gates wide, and ``release_mv`` reports the worst residue over all six releases rather than the first.
+
+One logic run per ngspice session
+---------------------------------
+Icarus' simulation library cannot be started twice in one ngspice process, so an ``.ac`` after the
+calibration transient fails with "This VVP simulation has already run". A netlist ``.if`` on a parameter
+would swap the logic out after ``alterparam`` and ``reset``, but any ``.if`` makes ngspice evaluate every
+``.param`` early, and the kit's library then fails on parameters it defines later. The ``calibrated``
+bench is therefore a command bench (``measure/calibrated.py``). It runs the calibration transient, then a
+second deck that holds the locked code at the sequencer's buffers (``cells/control_held.spice``), on
+signoff's header and netlist with the same seed. Both decks print the mismatch draw of three devices, and
+the script fails when they differ. ``tests/test_calibrated.py`` shows that two decks whose logic differs
+draw alike on one seed.
+
+Comparator and ladder
+---------------------
+A starved inverter that delayed the comparator's far-plate switches drew its bias from the gate line and
+kicked it, which moved the ladder threshold by millivolts. The delay is now a poly resistor into a gate
+capacitance. A NAND latch fed straight from the StrongARM loaded its outputs according to its stored state
+and gave a few tenths of a millivolt of hysteresis, so the latch now sits behind inverters. Standard-Vt
+switches near 0.87 V barely conducted at the slow corner and left memory from one trial to the next, and
+they are lvt now. In the ladder, a centre-tap OTA that had to sink the difference between the top PMOS
+copy and the bottom sink saturated, because the copy came out 10% short. The OTA now drives the gate of
+the top source, so its output carries no DC current.
