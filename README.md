@@ -52,6 +52,9 @@ slow is ss at 1.62 V and -40 C with high passives, fast is ff at 1.98 V and 85 C
 | analog power-down current, uA | 2 at most (fast) | 0.02 | 0.01 | 0.31 | schematic |
 | gm at code 63 over code 0 | 1.8 at least | 2.14 | 2.19 | 2.11 | schematic |
 | lowest phase margin of the feedback loops, deg | 45 at least | 58.1 | 58.3 | 58.1 | schematic |
+| output common mode at code 0 and 63, mV (own row) | +/-50 | 1.7, -4.7 | -4.0, -16.0 | 9.5, 3.1 | schematic |
+| replica residue at release, mV (own row) | +/-0.1 | -0.012 | -0.004 | -0.012 | schematic |
+| nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.21 | 0.63 | 0.14 | schematic |
 | model code and f0 against the transistors | 1 LSB, 2% | not built | | | model |
 | logic bench, reset test, flow slack | 0 failures, 0 ns | not built | | | |
 
