@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any design work, and a second reading of the
-plan against the specification added cases SR1 to SR5. Rows F1 to F5 are faults found while the first
+Before any design work the plan was read and its cases worked by hand calculation, and a second reading of
+the plan against the specification added cases SR1 to SR5. Rows F1 to F5 are faults found while the first
 transistor cut was simulated. Each row gives the failing case, its severity, the fix, and the run that
 covers it with the result of the latest run. Run R1 is ``signoff run signoff/cobtune.toml`` on the
 schematic, as ``make test`` started it in a clean clone on commit e4a9fca. Bench names refer to
