@@ -67,7 +67,9 @@ meas tran tlock2 when v(lock)=$&vth rise=2
 
 * Measure the first window
 meas tran trelease when v(hold)=$&vth fall=1 td=1u
-meas tran tclose when v(hold)=$&vth rise=1 td=1u
+meas tran tpark when v(hold)=$&vth rise=1 td=1u
+meas tran tresume when v(hold)=$&vth fall=2 td=1u
+meas tran tclose when v(hold)=$&vth rise=2 td=1u
 meas tran tstrobe when v(strobe)=$&vth rise=1 td=1u
 
 * Check the bridge level against vccd
@@ -90,6 +92,7 @@ meas tran n5 find v(code_main5) at=25.5u
 let lock_us = (tlock - ten)*1e6
 let relock_us = (tlock2 - ten2)*1e6
 let window_ns = (tclose - trelease)*1e9
+let park_ns = (tresume - tpark)*1e9
 let strobe_ns = (tstrobe - trelease)*1e9
 let code = (m0 gt vth) + 2*(m1 gt vth) + 4*(m2 gt vth) + 8*(m3 gt vth) + 16*(m4 gt vth) + 32*(m5 gt vth)
 let code_second = (n0 gt vth) + 2*(n1 gt vth) + 4*(n2 gt vth) + 8*(n3 gt vth) + 16*(n4 gt vth) + 32*(n5 gt vth)
@@ -100,6 +103,7 @@ echo "relock_us = $&relock_us"
 echo "code_second = $&code_second"
 echo "code_second_expected = 44"
 echo "window_ns = $&window_ns"
+echo "park_ns = $&park_ns"
 echo "strobe_ns = $&strobe_ns"
 echo "bridge_high_v = $&bridge_high"
 .endc
