@@ -46,7 +46,7 @@ slow is ss at 1.62 V and -40 C with high passives, fast is ff at 1.98 V and 85 C
 | peaking, dB | 0.5 at most | 0 | 0 | 0 | schematic |
 | wake time from enable, 100 mV in, us | 15 at most | 11.08 | 11.08 | 11.08 | schematic |
 | output common-mode error after wake-up, mV | 50 at most | 3.0 | 8.7 | 4.7 | schematic |
-| THD at 100 mVpp and 50 kHz, dBc | -40 at most (tt) | -49.9 | | | schematic |
+| THD at 100 mVpp and 50 kHz, dBc | -40 at most (tt) | -49.9 | -46.1 (R2) | -51.1 (R2) | schematic |
 | input-referred noise, 1 Hz to 250 kHz, uVrms | 200 at most (tt) | 68.7 | 56.4 | 80.1 | schematic, .noise |
 | analog supply current after lock, uA | 150 at most (tt) | 86.9 | 82.0 | 86.5 | schematic |
 | analog power-down current, uA | 2 at most (fast) | 0.02 | 0.01 | 0.31 | schematic |
@@ -59,7 +59,8 @@ slow is ss at 1.62 V and -40 C with high passives, fast is ff at 1.98 V and 85 C
 | logic bench, reset test, flow slack | 0 failures, 0 ns | not built | | | |
 
 R1: `signoff run signoff/cobtune.toml` through `make test` in a clean clone, 2026-12-22, on commit e4a9fca, on
-the schematic. The whole run took 307 s on 8 cores, and its longest run, THD, 238 s. Noise comes from `.noise` at the held code with the
+the schematic. R2: `make thd CORNER=slow` and `CORNER=fast` on commit e2f1b2d, for the corners that the
+THD row does not name. The whole R1 run took 307 s on 8 cores, and its longest run, THD, 238 s. Noise comes from `.noise` at the held code with the
 clocked parts idle after lock, since ngspice has no periodic noise analysis. Mismatch samples are drawn at
 tt with fixed seeds. Rows of the specification that are not built yet (the real-number model, the logic
 bench, the OpenROAD flow, the drawn integrator and the planted faults) are listed in `signoff/pending`.
