@@ -50,12 +50,8 @@ crn rep_n 0 6p
 XC rep_p rep_n thp thn az azb strobe cmp vgate vdda 0 comparator
 ccmp cmp 0 5f
 
-* Preamp first stage with its loop opened for AC
-XP2 in2p in2n o2p o2n q2p q2n vgate vdda 0 comparator_preamp
-XZPN2 o2n vdda retp 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XZPP2 o2n 0 retp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XZNN2 o2p vdda retn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XZNP2 o2p 0 retn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Preamp first stage with its loop opened for AC, reset switches held closed
+XP2 in2p in2n retp retn q2p q2n vdda 0 vgate vdda 0 comparator_autozero
 lbreakp retp in2p 1k
 lbreakn retn in2n 1k
 cinjectp in2p injp 1

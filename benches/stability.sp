@@ -49,12 +49,8 @@ lbrkd line mirror 1t
 cinjd drvinj mirror 1t
 vdrvinj drvinj 0 dc 0 ac 1
 
-* auto-zero loop, the first preamp stage in unity feedback through copies of its reset switches
-xpre prep pren pre1p pre1n pre2p pre2n vgate vdda 0 comparator_preamp
-xazpn pre1n vdda azp 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xazpp pre1n 0 azp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xaznn pre1p vdda azn 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xaznp pre1p 0 azn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* auto-zero loop, the first preamp stage in unity feedback through its own reset switches, held closed
+xpre prep pren azp azn pre2p pre2n vdda 0 vgate vdda 0 comparator_autozero
 xcinp prep prefar sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcinn pren prefar sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 vprefar prefar 0 0.9

@@ -19,6 +19,18 @@ XR2A vdda out2n vssa sky130_fd_pr__res_high_po w=0.35 l=300
 XR2B vdda out2p vssa sky130_fd_pr__res_high_po w=0.35 l=300
 .ends comparator_preamp
 
+* Preamp with its auto-zero switches
+* The switches return the first stage's outputs on fbp and fbn, which the comparator joins to the inputs,
+* so that a bench can open the same loop for AC.
+.subckt comparator_autozero in1p in1n fbp fbn out2p out2n az azb vgate vdda vssa
+* minimum size for low charge
+XZPN fbp az out1n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZPP fbp azb out1n vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZNN fbn az out1p vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XZNP fbn azb out1p vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPRE in1p in1n out1p out1n out2p out2n vgate vdda vssa comparator_preamp
+.ends comparator_autozero
+
 * StrongARM latch
 .subckt comparator_latch inp inn outa outb strobe vdda vssa
 XTAIL tail strobe vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -88,13 +100,8 @@ Cwfpn fpn vssa 5f
 XCIP in1p fpp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCIN in1n fpn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* First stage feedback switches, minimum size for low charge
-XZPN in1p az out1n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XZPP in1p azb out1n vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XZNN in1n az out1p vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XZNP in1n azb out1p vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-XPRE in1p in1n out1p out1n out2p out2n vgate vdda vssa comparator_preamp
+* Auto-zeroed preamp, its loop closed here
+XAZ in1p in1n in1p in1n out2p out2n az azb vgate vdda vssa comparator_autozero
 
 * Output storage capacitors
 XCOP out2p lap sky130_fd_pr__cap_mim_m3_1 w=5 l=5
