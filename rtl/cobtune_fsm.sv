@@ -26,6 +26,9 @@ module cobtune_fsm (
   localparam int HOLD_START = 19;
   localparam int TRIAL_CYCLES = 21;
 
+  // Replica parked: mid code, short closed, inputs on the centre tap, chopper straight
+  localparam logic [11:0] PARKED = {MID_CODE, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
+
   typedef enum logic [1:0] {WAKE, TRIAL, DONE} phase_t;
 
   logic       run;
@@ -95,13 +98,7 @@ module cobtune_fsm (
   // Register the replica controls
   always_ff @(posedge clk or negedge ready) begin
     if (!ready) begin
-      code_rep <= MID_CODE;
-      rst <= 1'b1;
-      hold <= 1'b1;
-      ina <= 1'b0;
-      inb <= 1'b0;
-      chop <= 1'b0;
-      strobe <= 1'b0;
+      {code_rep, rst, hold, ina, inb, chop, strobe} <= PARKED;
     end else if (phase_next == TRIAL) begin
       // Park the inputs for one cycle between the halves, and swap the outputs as it ends.
       // The pair's channel charge then lands half on each connection and cancels, and the window holds 16 signal cycles.
@@ -113,13 +110,7 @@ module cobtune_fsm (
       chop <= count_next >= 6'(PHASE_B_START);
       strobe <= count_next == 6'(TRIAL_CYCLES - 1);
     end else begin
-      code_rep <= MID_CODE;
-      rst <= 1'b1;
-      hold <= 1'b1;
-      ina <= 1'b0;
-      inb <= 1'b0;
-      chop <= 1'b0;
-      strobe <= 1'b0;
+      {code_rep, rst, hold, ina, inb, chop, strobe} <= PARKED;
     end
   end
 
