@@ -1,0 +1,96 @@
+* Wake-up rig, pd falling at tpd with iref and en rising at ten
+* The deck that includes this file sets ten and tpd, and the record ends 20 us after en.
+.include ../cells/control_logic.spice
+.include ../cells/cobtune.spice
+
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+vcm vcmsrc 0 0.9
+rvcm vcmsrc vcm 1k
+iref vdda iref pwl(0 0 {tpd} 0 {tpd+2n} 2u)
+riref vdda iref 50meg
+vclk clksrc 0 pulse(0 {vccd} 20n 1n 1n 30.25n 62.5n)
+rclk clksrc clk 1k
+ven ensrc 0 pwl(0 0 {ten} 0 {ten+1n} {vccd})
+ren ensrc en 1k
+vpd pdsrc 0 pwl(0 {vccd} {tpd} {vccd} {tpd+1n} 0)
+rpd pdsrc pd 1k
+
+* 100 mV differential DC through 1 kOhm a side
+vinp sp 0 0.95
+vinn sn 0 0.85
+rinp sp inp 1k
+rinn sn inn 1k
+
+xdut inp inn outp outn vcm iref clk en pd code0 code1 code2 code3 code4 code5 lock vdda 0 vccd 0 cobtune
+xadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* integrating nodes start at the rails, so the clamps must bring them to vcm
+.ic v(xdut.xfilter.n1p)=0 v(xdut.xfilter.n1n)={vdd} v(outp)=0 v(outn)={vdd}
+.ic v(xdut.xcalibrator.cp)=0 v(xdut.xcalibrator.cn)={vdd}
+
+.tran 1n {ten+20u} 0 4n
+
+.control
+save v(lock) v(outp) v(outn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vccd) v(en) v(pd) v(xdut.strobe) i(vdda)
+save v(xdut.xfilter.n1p) v(xdut.xfilter.n1n) v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn)
+save @m.xdut.xcalibrator.xreplica.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcalibrator.xreplica.xgm.xpair2.msky130_fd_pr__nfet_01v8_lvt[id]
+run
+
+* edges and end of the record
+meas tran tpd when v(pd)=0.9 fall=1
+meas tran ten when v(en)=0.9 rise=1
+let tend = time[length(time) - 1]
+let tclamp = tpd - 10n
+let tpd_end = tpd - 0.1u
+let tlate = tend - 2u
+let tfinal = tend - 1u
+let tread = tend - 0.1u
+
+* integrating nodes held at vcm by the end of power-down, though they started at the rails
+let clamp = abs(v(outp) - 0.9)
+let clamp = clamp + abs(v(outn) - 0.9) + abs(v(xdut.xfilter.n1p) - 0.9) + abs(v(xdut.xfilter.n1n) - 0.9)
+let clamp = clamp + abs(v(xdut.xcalibrator.cp) - 0.9) + abs(v(xdut.xcalibrator.cn) - 0.9)
+let clamp_mv = clamp*1e3
+meas tran clamp_sum_mv find clamp_mv at=tclamp
+
+* power-down and active supply current
+meas tran ipd_avg avg i(vdda) from=0.2u to=tpd_end
+meas tran iact_avg avg i(vdda) from=tlate to=tend
+let ipd_ua = -ipd_avg*1e6
+let iactive_ua = -iact_avg*1e6
+echo "ipd_ua = $&ipd_ua"
+echo "iactive_ua = $&iactive_ua"
+
+* lock, code and settling of the output
+meas tran tlock when v(lock)=0.9 rise=1
+let half = v(vccd)/2
+let code = 0
+let weight = 1
+foreach k 0 1 2 3 4 5
+meas tran bitv find v(code$k) at=tread
+if bitv gt half[0]
+let code = code + weight
+end
+let weight = 2*weight
+end
+echo "code = $&code"
+let vout = v(outp) - v(outn)
+meas tran vfinal avg vout from=tfinal to=tend
+let miss = abs(vout/vfinal - 1)
+meas tran tout when miss=0.01 fall=last
+let settle = tout
+if tlock gt tout
+let settle = tlock
+end
+let settle_us = (settle - ten)*1e6
+echo "settle_us = $&settle_us"
+let cm = abs((v(outp) + v(outn))/2 - 0.9)*1e3
+meas tran cm_error_mv find cm at=tread
+
+* replica tail at the first strobe
+meas tran tstrobe when v(xdut.strobe)=0.9 rise=1
+let itail = (@m.xdut.xcalibrator.xreplica.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcalibrator.xreplica.xgm.xpair2.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
+meas tran itail_first_ua find itail at=tstrobe
+.endc
