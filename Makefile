@@ -3,8 +3,8 @@
 SHELL := bash
 CONFIG := signoff/cobtune.toml
 CORNER ?= tt
-BENCHES := calibrated wake thd stability transconductor
-DESIGN_BENCHES := bias biquad comparator ladder control control_sequences nodes wake_early
+BENCHES := calibrated wake thd stability transconductor comparator
+DESIGN_BENCHES := bias biquad ladder control control_sequences nodes wake_early
 
 .PHONY: all rtl test tests signoff $(BENCHES) $(DESIGN_BENCHES) crossings clean
 

@@ -50,21 +50,6 @@ crn rep_n 0 6p
 XC rep_p rep_n thp thn az azb strobe cmp vgate vdda 0 comparator
 ccmp cmp 0 5f
 
-* Preamp first stage with its loop opened for AC, reset switches held closed
-XP2 in2p in2n retp retn q2p q2n vdda 0 vgate vdda 0 comparator_autozero
-lbreakp retp in2p 1k
-lbreakn retn in2n 1k
-cinjectp in2p injp 1
-cinjectn in2n injn 1
-vinjectp injp 0 dc 0 ac 0.5
-vinjectn injn 0 dc 0 ac -0.5
-XCIP2 in2p far2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCIN2 in2n far2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-vfar2 far2 0 0.9
-XCOP2 q2p lat2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCON2 q2n lat2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-vlat2 lat2 0 0.9
-
 .control
 * Declare the search state before the first analysis
 let half = 0.9
@@ -184,17 +169,5 @@ echo "trip_cm_spread_pct = $&trip_cm_spread_pct"
 echo "decision_ns = $&decision_ns"
 echo "decide_ok = $&decide_ok"
 
-* Read the first-stage loop gain
-echo "comparator bench: preamp loop gain"
-ac dec 20 10k 10g
-let gain = -(v(retp)-v(retn))/(v(in2p)-v(in2n))
-let gmag = abs(gain)
-let gph = 180/pi*cph(gain)
-meas ac funity when gmag=1 fall=1
-meas ac phunity find gph at=funity
-let preamp_pm_deg = 180 + phunity
-let preamp_gain = gmag[0]
-echo "preamp_stage_gain = $&preamp_gain"
-echo "preamp_pm_deg = $&preamp_pm_deg"
 .endc
 .end

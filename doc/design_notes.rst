@@ -77,3 +77,10 @@ switches near 0.87 V barely conducted at the slow corner and left memory from on
 they are lvt now. In the ladder, a centre-tap OTA that had to sink the difference between the top PMOS
 copy and the bottom sink saturated, because the copy came out 10% short. The OTA now drives the gate of
 the top source, so its output carries no DC current.
+
+The comparator bench first took 3 to 10 minutes a corner. It carried a copy of the preamp with its
+auto-zero loop opened by a 1 kH inductor and a 1 F capacitor for the phase-margin run, and that block was
+simulated in every one of the bench's twenty transients as well. Once the preamp and its switches became
+one subcircuit the stability bench could open, that copy moved there and out of the comparator bench,
+which now takes 20 s a corner and runs in the sign-off run.
+

@@ -5,7 +5,8 @@ Before any design work the plan was read and its cases worked by hand calculatio
 the plan against the specification added cases SR1 to SR5. Rows F1 to F5 are faults found while the first
 transistor cut was simulated. Each row gives the failing case, its severity, the fix, and the run that
 covers it with the result of the latest run. Run R1 is ``signoff run signoff/cobtune.toml`` on the
-schematic, as ``make test`` started it in a clean clone on commit e4a9fca. Bench names refer to
+schematic, as ``make test`` started it in a clean clone on commit e4a9fca. Repeated on commit 2db2890 it
+gave the same figures. Bench names refer to
 ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as tt / slow / fast unless a corner is named.
 
 .. list-table::
@@ -47,8 +48,10 @@ schematic, as ``make test`` started it in a clean clone on commit e4a9fca. Bench
        replica's CM error.
      - high
      - Single auto-zeroed preamp with the threshold stored on its input capacitors.
-     - ``comparator`` (``make comparator``): ``trip_cm_spread_pct`` 0.025 / 0.023 / 0.028 for the replica
-       at vcm and vcm +/- 10 mV. Met (0.3%).
+     - ``comparator``, in the sign-off run with the own rows comparator_cm and comparator_decides:
+       ``trip_cm_spread_pct`` 0.025 / 0.023 / 0.028 for the replica at vcm and vcm +/- 10 mV, systematic
+       ``offset_mv`` -0.023 / -0.039 / -0.102 (``make comparator`` at each corner, commit that added the
+       rows). Met (0.3%).
    * - DR5
      - 2 uA of iref takes 2 to 5 us to charge the gate line, so the first trial runs on starved tails.
      - high

@@ -55,12 +55,15 @@ slow is ss at 1.62 V and -40 C with high passives, fast is ff at 1.98 V and 85 C
 | output common mode at code 0 and 63, mV (own row) | +/-50 | 1.7, -4.7 | -4.0, -16.0 | 9.5, 3.1 | schematic |
 | replica residue at release, mV (own row) | +/-0.1 | -0.012 | -0.004 | -0.012 | schematic |
 | nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.21 | 0.63 | 0.14 | schematic |
+| comparator trip point over replica CM +/-10 mV, % (own row) | 0.3 at most | 0.025 (R3) | 0.023 (R3) | 0.028 (R3) | schematic |
 | model code and f0 against the transistors | 1 LSB, 2% | not built | | | model |
 | logic bench, reset test, flow slack | 0 failures, 0 ns | not built | | | |
 
 R1: `signoff run signoff/cobtune.toml` through `make test` in a clean clone, 2026-12-22, on commit e4a9fca, on
 the schematic. R2: `make thd CORNER=slow` and `CORNER=fast` on commit e2f1b2d, for the corners that the
-THD row does not name. The whole R1 run took 307 s on 8 cores, and its longest run, THD, 238 s. Noise comes from `.noise` at the held code with the
+THD row does not name. R3: `make comparator` at each
+corner, from the commit that put the comparator bench into the sign-off run. The same run repeated on commit 2db2890, after the netlists were tidied without a change of device or
+value, gave the same figures in 321 s. The whole R1 run took 307 s on 8 cores, and its longest run, THD, 238 s. Noise comes from `.noise` at the held code with the
 clocked parts idle after lock, since ngspice has no periodic noise analysis. Mismatch samples are drawn at
 tt with fixed seeds. Rows of the specification that are not built yet (the real-number model, the logic
 bench, the OpenROAD flow, the drawn integrator and the planted faults) are listed in `signoff/pending`.
