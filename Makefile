@@ -6,9 +6,9 @@ CORNER ?= tt
 BENCHES := calibrated wake thd stability transconductor comparator
 DESIGN_BENCHES := bias biquad ladder control control_sequences nodes wake_early
 
-.PHONY: all rtl test tests signoff $(BENCHES) $(DESIGN_BENCHES) crossings clean
+.PHONY: all rtl layout layout_png test tests signoff $(BENCHES) $(DESIGN_BENCHES) crossings mismatch offset clean
 
-all: rtl
+all: rtl layout
 
 # Sequencer for the d_cosim runs
 rtl: build/rtl/cobtune_fsm.vvp
@@ -16,6 +16,17 @@ rtl: build/rtl/cobtune_fsm.vvp
 build/rtl/cobtune_fsm.vvp: rtl/cobtune_fsm.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# Drawn integrator, GDS built from the Magic script
+layout: build/gds/integrator.gds
+
+build/gds/integrator.gds: layout/integrator.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl < /dev/null
+
+# Picture of the drawn integrator for the datasheet
+layout_png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/integrator.gds doc/integrator_layout.png
 
 # One bench at one corner, e.g. make wake CORNER=slow
 $(BENCHES): rtl
@@ -28,6 +39,14 @@ $(DESIGN_BENCHES): rtl
 # Crossings of the specification's ranges, outside CI
 crossings: rtl
 	bash scripts/crossings.sh
+
+# Long mismatch run at tt, outside CI
+mismatch: rtl
+	signoff sim $(CONFIG) calibrated --corner tt --samples 30 --out build/mismatch
+
+# Replica with a deliberate offset at its input, outside CI
+offset: rtl
+	signoff sim benches/design.toml offset --corner tt --out build/offset
 
 # Own tests, then the whole sign-off run
 tests: rtl

@@ -3,6 +3,7 @@ cobtune bias start-up from power-down
 
 vdda vdda 0 {vdd}
 vtest vtest 0 {vdd}
+vcm vcm 0 0.9
 vpd pd0 0 pulse({vdd} 0 1u 1n 1n 1 2)
 rpd pd0 pd 1k
 vpdb pdb0 0 pulse(0 {vdd} 1u 1n 1n 1 2)
@@ -10,14 +11,17 @@ rpdb pdb0 pdb 1k
 * iref starts with pd falling
 iref vdda iref pwl(0 0 1u 0 1.001u 2u)
 riref vdda iref 50meg
-xbias iref vgate vcasp pd pdb vdda 0 bias
+xbias iref vgate vcasp vcm pd pdb vdda 0 bias
 
 * gate line load, about 1700 unit gates
 xload lineload vgate 0 0 sky130_fd_pr__nfet_01v8 w=1700 l=4 nf=1700 ad=493 as=493 pd=4386 ps=4386
 vload lineload 0 0.3
-* probe unit
-xprobe probe vgate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* copies of the tail's 20-unit fixed part at the high and low ends of its drain range
+* a one-finger probe would read the kit's corner shift of threshold, which grows as the total width falls
+xprobe probe vgate 0 0 sky130_fd_pr__nfet_01v8 w=23 l=4 nf=20 ad=6.67 as=6.67 pd=57.6 ps=57.6
 vprobe probe 0 0.3
+xprobelow probelow vgate 0 0 sky130_fd_pr__nfet_01v8 w=23 l=4 nf=20 ad=6.67 as=6.67 pd=57.6 ps=57.6
+vprobelow probelow 0 0.15
 * cascoded load at 1 uA, gate set by a diode
 xldiode ldg ldg vtest vtest sky130_fd_pr__pfet_01v8 w=4 l=8 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
 ild ldg 0 1u
@@ -28,8 +32,15 @@ vld ld 0 0.9
 .tran 5n 8u 0 10n
 .control
 run
-let iunit = -i(vprobe)*1e9
+let iunit = -i(vprobe)*1e9/20
 meas tran iunit_na find iunit at=7.9u
+let iunitlow = -i(vprobelow)*1e9/20
+meas tran iunit_low_na find iunitlow at=7.9u
+* error against the reference's share, 2 uA over 35 units
+let unit_error_pct = (iunit_na/(2000/35) - 1)*100
+let unit_error_low_pct = (iunit_low_na/(2000/35) - 1)*100
+echo "unit_error_pct = $&unit_error_pct"
+echo "unit_error_low_pct = $&unit_error_low_pct"
 let err = abs(iunit/iunit_na - 1)
 meas tran settle_abs when err=0.005 fall=last
 let settle_us = (settle_abs - 1u)*1e6

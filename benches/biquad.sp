@@ -10,7 +10,7 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 iref vdda iref 2u
 riref vdda iref 50meg
-xbias iref vgate vcasp pd pdb vdda 0 bias
+xbias iref vgate vcasp vcm pd pdb vdda 0 bias
 
 vb0 b0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -25,8 +25,10 @@ rinp sp inp 1k
 rinn sn inn 1k
 xfilter inp inn outp outn vcm vgate vcasp pd pdb b0 b1 b2 b3 b4 b5 vdda 0 biquad
 * ADC sampling capacitors
-xadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xadcp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 .control
 op

@@ -31,8 +31,10 @@ rinn sn inn 1k
 
 * device under test, ADC sampling capacitors as load
 xdut inp inn outp outn vcm iref clk en pd code0 code1 code2 code3 code4 code5 lock vdda 0 vccd 0 cobtune
-xadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xadcp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 .control
 save v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.rst) v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn) v(vccd)
@@ -77,7 +79,7 @@ echo "replica_f0_khz = $&replica_f0_khz"
 let trial = (v(xdut.rep0) gt half) + 2*(v(xdut.rep1) gt half) + 4*(v(xdut.rep2) gt half) + 8*(v(xdut.rep3) gt half) + 16*(v(xdut.rep4) gt half) + 32*(v(xdut.rep5) gt half)
 meas tran replica_code find trial at=tlast
 
-* mismatch draw of a few devices, compared with the response deck
-print @m.xdut.xfilter.xinta.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xcalibrator.xreplica.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xfilter.xintb.xgm.xu5.msky130_fd_pr__nfet_01v8[delvto]
+* mismatch draw of schematic devices, compared with the response deck
+print @m.xdut.xfilter.xgmfb.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xfilter.xgmq.xpair2.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xfilter.xgmq.xu5.msky130_fd_pr__nfet_01v8[delvto]
 .endc
 .end

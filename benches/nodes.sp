@@ -11,7 +11,7 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 iref vdda iref 2u
 riref vdda iref 50meg
-xbias iref vgate vcasp pd pdb vdda 0 bias
+xbias iref vgate vcasp vcm pd pdb vdda 0 bias
 vb0 b0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -21,8 +21,10 @@ vb5 b5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
 * filter with its inputs at vcm and the ADC capacitors at the output
 xfilter vcm vcm outp outn vcm vgate vcasp pd pdb b0 b1 b2 b3 b4 b5 vdda 0 biquad
-xadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xadcp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * replica held in its phase-A integrate state, inputs parked so that its operating point is defined
 vlow low 0 0

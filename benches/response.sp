@@ -22,13 +22,15 @@ rinp sp inp 1k
 rinn sn inn 1k
 
 xdut inp inn outp outn vcm iref clk en pd code0 code1 code2 code3 code4 code5 lock vdda 0 vccd 0 cobtune
-xadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xadcp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 .control
-* mismatch draw of a few devices, compared with the calibration deck
+* mismatch draw of schematic devices, compared with the calibration deck
 op
-print @m.xdut.xfilter.xinta.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xcalibrator.xreplica.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xfilter.xintb.xgm.xu5.msky130_fd_pr__nfet_01v8[delvto]
+print @m.xdut.xfilter.xgmfb.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xfilter.xgmq.xpair2.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xfilter.xgmq.xu5.msky130_fd_pr__nfet_01v8[delvto]
 let held_code = (v(code0) gt 0.9) + 2*(v(code1) gt 0.9) + 4*(v(code2) gt 0.9) + 8*(v(code3) gt 0.9) + 16*(v(code4) gt 0.9) + 32*(v(code5) gt 0.9)
 echo "held_code = $&held_code"
 

@@ -9,7 +9,7 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 iref vdda iref 2u
 riref vdda iref 50meg
-xbias iref vgate vcasp pd pdb vdda 0 bias
+xbias iref vgate vcasp vcm pd pdb vdda 0 bias
 
 * code bits
 vb0 b0 0 {vdd*(floor(code/1)-2*floor(code/2))}
@@ -28,11 +28,11 @@ rinn sn inn 1k
 * outputs held at vcm, current read in the sources
 voutp outp 0 0.9
 voutn outn 0 0.9
-xdut inp inn outp outn outp outn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda 0 transconductor
+xdut inp inn outp outn outp outn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor
 
 * loaded node with two transconductors and their own CMFB loops, as at the filter output
-xnode vcm vcm np nn np nn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda 0 transconductor fingers=5
-xdamp nn np np nn np nn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda 0 transconductor fingers=7
+xnode vcm vcm np nn np nn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor fingers=5
+xdamp nn np np nn np nn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor fingers=7
 xcnp np 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcnn nn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 

@@ -7,8 +7,13 @@ vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
 vcm vcmsrc 0 0.9
 rvcm vcmsrc vcm 1k
-iref vdda iref pwl(0 0 {tpd} 0 {tpd+2n} 2u)
-riref vdda iref 50meg
+* reference as a PMOS mirror on its own supply, left on for the first part of power-down
+* Its output current is measured at the pin, so the IP's draw counts what it sinks from the reference.
+vrefsup refsup 0 {vdd}
+xrefdiode refg refg refsup refsup sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=46.32 ps=46.32
+xrefout irefout refg refsup refsup sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=46.32 ps=46.32
+irefset refg 0 pwl(0 2u {0.4*tpd} 2u {0.4*tpd+2n} 0 {tpd} 0 {tpd+2n} 2u)
+viref irefout iref 0
 vclk clksrc 0 pulse(0 {vccd} 20n 1n 1n 30.25n 62.5n)
 rclk clksrc clk 1k
 ven ensrc 0 pwl(0 0 {ten} 0 {ten+1n} {vccd})
@@ -23,8 +28,10 @@ rinp sp inp 1k
 rinn sn inn 1k
 
 xdut inp inn outp outn vcm iref clk en pd code0 code1 code2 code3 code4 code5 lock vdda 0 vccd 0 cobtune
-xadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xadcp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * integrating nodes start at the rails, so the clamps must bring them to vcm
 .ic v(xdut.xfilter.n1p)=0 v(xdut.xfilter.n1n)={vdd} v(outp)=0 v(outn)={vdd}
@@ -33,9 +40,9 @@ xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 .tran 1n {ten+20u} 0 4n
 
 .control
-save v(lock) v(outp) v(outn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vccd) v(en) v(pd) v(xdut.strobe) i(vdda)
+save v(lock) v(outp) v(outn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vccd) v(en) v(pd) v(xdut.strobe) i(vdda) i(viref)
 save v(xdut.xfilter.n1p) v(xdut.xfilter.n1n) v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn)
-save @m.xdut.xcalibrator.xreplica.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcalibrator.xreplica.xgm.xpair2.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xfilter.xgmfb.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xfilter.xgmfb.xpair2.msky130_fd_pr__nfet_01v8_lvt[id]
 run
 
 * edges and end of the record
@@ -55,8 +62,15 @@ let clamp = clamp + abs(v(xdut.xcalibrator.cp) - 0.9) + abs(v(xdut.xcalibrator.c
 let clamp_mv = clamp*1e3
 meas tran clamp_sum_mv find clamp_mv at=tclamp
 
-* power-down and active supply current
-meas tran ipd_avg avg i(vdda) from=0.2u to=tpd_end
+* power-down and active supply current, with the reference's current into the pin
+let idraw = -i(vdda) + i(viref)
+let tref_on = 0.1*tpd
+let tref_off = 0.35*tpd
+let tpd_start = 0.5*tpd
+meas tran ipd_on avg idraw from=tref_on to=tref_off
+let ipd_iref_on_ua = ipd_on*1e6
+echo "ipd_iref_on_ua = $&ipd_iref_on_ua"
+meas tran ipd_avg avg i(vdda) from=tpd_start to=tpd_end
 meas tran iact_avg avg i(vdda) from=tlate to=tend
 let ipd_ua = -ipd_avg*1e6
 let iactive_ua = -iact_avg*1e6
@@ -89,8 +103,9 @@ echo "settle_us = $&settle_us"
 let cm = abs((v(outp) + v(outn))/2 - 0.9)*1e3
 meas tran cm_error_mv find cm at=tread
 
-* replica tail at the first strobe
+* tail at code 32 at the first strobe
+* gm_fb stays schematic and runs the replica's first trial code, so its pair stands in for the drawn replica's
 meas tran tstrobe when v(xdut.strobe)=0.9 rise=1
-let itail = (@m.xdut.xcalibrator.xreplica.xgm.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xcalibrator.xreplica.xgm.xpair2.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
+let itail = (@m.xdut.xfilter.xgmfb.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xfilter.xgmfb.xpair2.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
 meas tran itail_first_ua find itail at=tstrobe
 .endc

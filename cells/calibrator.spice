@@ -20,8 +20,8 @@ Xholdp sc rip hold holdb vdda vssa tgate
 Xholdn sc rin hold holdb vdda vssa tgate
 
 * replica integrator
-* half a unit less in the fixed part, so the bisection floor is the nearest code of the filter
-Xreplica rip rin rop ron cp cn vcm vgate vcasp r0 r1 r2 r3 r4 r5 vdda vssa integrator trim=0.5
+* full low leaves half a unit out of the fixed part, so the bisection floor is the nearest code of the filter
+Xreplica rip rin rop ron cp cn rop ron vcm vgate vcasp r0 r1 r2 r3 r4 r5 vssa vdda vssa integrator
 
 * output chopper
 Xoutap rop cp choa choab vdda vssa tgate
@@ -30,8 +30,10 @@ Xoutbp rop cn chob chobb vdda vssa tgate
 Xoutbn ron cp chob chobb vdda vssa tgate
 
 * balance to the filter's nodes, 2 pF and 12 dummy fingers
-Xbalp cp vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-Xbaln cn vssa sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+Xbalp1 cp vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xbalp2 cp vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xbaln1 cn vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xbaln2 cn vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 Xdummy cp cn vgate vdda vssa dummy_pair fingers=12
 
 * reset short

@@ -11,7 +11,7 @@ Xcontrol clk en pd cmp code0 code1 code2 code3 code4 code5 rep0 rep1 rep2 rep3 r
 + rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe lock pda pdab vccd vssd control
 
 * gate line and cascode bias
-Xbias iref vgate vcasp pda pdab vdda vssa bias
+Xbias iref vgate vcasp vcm pda pdab vdda vssa bias
 
 * filter
 Xfilter inp inn outp outn vcm vgate vcasp pda pdab code0 code1 code2 code3 code4 code5 vdda vssa biquad

@@ -1,34 +1,36 @@
 * cobtune transconductor
-.subckt transconductor inp inn outp outn sensep sensen vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vssa fingers=5 trim=1
+.subckt transconductor inp inn outp outn sensep sensen vcm vgate vcasp b0 b1 b2 b3 b4 b5 full vdda vssa fingers=5 unit=1.15
 
 * input pair
 * long L puts the pair near 0.2 V overdrive, so gm is 9 to 10 uS at 1 to 1.2 uA a side
 Xpair1 outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w={fingers} l=20 nf={fingers} ad={0.29*fingers} as={0.29*fingers} pd={2.58*fingers} ps={2.58*fingers}
 Xpair2 outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w={fingers} l=20 nf={fingers} ad={0.29*fingers} as={0.29*fingers} pd={2.58*fingers} ps={2.58*fingers}
-Cw_tail tail vssa 5f
 
-* tail DAC, fixed part and trim unit
-* unit is w=1 l=4 at 49 nA; fingers/5 scales every unit with the pair
+* tail DAC, fixed part and half unit
+* unit is one reference finger, w=1.15 l=4, so the lowest and highest needs of the corners land six codes from either end
+* fingers/5 scales every unit with the pair
 Xfix tail vdda fixd vssa sky130_fd_pr__nfet_01v8 w={10*fingers/5} l=0.15 nf=20 ad={2.9*fingers/5} as={2.9*fingers/5} pd={25.8*fingers/5} ps={25.8*fingers/5}
-Xfixu fixd vgate vssa vssa sky130_fd_pr__nfet_01v8 w={20*fingers/5} l=4 nf=20 ad={5.8*fingers/5} as={5.8*fingers/5} pd={51.6*fingers/5} ps={51.6*fingers/5}
-* trim=1 gives the main 21st unit, trim=0.5 the replica's half unit
-Xtrim tail vdda trimd vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xtrimu trimd vgate vssa vssa sky130_fd_pr__nfet_01v8 w={trim*fingers/5} l=4 nf=1 ad={0.29*trim*fingers/5} as={0.29*trim*fingers/5} pd={2*(trim*fingers/5+0.29)} ps={2*(trim*fingers/5+0.29)}
+Xfixu fixd vgate vssa vssa sky130_fd_pr__nfet_01v8 w={20*unit*fingers/5} l=4 nf=20 ad={20*0.29*unit*fingers/5} as={20*0.29*unit*fingers/5} pd={20*2*(unit*fingers/5+0.29)} ps={20*2*(unit*fingers/5+0.29)}
+Xhalf1 tail vdda half1d vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xhalf1u half1d vgate vssa vssa sky130_fd_pr__nfet_01v8 w={0.5*unit*fingers/5} l=4 nf=1 ad={0.145*unit*fingers/5} as={0.145*unit*fingers/5} pd={2*(0.5*unit*fingers/5+0.29)} ps={2*(0.5*unit*fingers/5+0.29)}
+* full high gives the filter's 21 units, low the replica's 20.5
+Xhalf2 tail full half2d vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xhalf2u half2d vgate vssa vssa sky130_fd_pr__nfet_01v8 w={0.5*unit*fingers/5} l=4 nf=1 ad={0.145*unit*fingers/5} as={0.145*unit*fingers/5} pd={2*(0.5*unit*fingers/5+0.29)} ps={2*(0.5*unit*fingers/5+0.29)}
 
 * tail DAC, switched bits
 * switch width follows the bit weight, so every unit sees the same drop
 Xs0 tail b0 d0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xu0 d0 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={1*fingers/5} l=4 nf=1 ad={0.29*fingers/5} as={0.29*fingers/5} pd={2*(fingers/5+0.29)} ps={2*(fingers/5+0.29)}
+Xu0 d0 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={1*unit*fingers/5} l=4 nf=1 ad={1*0.29*unit*fingers/5} as={1*0.29*unit*fingers/5} pd={1*2*(unit*fingers/5+0.29)} ps={1*2*(unit*fingers/5+0.29)}
 Xs1 tail b1 d1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
-Xu1 d1 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={2*fingers/5} l=4 nf=2 ad={0.58*fingers/5} as={0.58*fingers/5} pd={5.16*fingers/5} ps={5.16*fingers/5}
+Xu1 d1 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={2*unit*fingers/5} l=4 nf=2 ad={2*0.29*unit*fingers/5} as={2*0.29*unit*fingers/5} pd={2*2*(unit*fingers/5+0.29)} ps={2*2*(unit*fingers/5+0.29)}
 Xs2 tail b2 d2 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
-Xu2 d2 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={4*fingers/5} l=4 nf=4 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+Xu2 d2 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={4*unit*fingers/5} l=4 nf=4 ad={4*0.29*unit*fingers/5} as={4*0.29*unit*fingers/5} pd={4*2*(unit*fingers/5+0.29)} ps={4*2*(unit*fingers/5+0.29)}
 Xs3 tail b3 d3 vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=8 ad=1.16 as=1.16 pd=12.64 ps=12.64
-Xu3 d3 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={8*fingers/5} l=4 nf=8 ad={2.32*fingers/5} as={2.32*fingers/5} pd={20.64*fingers/5} ps={20.64*fingers/5}
+Xu3 d3 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={8*unit*fingers/5} l=4 nf=8 ad={8*0.29*unit*fingers/5} as={8*0.29*unit*fingers/5} pd={8*2*(unit*fingers/5+0.29)} ps={8*2*(unit*fingers/5+0.29)}
 Xs4 tail b4 d4 vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
-Xu4 d4 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={16*fingers/5} l=4 nf=16 ad={4.64*fingers/5} as={4.64*fingers/5} pd={41.28*fingers/5} ps={41.28*fingers/5}
+Xu4 d4 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={16*unit*fingers/5} l=4 nf=16 ad={16*0.29*unit*fingers/5} as={16*0.29*unit*fingers/5} pd={16*2*(unit*fingers/5+0.29)} ps={16*2*(unit*fingers/5+0.29)}
 Xs5 tail b5 d5 vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=32 ad=4.64 as=4.64 pd=50.56 ps=50.56
-Xu5 d5 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={32*fingers/5} l=4 nf=32 ad={9.28*fingers/5} as={9.28*fingers/5} pd={82.56*fingers/5} ps={82.56*fingers/5}
+Xu5 d5 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={32*unit*fingers/5} l=4 nf=32 ad={32*0.29*unit*fingers/5} as={32*0.29*unit*fingers/5} pd={32*2*(unit*fingers/5+0.29)} ps={32*2*(unit*fingers/5+0.29)}
 
 * cascoded PMOS loads
 * W/L of 1/2 keeps the load at 0.25 V overdrive, gm below the pair's
@@ -70,18 +72,18 @@ Xtailref vpe vpe vdda vdda sky130_fd_pr__pfet_01v8_lvt w={4*fingers/5} l=4 nf=2 
 * a copy of the pair at vcm holds the copy's units at the tail's Vds
 Xpaircopy vpe vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt w={2*fingers} l=20 nf={2*fingers} ad={0.58*fingers} as={0.58*fingers} pd={5.16*fingers} ps={5.16*fingers}
 Xcfix ctail vdda cfixd vssa sky130_fd_pr__nfet_01v8 w={10*fingers/5} l=0.15 nf=20 ad={2.9*fingers/5} as={2.9*fingers/5} pd={25.8*fingers/5} ps={25.8*fingers/5}
-Xcfixu cfixd vgate vssa vssa sky130_fd_pr__nfet_01v8 w={21*fingers/5} l=4 nf=21 ad={6.09*fingers/5} as={6.09*fingers/5} pd={54.18*fingers/5} ps={54.18*fingers/5}
+Xcfixu cfixd vgate vssa vssa sky130_fd_pr__nfet_01v8 w={21*unit*fingers/5} l=4 nf=21 ad={21*0.29*unit*fingers/5} as={21*0.29*unit*fingers/5} pd={21*2*(unit*fingers/5+0.29)} ps={21*2*(unit*fingers/5+0.29)}
 Xcs0 ctail b0 c0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xcu0 c0 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={1*fingers/5} l=4 nf=1 ad={0.29*fingers/5} as={0.29*fingers/5} pd={2*(fingers/5+0.29)} ps={2*(fingers/5+0.29)}
+Xcu0 c0 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={1*unit*fingers/5} l=4 nf=1 ad={1*0.29*unit*fingers/5} as={1*0.29*unit*fingers/5} pd={1*2*(unit*fingers/5+0.29)} ps={1*2*(unit*fingers/5+0.29)}
 Xcs1 ctail b1 c1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
-Xcu1 c1 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={2*fingers/5} l=4 nf=2 ad={0.58*fingers/5} as={0.58*fingers/5} pd={5.16*fingers/5} ps={5.16*fingers/5}
+Xcu1 c1 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={2*unit*fingers/5} l=4 nf=2 ad={2*0.29*unit*fingers/5} as={2*0.29*unit*fingers/5} pd={2*2*(unit*fingers/5+0.29)} ps={2*2*(unit*fingers/5+0.29)}
 Xcs2 ctail b2 c2 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32
-Xcu2 c2 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={4*fingers/5} l=4 nf=4 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+Xcu2 c2 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={4*unit*fingers/5} l=4 nf=4 ad={4*0.29*unit*fingers/5} as={4*0.29*unit*fingers/5} pd={4*2*(unit*fingers/5+0.29)} ps={4*2*(unit*fingers/5+0.29)}
 Xcs3 ctail b3 c3 vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=8 ad=1.16 as=1.16 pd=12.64 ps=12.64
-Xcu3 c3 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={8*fingers/5} l=4 nf=8 ad={2.32*fingers/5} as={2.32*fingers/5} pd={20.64*fingers/5} ps={20.64*fingers/5}
+Xcu3 c3 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={8*unit*fingers/5} l=4 nf=8 ad={8*0.29*unit*fingers/5} as={8*0.29*unit*fingers/5} pd={8*2*(unit*fingers/5+0.29)} ps={8*2*(unit*fingers/5+0.29)}
 Xcs4 ctail b4 c4 vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=16 ad=2.32 as=2.32 pd=25.28 ps=25.28
-Xcu4 c4 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={16*fingers/5} l=4 nf=16 ad={4.64*fingers/5} as={4.64*fingers/5} pd={41.28*fingers/5} ps={41.28*fingers/5}
+Xcu4 c4 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={16*unit*fingers/5} l=4 nf=16 ad={16*0.29*unit*fingers/5} as={16*0.29*unit*fingers/5} pd={16*2*(unit*fingers/5+0.29)} ps={16*2*(unit*fingers/5+0.29)}
 Xcs5 ctail b5 c5 vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=32 ad=4.64 as=4.64 pd=50.56 ps=50.56
-Xcu5 c5 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={32*fingers/5} l=4 nf=32 ad={9.28*fingers/5} as={9.28*fingers/5} pd={82.56*fingers/5} ps={82.56*fingers/5}
+Xcu5 c5 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={32*unit*fingers/5} l=4 nf=32 ad={32*0.29*unit*fingers/5} as={32*0.29*unit*fingers/5} pd={32*2*(unit*fingers/5+0.29)} ps={32*2*(unit*fingers/5+0.29)}
 
 .ends transconductor
