@@ -33,9 +33,9 @@ Xs5 tail b5 d5 vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=32 ad=4.64 as=4.64 pd
 Xu5 d5 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={32*unit*fingers/5} l=4 nf=32 ad={32*0.29*unit*fingers/5} as={32*0.29*unit*fingers/5} pd={32*2*(unit*fingers/5+0.29)} ps={32*2*(unit*fingers/5+0.29)}
 
 * cascoded PMOS loads
-* W/L of 1/2 keeps the load at 0.25 V overdrive, gm below the pair's
-Xload1 loadn vpl vdda vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=8 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
-Xload2 loadp vpl vdda vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=8 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+* W/L of 1 keeps the loads out of triode at code 63 and the slow corner, gm still below the pair's
+Xload1 loadn vpl vdda vdda sky130_fd_pr__pfet_01v8 w={8*fingers/5} l=8 nf=2 ad={2.32*fingers/5} as={2.32*fingers/5} pd={18.32*fingers/5} ps={18.32*fingers/5}
+Xload2 loadp vpl vdda vdda sky130_fd_pr__pfet_01v8 w={8*fingers/5} l=8 nf=2 ad={2.32*fingers/5} as={2.32*fingers/5} pd={18.32*fingers/5} ps={18.32*fingers/5}
 Xcas1 outn vcasp loadn vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=1 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
 Xcas2 outp vcasp loadp vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=1 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
 
@@ -65,7 +65,7 @@ Xdiode2 errr errr vssa vssa sky130_fd_pr__nfet_01v8 w={2*fingers/5} l=4 nf=2 ad=
 Xmirror vpl errn vssa vssa sky130_fd_pr__nfet_01v8 w={2*fingers/5} l=4 nf=2 ad={0.58*fingers/5} as={0.58*fingers/5} pd={5.16*fingers/5} ps={5.16*fingers/5}
 * cascoded like the loads, so the reference sees their Vsd
 Xcasref vpl vcasp loadr vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=1 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
-Xloadref loadr vpl vdda vdda sky130_fd_pr__pfet_01v8 w={4*fingers/5} l=8 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
+Xloadref loadr vpl vdda vdda sky130_fd_pr__pfet_01v8 w={8*fingers/5} l=8 nf=2 ad={2.32*fingers/5} as={2.32*fingers/5} pd={18.32*fingers/5} ps={18.32*fingers/5}
 
 * error amplifier tail, a DAC copy of the tail
 Xtailref vpe vpe vdda vdda sky130_fd_pr__pfet_01v8_lvt w={4*fingers/5} l=4 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
