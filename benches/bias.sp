@@ -16,10 +16,10 @@ xbias iref vgate vcasp vcm pd pdb vdda 0 bias
 * gate line load, about 1700 unit gates
 xload lineload vgate 0 0 sky130_fd_pr__nfet_01v8 w=1700 l=4 nf=1700 ad=493 as=493 pd=4386 ps=4386
 vload lineload 0 0.3
-* copies of the tail's 20-unit fixed part at the high and low ends of its drain range
+* copies of the tail's 20-unit fixed part at the ends of its drain range, 0.15 to 0.25 V from code 58 to code 6
 * a one-finger probe would read the kit's corner shift of threshold, which grows as the total width falls
 xprobe probe vgate 0 0 sky130_fd_pr__nfet_01v8 w=23 l=4 nf=20 ad=6.67 as=6.67 pd=57.6 ps=57.6
-vprobe probe 0 0.3
+vprobe probe 0 0.25
 xprobelow probelow vgate 0 0 sky130_fd_pr__nfet_01v8 w=23 l=4 nf=20 ad=6.67 as=6.67 pd=57.6 ps=57.6
 vprobelow probelow 0 0.15
 * cascoded load at 1 uA, gate set by a diode

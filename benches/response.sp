@@ -2,7 +2,7 @@ cobtune response and noise at a held code
 .include ../cells/control_held.spice
 .include ../cells/cobtune.spice
 
-* the command bench appends held, the code that the calibration locked
+* the command bench appends held, the code that the calibration locked, and vicm, the input common mode
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
 vcm vcmsrc 0 0.9
@@ -15,7 +15,7 @@ vpd pd 0 0
 
 * differential input through 1 kOhm a side
 vdiff vd 0 dc 0 ac 1
-vic ic 0 0.9
+vic ic 0 {vicm}
 einp sp ic vd 0 0.5
 einn sn ic vd 0 -0.5
 rinp sp inp 1k

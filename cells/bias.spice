@@ -1,18 +1,17 @@
 * cobtune bias
-.subckt bias_driver iref line mirror vcm pd vdda vssa
+.subckt bias_driver iref line mirror vcm vdda vssa
 
 * reference diode, 35 DAC units of w=1.15 l=4
 Xref refd mirror vssa vssa sky130_fd_pr__nfet_01v8 w=40.25 l=4 nf=35 ad=11.67 as=11.67 pd=100.8 ps=100.8
 
 * pair copy on the reference drain
-* the same lvt finger at the pair's current density, gate at vcm, puts the reference at the DAC units' drain voltage
-Xrefcas iref vcm refd vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=20 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48
+* an lvt device at the pair's current density and W/L, gate at vcm, puts the reference at the DAC units' drain voltage
+* it is short, so its gate adds no slow pole to the driver loop
+Xrefcas iref vcm refd vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * beta helper onto the gate line
 * 100 units of helper bias keep the line's pole near 1 MHz under 40 pF of unit gates
-* the helper's drain opens in power-down, so iref left on there finds no path to ground
-Xhelpsw helpd pd vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-Xhelper helpd iref line vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+Xhelper vdda iref line vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
 Xhelpsink line line vssa vssa sky130_fd_pr__nfet_01v8 w=100 l=4 nf=100 ad=29 as=29 pd=258 ps=258
 
 * lead-lag on the reference node
@@ -24,8 +23,13 @@ Xlead lag vssa vssa sky130_fd_pr__res_high_po w=0.35 l=86
 
 .subckt bias iref vgate vcasp vcm pd pdb vdda vssa
 
+* reference input switch
+* it opens in power-down, so a reference left on finds no path to ground, while the node behind it is clamped
+Xisolaten iref pdb irefi vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xisolatep iref pd irefi vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * gate line driver
-Xdriver iref vgate vgate vcm pd vdda vssa bias_driver
+Xdriver irefi vgate vgate vcm vdda vssa bias_driver
 
 * cascode bias
 * long L diode sits about 0.25 V below the loads' gate drive
@@ -33,8 +37,8 @@ Xcasdiode vcasp vcasp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 nf=1 ad=0.29 as=
 Xcassink vcasp vgate vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=4 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 
 * power-down clamps
-* iref has no clamp, so a reference left on in power-down lifts the pin and draws nothing
 Xclampg vgate pd vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xclampr irefi pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xclampc vcasp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimate, the gate line runs to every block

@@ -84,3 +84,46 @@ simulated in every one of the bench's twenty transients as well. Once the preamp
 one subcircuit the stability bench could open, that copy moved there and out of the comparator bench,
 which now takes 20 s a corner and runs in the sign-off run.
 
+
+Tuning range ran out at the slow and hot crossing
+-------------------------------------------------
+At ss, 1.62 V, 85 C and high passives the replica locked at code 63 and the filter came out at 234.3 kHz,
+6.3% low. Two causes added up. The DAC's own geometric centre, (21 + code) units, was code 21 while the
+corners needed code 38 at tt, so most of the 4:1 range lay below what any corner used. The 40-unit
+reference diode also worked at about 1.2 V of drain behind its beta helper, while the DAC units sat at the
+tail's 0.1 to 0.3 V, so the units carried 1 to 14% less than the reference's share, most at the corner
+that needed the most.
+
+The reference's drain now sits below an lvt copy of the input pair's finger whose gate is at vcm, so it
+works at the units' drain voltage. The reference is 35 fingers of the DAC unit (w = 1.15 um, l = 4 um), so
+a unit carries 2 uA / 35. The unit was chosen from the crossings' needs, which span about 2.9:1 in tail
+current, so that the lowest (ff, -40 C) and the highest (ss, 85 C) land six codes from either end. A
+fixed-part copy in the ``bias`` bench follows the reference's share within 1% at tt.
+
+Note that the kit shifts a device's threshold at the process corners by an amount that grows as its total
+width falls (the ``delvto`` expression of nfet_01v8). A one-finger probe unit therefore reads 6% above the
+share at ff and 6% below at ss against the 35-finger reference, while a 20-finger copy reads within 1 to
+2%. The ``bias`` bench probes a copy of the tail's 20-unit fixed part for that reason.
+
+Loads in triode at code 63 after the range moved
+------------------------------------------------
+With the larger unit, code 63 carries 4.8 uA in the tail. At the slow corner the standard-Vt PMOS loads
+(W/L of 1/2) then needed 1.49 V of gate drive, their gate line sat at 0.13 V with the CMFB mirror in
+triode, and the loop lost control. The output common mode settled 53 mV low (``transconductor`` bench,
+``cm_mv_code63``). The loads are now W/L of 1, and the error is 12 mV. Noise at tt rose from 68 to
+72 uVrms.
+
+Reference current left on in power-down
+---------------------------------------
+When the MCU's reference stayed on while pd was high, the clamp on the iref pin sank its 2 uA to ground,
+and the power-down current at the fast corner came to 2.31 uA. Removing the clamp alone let the pin and
+the beta helper's gate float to the reference's supply, and at wake-up the gate line overshot to three
+times its final current and took 2.4 us to settle (``bias`` bench, tt). The pin now passes through an lvt
+transmission gate that opens with pd, and the node behind it keeps its clamp, so a reference left on
+finds no path to ground and the driver starts from the same state as before. The ``wake`` bench models
+the reference as a PMOS mirror on its own supply, left on for the first part of power-down, and
+``ipd_iref_on_ua`` counts both the analog supply current and the current sunk from the pin.
+
+The cascode that holds the reference at the units' drain voltage was first an lvt finger of the pair's
+own size (W/L = 6/20). Its gate capacitance put a slow pole on the reference drain, and the unit current
+crept by 0.6% for 5 us after the start-up. A short device at the same W/L (1.5/5) settles in 1.2 us.

@@ -99,6 +99,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--transient", type=Path, default=Path("benches/calibrated.sp"))
     parser.add_argument("--response", type=Path, default=Path("benches/response.sp"))
+    parser.add_argument("--input-cm", type=float, nargs="*", default=[], metavar="VOLTS",
+                        help="more response runs at the locked code at these input common modes")
     args = parser.parse_args(argv)
     try:
         root = Path.cwd()
@@ -117,12 +119,21 @@ def main(argv=None):
 
         # Respond at the held code
         held = [f".param held={int(code)}"]
-        text = simulate(compose(args.response, header, netlist, folder, root, held), folder, "response")
+        text = simulate(compose(args.response, header, netlist, folder, root, [*held, ".param vicm=0.9"]), folder, "response")
         response = figures(text, ["held_code", "f0_khz", "gain_f0_db", "peaking_db", "noise_uvrms"])
         if response["held_code"] != code:
             raise MeasureError(f"the response deck held code {response['held_code']:g}, not {code:g}")
         if draws(text) != first:
             raise MeasureError("the two decks drew different mismatch")
+
+        # Respond at other input common modes
+        for volts in args.input_cm:
+            name = f"cm{round(volts * 1000)}"
+            text = simulate(compose(args.response, header, netlist, folder, root, [*held, f".param vicm={volts}"]),
+                            folder, f"response_{name}")
+            shifted = figures(text, ["f0_khz", "gain_f0_db"])
+            response[f"f0_khz_{name}"] = shifted["f0_khz"]
+            response[f"gain_f0_db_{name}"] = shifted["gain_f0_db"]
     except MeasureError as error:
         print(f"calibrated: {error}", file=sys.stderr)
         return 1
