@@ -13,7 +13,7 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 iref vdda iref 2u
 riref vdda iref 50meg
-xbias iref vgate vcasp pd pdb vdda 0 bias
+xbias iref vgate vcasp vcm pd pdb vdda 0 bias
 vb0 b0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -23,8 +23,8 @@ vb5 b5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
 * CMFB loop, two transconductors on one loaded output node
 * the loop opens between the node and both sense inputs, and the AC drive is common mode
-xgm2 vcm vcm np nn sp sn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda 0 transconductor fingers=5
-xgmq nn np np nn sp sn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda 0 transconductor fingers=7
+xgm2 vcm vcm np nn sp sn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor fingers=5
+xgmq nn np np nn sp sn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor fingers=7
 xdumfb np nn vgate vdda 0 dummy_pair fingers=5
 xcp1 np 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcp2 np 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -41,7 +41,7 @@ vcminj cminj 0 dc 0 ac 1
 * gate-line driver loop, opened between the line and the reference diode's gate
 idrv vdda drvref 2u
 rdrv vdda drvref 50meg
-xdriver drvref line mirror vdda 0 bias_driver
+xdriver drvref line mirror vcm vdda 0 bias_driver
 xlineload lineload line 0 0 sky130_fd_pr__nfet_01v8 w=1700 l=4 nf=1700 ad=493 as=493 pd=4386 ps=4386
 vlineload lineload 0 0.3
 cw_line line 0 2p
@@ -77,9 +77,21 @@ vlinj linj 0 dc 0 ac 1
 
 .control
 set wr_singlescale
+save v(np) v(nn) v(sp) v(sn) v(line) v(mirror) v(azp) v(azn) v(prep) v(pren) v(lsc) v(lfb)
+
+* CMFB loop at the ends and middle of the code range
+foreach step 0 32 63
+alterparam code=$step
+reset
 ac dec 20 10 10g
 let cmfb = -(v(np) + v(nn))/(v(sp) + v(sn))
-wrdata loop_cmfb.txt cmfb
+wrdata loop_cmfb_c{$step}.txt cmfb
+end
+
+* other loops at code 32
+alterparam code=32
+reset
+ac dec 20 10 10g
 let driver = -v(line)/v(mirror)
 wrdata loop_driver.txt driver
 let preamp = -(v(azp) - v(azn))/(v(prep) - v(pren))

@@ -67,16 +67,25 @@ def test_thd_uneven_samples_fail(tmp_path, capsys):
     assert run(thd.main, [str(path), "--freq", "50e3", "--start", "20e-6", "--periods", "4"], capsys)[0] == 1
 
 
+def one_pole(frequency, gain, pole):
+    return gain / (1 + 1j * frequency / pole)
+
+
 def two_pole(frequency, gain, first, second, sign=1):
     s = 1j * frequency
     return sign * gain / ((1 + s / first) * (1 + s / second))
 
 
-def exact_margin(gain, first, second):
-    grid = np.logspace(0, 10, 200001)
-    loop = two_pole(grid, gain, first, second)
-    k = np.argmin(abs(abs(loop) - 1))
-    return 180 + math.degrees(np.angle(loop[k]))
+def two_pole_crossing(gain, first, second):
+    # Solve (1 + u/first^2)(1 + u/second^2) = gain^2 for u, the crossing frequency squared
+    a, b = first**2, second**2
+    u = np.roots([1 / (a * b), 1 / a + 1 / b, 1 - gain**2])
+    return math.sqrt(max(u.real))
+
+
+def two_pole_margin(gain, first, second):
+    crossing = two_pole_crossing(gain, first, second)
+    return 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
 
 
 def write_loop(folder, name, loop, frequency):
@@ -84,46 +93,88 @@ def write_loop(folder, name, loop, frequency):
     (folder / f"loop_{name}.txt").write_text("\n".join(lines) + "\n")
 
 
-def test_loop_margin_of_two_poles(tmp_path, capsys):
-    frequency = np.logspace(1, 9, 161)
-    write_loop(tmp_path, "a", two_pole(frequency, 1000, 1e3, 1e6), frequency)
-    code, out = run(loopgain.main, [str(tmp_path), "a"], capsys)
-    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+def loop_figures(folder, names, capsys):
+    code, out = run(loopgain.main, [str(folder), *names], capsys)
+    figures = {key: float(value) for key, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
+    return code, figures, out
+
+
+SWEEP = np.logspace(1, 9, 161)
+
+
+def test_loop_margin_of_one_pole(tmp_path, capsys):
+    write_loop(tmp_path, "a", one_pole(SWEEP, 1000, 1e3), SWEEP)
+    code, figures, _ = loop_figures(tmp_path, ["a"], capsys)
     assert code == 0
-    assert float(figures["a_pm_deg"]) == pytest.approx(exact_margin(1000, 1e3, 1e6), abs=0.5)
-    assert float(figures["a_ugf_mhz"]) == pytest.approx(0.786, rel=0.03)
+    assert figures["a_pm_deg"] == pytest.approx(180 - math.degrees(math.atan(math.sqrt(1000**2 - 1))), abs=0.2)
+    assert figures["a_ugf_mhz"] == pytest.approx(1.0, rel=0.01)
+    assert figures["phase_margin_deg"] == figures["a_pm_deg"]
+
+
+def test_loop_margin_of_two_poles(tmp_path, capsys):
+    write_loop(tmp_path, "a", two_pole(SWEEP, 1000, 1e3, 1e6), SWEEP)
+    code, figures, _ = loop_figures(tmp_path, ["a"], capsys)
+    assert code == 0
+    assert figures["a_pm_deg"] == pytest.approx(two_pole_margin(1000, 1e3, 1e6), abs=0.5)
+    assert figures["a_ugf_mhz"] == pytest.approx(two_pole_crossing(1000, 1e3, 1e6) / 1e6, rel=0.03)
 
 
 @pytest.mark.parametrize("order", [["wide", "narrow"], ["narrow", "wide"]])
 def test_loop_lowest_margin_in_either_order(tmp_path, capsys, order):
-    frequency = np.logspace(1, 9, 161)
-    write_loop(tmp_path, "wide", two_pole(frequency, 100, 1e3, 1e6), frequency)
-    write_loop(tmp_path, "narrow", two_pole(frequency, 10000, 1e3, 1e6), frequency)
-    code, out = run(loopgain.main, [str(tmp_path), *order], capsys)
-    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    write_loop(tmp_path, "wide", two_pole(SWEEP, 100, 1e3, 1e6), SWEEP)
+    write_loop(tmp_path, "narrow", two_pole(SWEEP, 10000, 1e3, 1e6), SWEEP)
+    code, figures, _ = loop_figures(tmp_path, order, capsys)
     assert code == 0
-    assert float(figures["phase_margin_deg"]) == pytest.approx(exact_margin(10000, 1e3, 1e6), abs=0.5)
-    assert float(figures["phase_margin_deg"]) < float(figures["wide_pm_deg"])
+    assert figures["phase_margin_deg"] == pytest.approx(two_pole_margin(10000, 1e3, 1e6), abs=0.5)
+    assert figures["phase_margin_deg"] < figures["wide_pm_deg"]
 
 
-def test_loop_positive_feedback_fails(tmp_path, capsys):
-    frequency = np.logspace(1, 9, 161)
-    write_loop(tmp_path, "a", two_pole(frequency, 1000, 1e3, 1e6, sign=-1), frequency)
-    assert run(loopgain.main, [str(tmp_path), "a"], capsys)[0] == 1
+def test_loop_positive_feedback_prints_a_missing_margin(tmp_path, capsys):
+    write_loop(tmp_path, "a", two_pole(SWEEP, 1000, 1e3, 1e6, sign=-1), SWEEP)
+    code, figures, out = loop_figures(tmp_path, ["a"], capsys)
+    assert code == 0
+    assert figures["phase_margin_deg"] < 45
+    assert figures["a_pm_deg"] == pytest.approx(two_pole_margin(1000, 1e3, 1e6) - 180, abs=0.5)
+    assert "sign is wrong" in out
 
 
-def test_loop_without_crossing_fails(tmp_path, capsys):
-    frequency = np.logspace(1, 4, 61)
-    write_loop(tmp_path, "a", two_pole(frequency, 1000, 1e3, 1e6), frequency)
-    assert run(loopgain.main, [str(tmp_path), "a"], capsys)[0] == 1
+@pytest.mark.parametrize("order", [["good", "wrong"], ["wrong", "good"]])
+def test_loop_wrong_sign_is_the_lowest_in_either_order(tmp_path, capsys, order):
+    write_loop(tmp_path, "good", one_pole(SWEEP, 1000, 1e3), SWEEP)
+    write_loop(tmp_path, "wrong", one_pole(SWEEP, -1000, 1e3), SWEEP)
+    code, figures, _ = loop_figures(tmp_path, order, capsys)
+    assert code == 0
+    assert figures["wrong_pm_deg"] == pytest.approx(-90, abs=0.2)
+    assert figures["phase_margin_deg"] == figures["wrong_pm_deg"]
+
+
+@pytest.mark.parametrize("gain, stop", [(0.5, 9), (1000, 4)], ids=["below_unity", "above_unity"])
+def test_loop_latched_prints_no_crossing(tmp_path, capsys, gain, stop):
+    frequency = np.logspace(1, stop, 61)
+    write_loop(tmp_path, "a", two_pole(frequency, gain, 1e3, 1e6), frequency)
+    code, figures, _ = loop_figures(tmp_path, ["a"], capsys)
+    assert code == 0
+    assert figures["a_pm_deg"] == -180 and figures["phase_margin_deg"] == -180
+    assert "a_ugf_mhz" not in figures
 
 
 def test_loop_missing_and_garbled_inputs_fail(tmp_path, capsys):
     assert run(loopgain.main, [str(tmp_path), "absent"], capsys)[0] == 1
+    (tmp_path / "loop_empty.txt").write_text("")
+    assert run(loopgain.main, [str(tmp_path), "empty"], capsys)[0] == 1
     (tmp_path / "loop_bad.txt").write_text("1 2 3\n4 5 x\n")
     assert run(loopgain.main, [str(tmp_path), "bad"], capsys)[0] == 1
     (tmp_path / "loop_short.txt").write_text("1 2\n3 4\n")
     assert run(loopgain.main, [str(tmp_path), "short"], capsys)[0] == 1
+    write_loop(tmp_path, "falling", one_pole(SWEEP, 1000, 1e3), SWEEP[::-1])
+    assert run(loopgain.main, [str(tmp_path), "falling"], capsys)[0] == 1
+
+
+def test_loop_garbled_after_a_good_one_fails(tmp_path, capsys):
+    write_loop(tmp_path, "good", one_pole(SWEEP, 1000, 1e3), SWEEP)
+    (tmp_path / "loop_bad.txt").write_text("1 2 3\n4 5 x\n")
+    code, figures, _ = loop_figures(tmp_path, ["good", "bad"], capsys)
+    assert code == 1 and "phase_margin_deg" not in figures
 
 
 def make_run(folder, name, start, stop):
