@@ -71,7 +71,7 @@ Xloadref loadr vpl vdda vdda sky130_fd_pr__pfet_01v8 w={8*fingers/5} l=8 nf=2 ad
 Xtailref vpe vpe vdda vdda sky130_fd_pr__pfet_01v8_lvt w={4*fingers/5} l=4 nf=2 ad={1.16*fingers/5} as={1.16*fingers/5} pd={10.32*fingers/5} ps={10.32*fingers/5}
 * a copy of the pair at vcm holds the copy's units at the tail's Vds
 Xpaircopy vpe vcm ctail vssa sky130_fd_pr__nfet_01v8_lvt w={2*fingers} l=20 nf={2*fingers} ad={0.58*fingers} as={0.58*fingers} pd={5.16*fingers} ps={5.16*fingers}
-Xcfix ctail vdda cfixd vssa sky130_fd_pr__nfet_01v8 w={10*fingers/5} l=0.15 nf=20 ad={2.9*fingers/5} as={2.9*fingers/5} pd={25.8*fingers/5} ps={25.8*fingers/5}
+Xcfix ctail vdda cfixd vssa sky130_fd_pr__nfet_01v8 w={10.5*fingers/5} l=0.15 nf=21 ad={3.045*fingers/5} as={3.045*fingers/5} pd={27.09*fingers/5} ps={27.09*fingers/5}
 Xcfixu cfixd vgate vssa vssa sky130_fd_pr__nfet_01v8 w={21*unit*fingers/5} l=4 nf=21 ad={21*0.29*unit*fingers/5} as={21*0.29*unit*fingers/5} pd={21*2*(unit*fingers/5+0.29)} ps={21*2*(unit*fingers/5+0.29)}
 Xcs0 ctail b0 c0 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xcu0 c0 vgate vssa vssa sky130_fd_pr__nfet_01v8 w={1*unit*fingers/5} l=4 nf=1 ad={1*0.29*unit*fingers/5} as={1*0.29*unit*fingers/5} pd={1*2*(unit*fingers/5+0.29)} ps={1*2*(unit*fingers/5+0.29)}
