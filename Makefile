@@ -6,9 +6,9 @@ CORNER ?= tt
 BENCHES := calibrated wake thd stability transconductor comparator
 DESIGN_BENCHES := bias biquad ladder control control_sequences nodes wake_early
 
-.PHONY: all rtl layout layout_png test tests signoff $(BENCHES) $(DESIGN_BENCHES) crossings mismatch offset clean
+.PHONY: all rtl layout extracted layout_png test tests signoff $(BENCHES) $(DESIGN_BENCHES) crossings mismatch offset clean
 
-all: rtl layout
+all: rtl layout extracted
 
 # Sequencer for the d_cosim runs
 rtl: build/rtl/cobtune_fsm.vvp
@@ -23,6 +23,13 @@ layout: build/gds/integrator.gds
 build/gds/integrator.gds: layout/integrator.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl < /dev/null
+
+# Extracted integrator with each bit's fingers merged, simulated in the whole-circuit benches
+extracted: build/extracted/integrator_merged.spice
+
+build/extracted/integrator_merged.spice: build/gds/integrator.gds scripts/merge_fingers.py
+	signoff extract signoff/integrator.toml integrator
+	python3 scripts/merge_fingers.py build/extracted/integrator.spice $@
 
 # Picture of the drawn integrator for the datasheet
 layout_png: layout

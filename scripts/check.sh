@@ -5,9 +5,9 @@ cd "$(dirname "${BASH_SOURCE[0]}")/.."
 start=$(date +%s)
 status=0
 
-# Build the sequencer
-echo "== building the sequencer"
-make -s rtl || exit 1
+# Build the sequencer and the drawn integrator
+echo "== building the sequencer and the drawn integrator"
+make -s rtl layout extracted || exit 1
 
 # Run the project's own tests
 echo "== own tests"
