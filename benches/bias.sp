@@ -18,9 +18,9 @@ xload lineload vgate 0 0 sky130_fd_pr__nfet_01v8 w=1700 l=4 nf=1700 ad=493 as=49
 vload lineload 0 0.3
 * copies of the tail's 20-unit fixed part at the ends of its drain range, 0.15 to 0.25 V from code 58 to code 6
 * a one-finger probe would read the kit's corner shift of threshold, which grows as the total width falls
-xprobe probe vgate 0 0 sky130_fd_pr__nfet_01v8 w=23 l=4 nf=20 ad=6.67 as=6.67 pd=57.6 ps=57.6
+xprobe probe vgate 0 0 sky130_fd_pr__nfet_01v8 w=26 l=4 nf=20 ad=7.54 as=7.54 pd=63.6 ps=63.6
 vprobe probe 0 0.25
-xprobelow probelow vgate 0 0 sky130_fd_pr__nfet_01v8 w=23 l=4 nf=20 ad=6.67 as=6.67 pd=57.6 ps=57.6
+xprobelow probelow vgate 0 0 sky130_fd_pr__nfet_01v8 w=26 l=4 nf=20 ad=7.54 as=7.54 pd=63.6 ps=63.6
 vprobelow probelow 0 0.15
 * cascoded load at 1 uA, gate set by a diode
 xldiode ldg ldg vtest vtest sky130_fd_pr__pfet_01v8 w=4 l=8 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
@@ -36,9 +36,9 @@ let iunit = -i(vprobe)*1e9/20
 meas tran iunit_na find iunit at=7.9u
 let iunitlow = -i(vprobelow)*1e9/20
 meas tran iunit_low_na find iunitlow at=7.9u
-* error against the reference's share, 2 uA over 35 units
-let unit_error_pct = (iunit_na/(2000/35) - 1)*100
-let unit_error_low_pct = (iunit_low_na/(2000/35) - 1)*100
+* error against the reference's share, 2 uA over 31 units
+let unit_error_pct = (iunit_na/(2000/31) - 1)*100
+let unit_error_low_pct = (iunit_low_na/(2000/31) - 1)*100
 echo "unit_error_pct = $&unit_error_pct"
 echo "unit_error_low_pct = $&unit_error_low_pct"
 let err = abs(iunit/iunit_na - 1)

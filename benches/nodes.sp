@@ -3,7 +3,7 @@ cobtune capacitance of the integrating nodes
 .include ../cells/calibrator.spice
 .include ../cells/bias.spice
 
-.param code=38
+.param code=32
 vdda vdda 0 {vdd}
 vcm vcmsrc 0 0.9
 rvcm vcmsrc vcm 1k

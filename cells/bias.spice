@@ -1,8 +1,8 @@
 * cobtune bias
 .subckt bias_driver iref line mirror vcm vdda vssa
 
-* reference diode, 35 DAC units of w=1.15 l=4
-Xref refd mirror vssa vssa sky130_fd_pr__nfet_01v8 w=40.25 l=4 nf=35 ad=11.67 as=11.67 pd=100.8 ps=100.8
+* reference diode, 31 DAC units of w=1.3 l=4
+Xref refd mirror vssa vssa sky130_fd_pr__nfet_01v8 w=40.3 l=4 nf=31 ad=11.69 as=11.69 pd=98.58 ps=98.58
 
 * pair copy on the reference drain
 * an lvt device at the pair's current density and W/L, gate at vcm, puts the reference at the DAC units' drain voltage

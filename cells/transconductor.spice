@@ -1,5 +1,5 @@
 * cobtune transconductor
-.subckt transconductor inp inn outp outn sensep sensen vcm vgate vcasp b0 b1 b2 b3 b4 b5 full vdda vssa fingers=5 unit=1.15
+.subckt transconductor inp inn outp outn sensep sensen vcm vgate vcasp b0 b1 b2 b3 b4 b5 full vdda vssa fingers=5 unit=1.3
 
 * input pair
 * long L puts the pair near 0.2 V overdrive, so gm is 9 to 10 uS at 1 to 1.2 uA a side
@@ -7,7 +7,7 @@ Xpair1 outn inp tail vssa sky130_fd_pr__nfet_01v8_lvt w={fingers} l=20 nf={finge
 Xpair2 outp inn tail vssa sky130_fd_pr__nfet_01v8_lvt w={fingers} l=20 nf={fingers} ad={0.29*fingers} as={0.29*fingers} pd={2.58*fingers} ps={2.58*fingers}
 
 * tail DAC, fixed part and half unit
-* unit is one reference finger, w=1.15 l=4, so the lowest and highest needs of the corners land six codes from either end
+* unit is one reference finger, w=1.3 l=4, so the lowest and highest needs of the corners on the drawn cell land five codes from either end
 * fingers/5 scales every unit with the pair
 Xfix tail vdda fixd vssa sky130_fd_pr__nfet_01v8 w={10*fingers/5} l=0.15 nf=20 ad={2.9*fingers/5} as={2.9*fingers/5} pd={25.8*fingers/5} ps={25.8*fingers/5}
 Xfixu fixd vgate vssa vssa sky130_fd_pr__nfet_01v8 w={20*unit*fingers/5} l=4 nf=20 ad={20*0.29*unit*fingers/5} as={20*0.29*unit*fingers/5} pd={20*2*(unit*fingers/5+0.29)} ps={20*2*(unit*fingers/5+0.29)}

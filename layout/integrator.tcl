@@ -2,7 +2,7 @@
 
 # Sizes of one finger
 set fingers 5
-set unit 1.15
+set unit 1.3
 set scale [expr {$fingers / 5.0}]
 set pair_l 20
 set unit_l 4
