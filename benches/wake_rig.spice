@@ -7,12 +7,12 @@ vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
 vcm vcmsrc 0 0.9
 rvcm vcmsrc vcm 1k
-* reference as a PMOS mirror on its own supply, left on for the first part of power-down
-* Its output current is measured at the pin, so the IP's draw counts what it sinks from the reference.
+* reference on its own supply, left on for the first part of power-down
+* Its 2 uA falls off within 0.1 V of its supply, as a real source's would, and the current into the pin is
+* measured, so the IP's draw counts what it sinks from the reference.
 vrefsup refsup 0 {vdd}
-xrefdiode refg refg refsup refsup sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=46.32 ps=46.32
-xrefout irefout refg refsup refsup sky130_fd_pr__pfet_01v8 w=20 l=2 nf=4 ad=5.8 as=5.8 pd=46.32 ps=46.32
-irefset refg 0 pwl(0 2u {0.4*tpd} 2u {0.4*tpd+2n} 0 {tpd} 0 {tpd+2n} 2u)
+vrefon refon 0 pwl(0 1 {0.4*tpd} 1 {0.4*tpd+2n} 0 {tpd} 0 {tpd+2n} 1)
+bref refsup irefout i = 2u*(1 - exp(-max(v(refsup) - v(irefout), 0)/0.02))*v(refon)
 viref irefout iref 0
 vclk clksrc 0 pulse(0 {vccd} 20n 1n 1n 30.25n 62.5n)
 rclk clksrc clk 1k

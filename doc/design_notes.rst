@@ -121,7 +121,8 @@ the beta helper's gate float to the reference's supply, and at wake-up the gate 
 times its final current and took 2.4 us to settle (``bias`` bench, tt). The pin now passes through an lvt
 transmission gate that opens with pd, and the node behind it keeps its clamp, so a reference left on
 finds no path to ground and the driver starts from the same state as before. The ``wake`` bench models
-the reference as a PMOS mirror on its own supply, left on for the first part of power-down, and
+the reference as a 2 uA source on its own supply that falls off within 0.1 V of it, left on for the first
+part of power-down, and
 ``ipd_iref_on_ua`` counts both the analog supply current and the current sunk from the pin.
 
 The cascode that holds the reference at the units' drain voltage was first an lvt finger of the pair's
