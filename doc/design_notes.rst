@@ -128,3 +128,44 @@ part of power-down, and
 The cascode that holds the reference at the units' drain voltage was first an lvt finger of the pair's
 own size (W/L = 6/20). Its gate capacitance put a slow pole on the reference drain, and the unit current
 crept by 0.6% for 5 us after the start-up. A short device at the same W/L (1.5/5) settles in 1.2 us.
+
+Range ran out again on the drawn integrator
+-------------------------------------------
+With the extracted integrator in the whole circuit every corner locked about six codes higher, and the
+slow_hot corner locked at code 63 with f0 at 241.2 kHz. The drawn cell adds about 0.2 pF a side at the MIM
+tops (their straps and fringe to the substrate) and 0.1 pF at the pair's inputs, so every integrating
+node carries 5% more than the schematic's and the corners need about 10% more tail current. The DAC unit
+is now 1.3 um wide on a 31-finger reference, which puts ff at -40 C on code 6 and slow_hot on code 58.
+
+Replica charge at the output chopper
+------------------------------------
+An earlier draft of the layout tied the input pair's end dummies to the outputs, which left about 0.2 pF
+of gate on each transconductor output. In the filter that is part of the node, but in the replica the
+outputs sit on the near side of the output chopper, so that charge reverses at the chop and the replica
+loses about 2 C / C_node of its midpoint voltage. The filter then came out at 253 kHz at tt. A schematic
+run with 30 fF between the replica outputs and 15 fF from each to ground moved f0 from 249.1 to
+254.4 kHz, which shows the size of the effect. The drawn cell ties its dummies to vssa, and its outputs
+carry about 60 fF each, mostly their coupling to each other.
+
+Fingers extracted one by one
+----------------------------
+Magic extracts every finger as its own device, 493 of them in one integrator against 56 in the schematic.
+With three drawn integrators in the whole circuit, one ``calibrated`` run at tt took 4 min 31 s against
+70 s. ``scripts/merge_fingers.py`` merges the parallel fingers of each bit into one device of nf fingers
+and keeps every extracted capacitor, and the whole-circuit configuration takes that netlist through its
+``extracted`` key, which signoff matches against the schematic.
+
+Comparator decides early after the far plates switch
+----------------------------------------------------
+At tt with low passives (``make crossings``) the replica locked at code 15 and f0 came out at 239.9 kHz.
+The trial at code 16 read 3.8% below the threshold, yet the comparator called it fast, after a first
+trial that had read 15% above it. One cause was found by reading the timing. When the auto-zero ends, the
+far plates of the preamp's input capacitors switch from the threshold taps to the replica about 30 ns
+after the reset short has opened, so the charge that they carry lands on the integrating nodes. That
+gives the replica a head start of about C_in / C_node of the threshold (0.1 pF against 7.8 pF, an
+estimate of 1.3%), in the direction that pulls every corner's f0 low. It does not explain all of the
+3.8%, and the rest, possibly memory of the first trial's large overdrive, has not been traced. The fix
+planned for the charge is to end the auto-zero one clock cycle before the short opens, so that the far
+plates move while the replica is still shorted. That needs its own sequencer output and buffer, and it
+is not built yet. Every corner and crossing is within the 5% limit today, the worst being this one at
+-4.1%.

@@ -3,11 +3,17 @@ Design review
 
 Before any design work the plan was read and its cases worked by hand calculation, and a second reading of
 the plan against the specification added cases SR1 to SR5. Rows F1 to F5 are faults found while the first
-transistor cut was simulated. Each row gives the failing case, its severity, the fix, and the run that
-covers it with the result of the latest run. Run R1 is ``signoff run signoff/cobtune.toml`` on the
-schematic, as ``make test`` started it in a clean clone on commit e4a9fca. Repeated on commit 2db2890 it
-gave the same figures. Bench names refer to
-``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as tt / slow / fast unless a corner is named.
+transistor cut was simulated. Rows DR10 to DR15 come from the reading of the plan for the drawn integrator
+and the model, rows C1 to C3 from the runs that opened the corner work, and rows F6 to F10 are faults found
+during that work. Each row gives the failing case, its severity, the fix, and the run that covers it with
+the result of the latest run.
+
+Run R4 is ``bash .ci/run`` (``make test``) in a clean clone on commit 773f610, with the extracted
+integrator in every whole-circuit bench: ``signoff run`` on ``signoff/cobtune.toml`` and
+``signoff/integrator.toml``. R5 is ``make crossings`` on commit 1514647, R6 is ``make mismatch`` (30
+samples at tt) on commit e4a459c, and R7 is ``make offset`` and the design bench ``input_cm`` on commit
+773f610. The circuit is the same in all four. Bench names refer to ``signoff/cobtune.toml`` and
+``benches/design.toml``. Figures are given as tt / slow / fast / slow_hot unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -22,66 +28,74 @@ gave the same figures. Bench names refer to
      - A 100 mV step compresses the replica pair's large-signal gm by 3 to 11%, so the bisection balances
        a compressed gm and f0 reads high.
      - high
-     - Step of 14 ladder units (37 / 44 / 35 mV), threshold 22 units.
-     - ``transconductor``: ``compression40_pct`` 1.4 / 1.9 / 1.2, ``compression100_pct`` 8.5 / 11.5 / 7.3
-       (worst of codes 0, 32, 63). ``calibrated`` without mismatch (R1): 248.1 / 250.5 / 246.9 kHz. Met.
+     - Step of 14 ladder units (40 / 46 / 35 / 46 mV), threshold 22 units.
+     - ``transconductor`` (R4): ``compression40_pct`` 0.94 / 1.28 / 0.80 / 0.72, ``compression100_pct``
+       5.9 / 8.0 / 5.0 / 4.5 (worst of codes 0, 32, 63). ``calibrated`` without mismatch (R4): 247.1 /
+       250.6 / 248.0 / 247.4 kHz. Met.
    * - DR2
      - Pair and load mismatch give about 3% of f0 at 3 sigma, so most 8-sample seeds fail.
      - high
      - Replica chopped at mid-window, comparator preamp auto-zeroed.
-     - ``calibrated`` (R1), row f0_mismatch, 8 samples at tt: 246.0 to 249.5 kHz. Met. The run with a
-       deliberate 2 mV offset in series with the replica input belongs to the mismatch work that comes
-       next and has not been run.
+     - ``calibrated`` (R4), row f0_mismatch, 8 samples at tt: 246.5 to 249.0 kHz. ``make mismatch`` (R6),
+       30 samples: 245.8 to 251.9 kHz, mean 247.7, sigma 1.34 kHz. ``make offset`` (R7), 2 mV in series
+       with the replica's input: code 25 and 247.06 kHz for 0, +2 and -2 mV, the replica's own f0 moving
+       by 0.06%. Met.
    * - DR3
      - Node 2 drives 12 input fingers and node 1 only 5, so f0 falls about 2% and Q rises.
      - high
      - 7 biased dummy fingers on node 1 and 12 on the replica. The comparator sees the replica through its
        switched input capacitors.
-     - ``calibrated`` (R1): ``replica_f0_khz`` from the replica's ramp in its last trial 247.6 / 246.3 /
-       244.9 kHz against ``f0_khz`` 248.1 / 250.5 / 246.9 kHz, the last trial being one code above or at
-       the locked code. ``nodes`` (``make nodes``, tt, code 38): 7.33 pF on node 1, 7.07 pF on node 2 and
-       7.36 pF on the replica a side, so the replica carries 2.2% more than the filter's geometric mean,
-       which the bisection's rounding and DR1's compression partly offset. Met at every corner. Trimming
-       the replica's balance capacitor is left to the corner work.
+     - ``nodes`` (``make nodes``, tt, code 32, extracted integrator, R7's commit): 7.87 pF on node 1,
+       7.50 pF on node 2 and 7.80 pF on the replica a side, so the replica carries 1.6% more than the
+       filter's geometric mean (7.68 pF). Balancing it with 11 replica dummy fingers was run once at tt
+       and moved f0 from 247.1 to 244.4 kHz, further from 250 kHz, because another term (F10) already
+       pulls f0 low. The dummy stays at 12 fingers until F10 is fixed. f0 met at every corner (R4).
    * - DR4
      - Threshold and replica on input pairs at different common modes scale the threshold with the
        replica's CM error.
      - high
      - Single auto-zeroed preamp with the threshold stored on its input capacitors.
      - ``comparator``, in the sign-off run with the own rows comparator_cm and comparator_decides:
-       ``trip_cm_spread_pct`` 0.025 / 0.023 / 0.028 for the replica at vcm and vcm +/- 10 mV, systematic
-       ``offset_mv`` -0.023 / -0.039 / -0.102 (``make comparator`` at each corner, commit that added the
-       rows). Met (0.3%).
+       the replica at vcm and vcm +/- 10 mV, systematic
+       ``offset_mv`` -0.023 / -0.039 / -0.102 / -0.008 (R4), own rows comparator_cm and
+       comparator_decides: ``trip_cm_spread_pct`` 0.025 / 0.023 / 0.028 / 0.021. Met (0.3%). The
+       comparator bench does not cover the charge of F10.
    * - DR5
      - 2 uA of iref takes 2 to 5 us to charge the gate line, so the first trial runs on starved tails.
      - high
      - Beta-helper driver, 48-cycle wake phase.
-     - ``bias``: ``settle_us`` 1.16 / 1.30 / 1.31. ``wake`` (R1): ``itail_first_ua`` 2.38 / 2.32 / 2.40,
-       locked code 38 / 35 / 35, equal to ``wake_early``'s (``make wake_early``), where pd falls 20 us
-       before en. Met.
+     - ``bias`` (R7's commit): ``settle_us`` 1.24 / 1.35 / 1.25 at tt, slow and fast. At slow_hot the
+       unit current is within 0.2% of its final value 1.5 us after pd falls. ``wake`` (R4):
+       ``itail_first_ua`` 3.42 / 3.40 / 3.43 / 3.40 at code 32, locked code 26 / 22 / 24 / 59, equal to
+       ``wake_early``'s (``make wake_early``, pd falling 20 us before en) at tt (26). Met.
    * - DR6
      - Integrating nodes float to a rail in power-down and slew at wake-up.
      - high
      - pd clamps every integrating node, the replica's too, to vcm.
-     - ``wake`` (R1), nodes started at 0 V and vdda: ``clamp_sum_mv``, the summed distance of six nodes
-       from vcm as pd falls, 0.21 / 0.63 / 0.14. Codes as in DR5. Met.
+     - ``wake`` (R4), nodes started at 0 V and vdda: ``clamp_sum_mv``, the summed distance of six nodes
+       from vcm as pd falls, 0.86 / 1.79 / 0.43 / 1.62 (own row, 5 mV). Met.
    * - DR7
      - At the slow corner the tail has 0.1 to 0.2 V, units leave saturation and gm follows the input
        common mode.
      - medium
-     - Planned: units and switches that hold the tail within 0.3% at 0.1 V.
-     - ``transconductor``: ``tail_cm_pct`` 1.9 / 2.6 / 1.5 over 0.85 to 0.95 V. Not met. It belongs to the
-       corner work that comes next.
+     - None in the tail. Only the input transconductor sees the input common mode, and f0 rests on gm_2,
+       gm_fb and the replica, whose inputs sit at vcm, so the movement is bounded by its effect on f0.
+     - ``transconductor`` (R4): ``tail_cm_pct`` 4.1 / 5.7 / 2.9 / 8.1 over 0.85 to 0.95 V, above the
+       plan's 0.3%. ``input_cm`` (R7), whole circuit at the locked code: f0 247.05 / 247.06 / 247.08 kHz
+       at tt and 247.66 / 247.44 / 247.33 kHz at slow_hot for 0.85 / 0.90 / 0.95 V, the gain at f0 within
+       0.03 dB. Bounded: f0 moves by 0.13% at most.
    * - DR8
      - A 1 kOhm reset short carries gm Vs and leaves 0.6% of the threshold at the release.
      - medium
      - The step is applied with the release, the inputs parked during reset. The short is four unit gates wide.
-     - ``calibrated`` (R1): ``release_mv``, worst of six releases, -0.012 / -0.004 / -0.012 mV. Met.
+     - ``calibrated`` (R4): ``release_mv``, worst of six releases, -0.004 / -0.004 / -0.003 / -0.001 mV
+       (own row reset_residue). Met.
    * - DR9
      - One instance per DAC unit adds 450 devices and pushes the THD run past 10 minutes.
      - medium
      - Each bit is one device of k fingers.
-     - ``make test`` prints the whole run time and the longest run: 307 s and 238 s (THD) in R1. Met.
+     - ``make test`` prints the whole run time and the longest run. R4: 442 s in all, 27.8 CPU minutes,
+       the longest run THD at 266 s. Met.
    * - SR1
      - pd cycled with en high leaves lock high with a stale code, and en before pd runs the trials unpowered.
      - high
@@ -97,13 +111,14 @@ gave the same figures. Bench names refer to
      - high
      - The error amplifier's tail is a DAC copy, and the loads mirror its diode, so the loads follow the
        code and the loop trims only the residue.
-     - ``transconductor``: ``cm_mv_code0`` and ``cm_mv_code63`` on a node with two transconductors,
-       1.7 and -4.7 mV at tt, -4.0 and -16.0 mV at slow, 9.5 and 3.1 mV at fast. Fixed (50 mV row).
+     - ``transconductor`` (R4): ``cm_mv_code0`` 1.7 / -3.5 / 9.3 / 0.9 and ``cm_mv_code63`` -5.1 /
+       -14.6 / 2.9 / -11.5 mV on a node with two transconductors. Fixed (own rows, 50 mV).
    * - SR4
      - The chop loses step integral in the ladder's RC and in the swapped output capacitance.
      - high
      - Ladder at 10 uA (286 Ohm units), and the inputs parked for one cycle at the chop (F3).
-     - ``ladder``: ``swap_loss_pct`` 0.39 / 0.41 / 0.37 a swap. ``calibrated``: f0 within 1% at tt. Fixed.
+     - ``ladder`` (R5, crossings): ``swap_loss_pct`` 0.36 to 0.42 a swap. Fixed. The ladder now carries
+       11.4 uA, because the reference works at the units' drain voltage (C2).
    * - SR5
      - With vcm off in power-down the clamps hold the nodes at 0 V and the first trials run mid-slew.
      - medium
@@ -113,7 +128,7 @@ gave the same figures. Bench names refer to
      - The gate-line driver rang after pd fell (-6 degrees of margin).
      - high
      - Helper bias of 100 units and a lead-lag at the reference node.
-     - ``stability``: ``driver_pm_deg`` 67 / 74 / 59. Fixed.
+     - ``stability`` (R4): ``driver_pm_deg`` 64.1 / 71.4 / 56.1 / 66.6. Fixed.
    * - F2
      - The output chopper's phases overlapped and shorted the replica capacitors at the chop.
      - high
@@ -123,14 +138,112 @@ gave the same figures. Bench names refer to
      - The long replica pair's channel charge left through its drains at the chop, 4% of the threshold.
      - high
      - One parked cycle between the halves, outputs swapped as it ends.
-     - ``calibrated``: 258.5 kHz before, 248.1 kHz after at tt. Fixed.
+     - ``calibrated`` on the first schematic cut: 258.5 kHz before, 248.1 kHz after at tt. R4: 247.1 kHz. Fixed.
    * - F4
      - The reset short left 6 to 8 mV at the slow corner, so the replica read 8% fast.
      - high
      - Short four unit gates wide.
-     - ``calibrated`` at slow: code 32 and 243.6 kHz before, 250.3 kHz after. Fixed.
+     - ``calibrated`` at slow on the first schematic cut: code 32 and 243.6 kHz before, 250.3 kHz after. R4: 250.6 kHz. Fixed.
    * - F5
      - The CMFB's tail copy had 0.17 V at slow, and the output common mode fell 54 mV at code 63.
      - medium
      - lvt PMOS mirror for the error amplifier's tail.
-     - ``transconductor`` at slow: ``cm_mv_code63`` -16.0 mV. Fixed.
+     - ``transconductor`` at slow (R4): ``cm_mv_code63`` -14.6 mV, after F7. Fixed.
+   * - DR10
+     - With the integrator's layout key set, benches that probe devices inside it by schematic name fail
+       on the flat, renumbered extraction.
+     - high
+     - The mismatch draws compared between the two calibration decks are gm_fb's and gm_q's devices, and
+       the wake bench reads the tail at code 32 from gm_fb's pair, all of which stay schematic.
+     - ``calibrated`` and ``wake`` on the extracted integrator at every corner (R4). Met.
+   * - DR11
+     - The planted CMFB fault makes the loop positive feedback, and ``measure/loopgain.py`` exited with
+       no margin, which counts as no catch.
+     - high
+     - A wrong-sign loop prints 180 degrees plus its phase at the crossing, a latched one -180. Exit 1
+       stays for a missing or garbled record.
+     - ``tests/test_measure.py`` (positive-feedback and latched records). Fault run in R4: the swapped
+       error amplifier latches the loop and prints -180 degrees at every corner. Caught.
+   * - DR12
+     - The integrator's CMFB sense was tied to its outputs inside the cell, so no bench could open the
+       drawn cell's loop.
+     - high
+     - Sense ports on the drawn cell, tied to its outputs in biquad and to the replica's transconductor
+       outputs ahead of the chopper in calibrator.
+     - ``integrator_loop`` on the extracted cell (R4), lowest of codes 0, 32 and 63: 81.2 / 79.6 / 84.1
+       degrees at tt, slow and fast (locked row, 45). Met.
+   * - DR13
+     - A DAC fault in the schematic alone does not reach a drawn cell, and a layout fault does not reach a
+       GDS built before the patch.
+     - high
+     - The layout fault rebuilds the GDS (``build = "make layout"``). The DAC fault comes with the model.
+     - Fault run in R4: the open MIM top plate fails LVS (3 MIMs on topp in the layout, 2 in the
+       schematic). Caught. The DAC fault is not built yet.
+   * - DR14
+     - Magic extracts every finger as a device, about 500 in one integrator against 56.
+     - medium
+     - ``scripts/merge_fingers.py`` merges each bit's fingers and keeps every extracted capacitor, and the
+       whole-circuit configuration simulates that netlist through its ``extracted`` key.
+     - One ``calibrated`` run at tt took 4 min 31 s on Magic's netlist and 70 s on the merged one. R4:
+       442 s in all, 27.8 CPU minutes, THD the longest at 266 s. Met.
+   * - DR15
+     - The MIM generator draws at most 30 um a side, and the integrator's 31.6 um units would be clamped.
+     - medium
+     - Units of 22.4 um everywhere: four a side in the integrator, two in each balance and ADC capacitor.
+     - ``lvs`` of ``signoff/integrator.toml`` (R4). Met.
+   * - C1
+     - At ss, 1.62 V, 85 C and high passives the replica locked at code 63 and f0 came out 6.3% low.
+     - high
+     - The DAC unit and the reference were rescaled so that the range is centred on the corners' needs
+       (F6, F9), and the crossing is the fourth corner, slow_hot, of the sign-off configuration.
+     - R4: slow_hot locks at code 58 and lands at 247.4 kHz. R5: ff at -40 C locks at 6 (250.5 kHz), ff at
+       85 C and 1.62 V at 24 (247.3), tt with high passives at 35 (248.5), tt with low passives at 15
+       (239.9 kHz, see F10). Every corner and crossing locks five codes or more from either end. Met.
+   * - C2
+     - The reference diode worked at 1.2 V of drain while the DAC units sat at 0.1 to 0.3 V, so the units
+       carried 1 to 14% less than the reference's share.
+     - high
+     - An lvt device at the pair's current density, gate at vcm, holds the reference's drain at the units'
+       drain voltage.
+     - ``bias`` (R7's commit): a 20-unit copy of the fixed part reads +1.4 / +1.7 / +1.3 / +1.7% of the
+       share at 0.25 V and -0.4 / -0.3 / -0.6 / -0.2% at 0.15 V. R5 crossings: -0.9 to +1.5%. Met (2%).
+   * - C3
+     - A reference left on while pd is high drew 2.31 uA through the iref clamp at the fast corner.
+     - medium
+     - The iref pin passes through a transmission gate that opens with pd, with the clamp behind it.
+     - ``wake`` (R4), own row powerdown_iref_on: 0.91 uA at fast. Met (2 uA).
+   * - F6
+     - With the range centred on the schematic, the drawn cell's extra node capacitance put slow_hot back
+       at code 63 (241.2 kHz).
+     - high
+     - DAC unit of 1.3 um on a 31-finger reference.
+     - See C1. Fixed.
+   * - F7
+     - With the larger unit current, code 63 drove the standard-Vt loads into triode at the slow corner, and
+       the output common mode fell 53 mV.
+     - medium
+     - Loads of W/L 1 instead of 1/2.
+     - See F5. Fixed.
+   * - F8
+     - A long reference cascode (W/L 6/20) added a slow pole to the gate-line driver: 43.6 / 49.5 / 36.5
+       degrees, and a 0.6% creep of the unit current.
+     - high
+     - A short cascode at the same W/L (1.5/5).
+     - ``stability`` (R4): ``driver_pm_deg`` as in F1. Fixed.
+   * - F9
+     - An iref pin left floating in power-down lifted the beta helper's gate, and the gate line overshot to
+       three times its current at wake-up.
+     - medium
+     - The transmission gate of C3 with the clamp on the node behind it.
+     - ``bias`` (R7's commit): ``settle_us`` as in DR5. Fixed.
+   * - F10
+     - At tt with low passives the comparator called a trial fast with the replica 3.8% below the
+       threshold, and f0 came out at 239.9 kHz. One cause found by reading the timing: the far plates of the
+       preamp's input capacitors move from the threshold to the replica after the reset short has opened,
+       and their charge lands on the integrating nodes (estimated 1.3% of the threshold).
+     - medium
+     - Planned: end the auto-zero one clock cycle before the short opens. Needs a sequencer output. Not
+       built.
+     - R5: 239.9 kHz at tt with low passives, within the 5% limit. Open, with the rest of the 3.8% not
+       traced.
+

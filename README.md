@@ -33,40 +33,62 @@ between the two chopped halves, and the comparator tells whether it passed pi/2 
 
 ## Results
 
-All figures are from run R1, the whole `signoff run signoff/cobtune.toml` that `make test` starts, on the
-schematic with junction areas and estimated wire loads (no layout is drawn yet). tt is 1.8 V and 27 C,
-slow is ss at 1.62 V and -40 C with high passives, fast is ff at 1.98 V and 85 C with low passives.
+The whole-circuit figures are from run R4, `bash .ci/run` (`make test`) in a clean clone on commit 773f610,
+which runs `signoff run` on both configurations. Every whole-circuit bench simulates the drawn integrator as
+extracted by Magic with each bit's fingers merged (three instances: the filter's two and the replica), and
+the other blocks as schematics with junction areas and estimated wire loads. tt is 1.8 V and 27 C, slow is
+ss at 1.62 V and -40 C with high passives, fast is ff at 1.98 V and 85 C with low passives, and slow_hot is
+ss at 1.62 V and 85 C with high passives.
 
-| Figure | Limit | tt | slow | fast | Source |
-| --- | --- | --- | --- | --- | --- |
-| f0 after calibration, kHz | 237.5 to 262.5 | 248.1 | 250.5 | 246.9 | schematic |
-| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 246.0 to 249.5 | | | schematic |
-| locked code | | 38 | 35 | 35 | schematic |
-| gain at f0, dB | -4 to -2 | -2.98 | -2.97 | -2.95 | schematic |
-| peaking, dB | 0.5 at most | 0 | 0 | 0 | schematic |
-| wake time from enable, 100 mV in, us | 15 at most | 11.08 | 11.08 | 11.08 | schematic |
-| output common-mode error after wake-up, mV | 50 at most | 3.0 | 8.7 | 4.7 | schematic |
-| THD at 100 mVpp and 50 kHz, dBc | -40 at most (tt) | -49.9 | -46.1 (R2) | -51.1 (R2) | schematic |
-| input-referred noise, 1 Hz to 250 kHz, uVrms | 200 at most (tt) | 68.7 | 56.4 | 80.1 | schematic, .noise |
-| analog supply current after lock, uA | 150 at most (tt) | 86.9 | 82.0 | 86.5 | schematic |
-| analog power-down current, uA | 2 at most (fast) | 0.02 | 0.01 | 0.31 | schematic |
-| gm at code 63 over code 0 | 1.8 at least | 2.14 | 2.19 | 2.11 | schematic |
-| lowest phase margin of the feedback loops, deg | 45 at least | 58.1 | 58.3 | 58.1 | schematic |
-| output common mode at code 0 and 63, mV (own row) | +/-50 | 1.7, -4.7 | -4.0, -16.0 | 9.5, 3.1 | schematic |
-| replica residue at release, mV (own row) | +/-0.1 | -0.012 | -0.004 | -0.012 | schematic |
-| nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.21 | 0.63 | 0.14 | schematic |
-| comparator trip point over replica CM +/-10 mV, % (own row) | 0.3 at most | 0.025 (R3) | 0.023 (R3) | 0.028 (R3) | schematic |
-| model code and f0 against the transistors | 1 LSB, 2% | not built | | | model |
-| logic bench, reset test, flow slack | 0 failures, 0 ns | not built | | | |
+| Figure | Limit | tt | slow | fast | slow_hot | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| f0 after calibration, kHz | 237.5 to 262.5 | 247.1 | 250.6 | 248.0 | 247.4 | extracted integrator |
+| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 246.5 to 249.0 | | | | extracted integrator |
+| locked code | | 25 | 22 | 24 | 58 | extracted integrator |
+| gain at f0, dB | -4 to -2 | -2.95 | -3.03 | -2.86 | -3.01 | extracted integrator |
+| peaking, dB | 0.5 at most | 0 | 0 | 0 | 0 | extracted integrator |
+| wake time from enable, 100 mV in, us | 15 at most | 12.04 | 13.11 | 12.08 | 12.19 | extracted integrator |
+| output common-mode error after wake-up, mV | 50 at most | 2.1 | 7.1 | 5.7 | 11.3 | extracted integrator |
+| THD at 100 mVpp and 50 kHz, dBc | -40 at most (tt) | -51.6 | | | | extracted integrator |
+| input-referred noise, 1 Hz to 250 kHz, uVrms | 200 at most (tt) | 70.6 | 58.1 | 81.2 | 76.4 | extracted integrator, .noise |
+| analog supply current after lock, uA | 150 at most (tt) | 96.6 | 92.2 | 95.4 | 126.7 | extracted integrator |
+| analog power-down current, uA | 2 at most (fast) | 0.01 | 0.00 | 0.27 | 0.01 | extracted integrator |
+| power-down current with iref left on, uA (own row) | 2 at most (fast) | | | 0.91 | | extracted integrator |
+| gm at code 63 over code 0 | 1.8 at least | 2.04 | 2.09 | 2.00 | 1.96 | schematic transconductor |
+| lowest phase margin of the feedback loops, deg | 45 at least | 58.1 | 58.0 | 56.1 | 60.1 | schematic blocks |
+| CMFB margin of the drawn integrator, deg | 45 at least | 81.2 | 79.6 | 84.1 | | extracted integrator |
+| output common mode at code 0 and 63, mV (own row) | +/-50 | 1.7, -5.1 | -3.5, -14.6 | 9.3, 2.9 | 0.9, -11.5 | schematic transconductor |
+| replica residue at release, mV (own row) | +/-0.1 | -0.004 | -0.004 | -0.003 | -0.001 | extracted integrator |
+| nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.86 | 1.79 | 0.43 | 1.62 | extracted integrator |
+| comparator trip point over replica CM +/-10 mV, % (own row) | 0.3 at most | 0.025 | 0.023 | 0.028 | 0.021 | schematic comparator |
+| model code and f0 against the transistors | 1 LSB, 2% | not built | | | | model |
+| logic bench, reset test, flow slack | 0 failures, 0 ns | not built | | | | |
 
-R1: `signoff run signoff/cobtune.toml` through `make test` in a clean clone, 2026-12-22, on commit e4a9fca, on
-the schematic. R2: `make thd CORNER=slow` and `CORNER=fast` on commit e2f1b2d, for the corners that the
-THD row does not name. R3: `make comparator` at each
-corner, from the commit that put the comparator bench into the sign-off run. The same run repeated on commit 2db2890, after the netlists were tidied without a change of device or
-value, gave the same figures in 321 s. The whole R1 run took 307 s on 8 cores, and its longest run, THD, 238 s. Noise comes from `.noise` at the held code with the
-clocked parts idle after lock, since ngspice has no periodic noise analysis. Mismatch samples are drawn at
-tt with fixed seeds. Rows of the specification that are not built yet (the real-number model, the logic
-bench, the OpenROAD flow, the drawn integrator and the planted faults) are listed in `signoff/pending`.
+The drawn integrator (`signoff/integrator.toml`) passes DRC, LVS and extraction in R4, and measures
+293 x 398 um (117,160 um2). Its CMFB margin is the lowest over codes 0, 32 and 63. The whole R4 run took
+442 s on 8 cores and 27.8 CPU minutes, and its longest run, THD, 266 s. Noise comes from `.noise` at the
+held code with the clocked parts idle after lock, since ngspice has no periodic noise analysis, so it is an
+estimate. Mismatch samples are drawn at tt with fixed seeds.
+
+Outside CI, on the same circuit:
+
+- `make mismatch` (run R6, commit e4a459c), 30 samples at tt: f0 from 245.8 to 251.9 kHz, mean 247.7 kHz,
+  sigma 1.34 kHz, codes 25 to 27.
+- `make crossings` (run R5, commit 1514647): ff at -40 C locks at code 6 (250.5 kHz), ff at 85 C and
+  1.62 V at 24 (247.3 kHz), tt with high passives at 35 (248.5 kHz), and tt with low passives at 15
+  (239.9 kHz, 4.1% low). Every block bench met its figures there, the lowest loop margin being 56.0
+  degrees.
+- `make offset` (run R7, commit 773f610): 2 mV in series with the replica's input leaves the code at 25 and
+  f0 at 247.06 kHz for either sign.
+- The design bench `input_cm` (run R7): f0 moves by 0.13% at most for an input common mode of 0.85 to
+  0.95 V, at tt and at slow_hot.
+
+f0 sits 0.2 to 1.2% low at most corners and 4.1% low at tt with low passives. The comparator calls a trial
+fast a little early, partly because its input capacitors move from the threshold taps to the replica after
+the reset short has opened (doc/design_notes.rst, "Comparator decides early after the far plates switch").
+That fix is not built yet. The rows of the specification that are not built yet (the real-number model,
+the logic bench, the OpenROAD flow, two of the planted faults and the datasheet) are listed in
+`signoff/pending`.
 
 ## Using it
 
@@ -74,13 +96,19 @@ Run the main bench, calibration then response and noise at the locked code, at o
 
     make calibrated CORNER=tt
 
-Run the tests, which build the sequencer, run the project's own tests and then `signoff run` whole on each
-configuration in `signoff/`:
+Build the drawn integrator's GDS from its Magic script, and its extracted netlist with each bit's fingers
+merged, which the whole-circuit benches simulate:
+
+    make layout extracted
+
+Run the tests, which build the sequencer and the drawn integrator, run the project's own tests and then
+`signoff run` whole on each configuration in `signoff/`:
 
     make test
 
 The project needs the command `signoff`, the project's sign-off tool, on the PATH, with ngspice (with
-XSPICE and Icarus co-simulation), Icarus Verilog and the sky130A kit under `PDK_ROOT`. Only a last line of
+XSPICE and Icarus co-simulation), Icarus Verilog, Magic, netgen, KLayout and the sky130A kit under
+`PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the pending list. Python needs NumPy and pytest, which `.ci/run` installs from PyPI.
 
@@ -91,7 +119,7 @@ the pending list. Python needs NumPy and pytest, which `.ci/run` installs from P
 | inp, inn | in | differential input, common mode 0.9 V |
 | outp, outn | out | differential output to the ADC sampling capacitors (2 pF each) |
 | vcm | in | 0.9 V common-mode reference, gate load only. It must stay valid while pd is high, because the clamps hold every integrating node at vcm during power-down |
-| iref | in | 2 uA into the pin, starting as pd falls, off while pd is high |
+| iref | in | 2 uA into the pin, starting as pd falls. It may stay on while pd is high, when the pin is disconnected and draws no current. The pin sits at 1.21 V at the fast corner and 1.47 V at the slow one (`bias` bench), so at 1.62 V the source has 0.15 V of headroom |
 | clk | in | 16 MHz clock |
 | en | in | high starts a fresh calibration, low returns the sequencer to idle with lock low and the code held |
 | pd | in | high cuts every analog current, clamps the integrating nodes to vcm and counts as en low |
@@ -106,10 +134,14 @@ the pending list. Python needs NumPy and pytest, which `.ci/run` installs from P
 | --- | --- |
 | `cells/` | one SPICE subcircuit a block: the leaf cells transconductor, integrator, comparator, ladder and bias, the levels above them (biquad, calibrator, cobtune), and control with its two sequencer views |
 | `rtl/` | the calibration sequencer in SystemVerilog |
+| `layout/` | the Magic Tcl script of the drawn integrator |
 | `benches/` | ngspice decks, with `benches/design.toml` for the block benches used while designing and `benches/crossings.toml` for the crossings of the ranges |
 | `measure/` | scripts that turn simulation output into figures: THD, loop gain, the two-deck calibration bench, run times |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the whole circuit and of the drawn integrator, the locked limits and the pending list |
+| `scripts/` | the test run, the crossings sweep, the finger merge of the extracted netlist and the layout picture |
 | `tests/` | the project's own tests, with inputs written here in `tests/cases/` and outside files in `tests/fixtures/` |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the layout picture (`doc/integrator_layout.png`, made by `make layout_png`) |
 
-`make crossings` runs the block benches once at the crossings of the specification's ranges, outside CI.
+`make crossings` runs the block benches once at the crossings of the specification's ranges, `make mismatch`
+runs 30 mismatch samples of the calibration at tt, and `make offset` calibrates with 2 mV of offset at the
+replica's input, all outside CI.
