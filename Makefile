@@ -3,7 +3,7 @@
 SHELL := bash
 CONFIG := signoff/cobtune.toml
 CORNER ?= tt
-BENCHES := calibrated wake thd stability transconductor comparator
+BENCHES := calibrated wake thd stability transconductor comparator sweep agreement logic flow
 DESIGN_BENCHES := bias biquad ladder control control_sequences nodes wake_early
 
 .PHONY: all rtl layout extracted layout_png test tests signoff $(BENCHES) $(DESIGN_BENCHES) crossings mismatch offset clean

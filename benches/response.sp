@@ -43,6 +43,8 @@ meas ac dc_db find hdb at=1k
 meas ac f0 when ph=-90
 meas ac gain_f0 find hdb when ph=-90
 meas ac peak max hdb
+set wr_singlescale
+wrdata response_ac.txt hdb ph
 let f0_khz = f0/1e3
 let gain_f0_db = gain_f0 - dc_db
 let peaking_db = peak - dc_db

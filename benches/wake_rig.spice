@@ -108,4 +108,8 @@ meas tran cm_error_mv find cm at=tread
 meas tran tstrobe when v(xdut.strobe)=0.9 rise=1
 let itail = (@m.xdut.xfilter.xgmfb.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xfilter.xgmfb.xpair2.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
 meas tran itail_first_ua find itail at=tstrobe
+
+* differential output for the datasheet
+set wr_singlescale
+wrdata wake_out.txt vout v(lock)
 .endc

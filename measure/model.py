@@ -1,0 +1,151 @@
+"""The real-number model at one corner: its block figures from simulation, its code sweep and its calibration."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from measure import calibrated
+from measure.thd import MeasureError
+
+TABLES = ("gm_main", "gm_fb", "gm_damp", "lag_main", "lag_fb", "lag_damp", "g_main", "g_fb", "g_damp", "gm_rep", "g_rep")
+SCALARS = ("c_node1", "c_node2", "c_rep", "v_step")
+FIGURE = re.compile(r"^figure (\w+) (\d+) (\S+)\s*$")
+MODEL = ["rtl/model/cobtune_model.sv"]
+
+
+def figure_lines(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                value = float(match[3])
+            except ValueError:
+                raise MeasureError(f"unreadable figure: {line.strip()}") from None
+            found[(match[1], int(match[2]))] = value
+    return found
+
+
+def block_figures(text):
+    """Every table at all 64 codes and every scalar, from the block decks' logs; a gap is an error."""
+    found = figure_lines(text)
+    missing = [f"{name} {code}" for name in TABLES for code in range(64) if (name, code) not in found]
+    missing += [name for name in SCALARS if (name, 0) not in found]
+    if missing:
+        raise MeasureError(f"the block deck printed no {', '.join(missing[:4])}" + (" and more" if len(missing) > 4 else ""))
+    bad = [f"{name} {code}" for (name, code), value in found.items() if not value > 0 and not name.startswith("lag")]
+    if bad:
+        raise MeasureError(f"figures that are not positive: {', '.join(bad[:4])}")
+    return found
+
+
+def write_params(found, path):
+    lines = [f"{name} {code} {value:.9e}" for (name, code), value in sorted(found.items())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def reversals(f0):
+    """Codes whose f0 is not above the f0 of the code below."""
+    return [code for code in range(1, len(f0)) if not f0[code] > f0[code - 1]]
+
+
+def run_model(sources, top, params, folder, name):
+    """Build one model testbench in the run folder and run it; its log is returned."""
+    image = folder / f"{name}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), *sources],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise MeasureError(f"iverilog failed on {top}: {build.stderr.strip()[:300]}")
+    print(f"Running {name}", flush=True)
+    done = subprocess.run(["vvp", "-n", str(image), f"+params={params}"], capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    if done.returncode != 0 or "FATAL" in text.upper() or "ERROR" in text.upper():
+        raise MeasureError(f"{name} failed: {text.strip()[-300:]}")
+    return text
+
+
+def sweep_f0(text):
+    f0 = {}
+    for line in text.splitlines():
+        match = re.match(r"^f0 (\d+) (\S+)$", line.strip())
+        if match:
+            f0[int(match[1])] = float(match[2])
+    if sorted(f0) != list(range(64)):
+        raise MeasureError("the model sweep printed f0 for fewer than 64 codes")
+    return [f0[code] for code in range(64)]
+
+
+def model_lock(text):
+    code = re.search(r"^model_code (\d+)$", text, re.M)
+    f0 = re.search(r"^model_f0 (\S+)$", text, re.M)
+    if not code or not f0:
+        raise MeasureError("the model calibration printed no code or f0")
+    return int(code[1]), float(f0[1])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("task", choices=["sweep", "agreement"])
+    parser.add_argument("--nodes", type=Path, default=Path("benches/model_nodes.sp"))
+    parser.add_argument("--tables", type=Path, default=Path("benches/model_gm.sp"))
+    args = parser.parse_args(argv)
+    try:
+        root = Path.cwd()
+        try:
+            header, netlist, folder = (Path(os.environ[key]) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        except KeyError as missing:
+            raise MeasureError(f"{missing} is not set; run this through signoff") from None
+
+        # Simulate the nodes and the ladder, then the transconductors at every code
+        text = calibrated.simulate(calibrated.compose(args.nodes, header, netlist, folder, root), folder, "nodes")
+        calibrated.figures(text, [])
+        step = figure_lines(text)[("v_step", 0)]
+        more = calibrated.simulate(calibrated.compose(args.tables, header, netlist, folder, root, [f".param stepv={step:.6e}"]),
+                                   folder, "tables")
+        calibrated.figures(more, [])
+        params = folder / "model_params.txt"
+        write_params(block_figures(text + "\n" + more), params)
+
+        if args.task == "sweep":
+            # Sweep the model over the codes
+            log = run_model([str(root / source) for source in MODEL] + [str(root / "rtl/model/model_sweep_tb.sv")],
+                            "model_sweep_tb", params, folder, "sweep")
+            f0 = sweep_f0(log)
+            (folder / "f0_per_code.csv").write_text("code,f0_khz\n" + "".join(f"{code},{value / 1e3:.4f}\n" for code, value in enumerate(f0)))
+            found = reversals(f0)
+            print(f"f0_code0_khz = {f0[0] / 1e3:.4f}")
+            print(f"f0_code63_khz = {f0[63] / 1e3:.4f}")
+            print(f"f0_reversals = {len(found)}")
+            if found:
+                print(f"Codes not above the code below: {', '.join(map(str, found))}")
+            return 0
+
+        # Calibrate the transistors and the model
+        transistor = calibrated.simulate(calibrated.compose(Path("benches/calibrated.sp"), header, netlist, folder, root),
+                                         folder, "transient")
+        code = int(calibrated.figures(transistor, ["code"])["code"])
+        held = [f".param held={code}", ".param vicm=0.9"]
+        response = calibrated.simulate(calibrated.compose(Path("benches/response.sp"), header, netlist, folder, root, held),
+                                       folder, "response")
+        f0 = calibrated.figures(response, ["f0_khz"])["f0_khz"]
+        log = run_model([str(root / "rtl/cobtune_fsm.sv")] + [str(root / source) for source in MODEL]
+                        + [str(root / "rtl/model/model_calibration_tb.sv")], "model_calibration_tb", params, folder, "calibration")
+        model_code, model_f0 = model_lock(log)
+        print(f"transistor_code = {code}")
+        print(f"transistor_f0_khz = {f0:.4f}")
+        print(f"model_code = {model_code}")
+        print(f"model_f0_khz = {model_f0 / 1e3:.4f}")
+        print(f"code_error_lsb = {abs(model_code - code)}")
+        print(f"f0_error_pct = {abs(model_f0 / 1e3 - f0) / f0 * 100:.4f}")
+        return 0
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,63 @@
+// Reset test of the sequencer
+
+`timescale 1ns / 1ps
+
+module logic_reset_tb;
+
+  localparam real HALF_PERIOD = 31.25;
+
+  logic       clk = 1'b0;
+  logic       en = 1'b0;
+  logic       pd = 1'b1;
+  logic       cmp = 1'b0;
+  logic [5:0] code_main, code_rep;
+  logic       rst, hold, ina, inb, chop, strobe, lock;
+
+  int unknown = 0;
+  int samples = 0;
+
+  cobtune_fsm dut (.*);
+
+  always #HALF_PERIOD clk = ~clk;
+
+  // Count output bits that are unknown at a sample
+  // Icarus 13 gives $isunknown of a concatenation as 1, so each bit is tested on its own.
+  task automatic sample(input string phase);
+    logic [18:0] outputs;
+    int found = 0;
+
+    outputs = {code_main, code_rep, rst, hold, ina, inb, chop, strobe, lock};
+    for (int k = 0; k < 19; k++)
+      if (outputs[k] === 1'bx || outputs[k] === 1'bz) found++;
+    if (found > 0) $display("%0d unknown output bits %s (t = %0t)", found, phase, $time);
+    unknown += found;
+    samples++;
+  endtask
+
+  initial begin
+    // Hold pd from power-up, then sample every cycle through a wake-up and a calibration
+    $display("reset by pd from power-up");
+    repeat (2) @(posedge clk);
+    #1 sample("in power-down");
+    @(negedge clk);
+    pd = 1'b0;
+    repeat (4) begin
+      @(posedge clk);
+      #1 sample("with pd low and en low");
+    end
+
+    $display("wake-up and calibration from reset");
+    @(negedge clk);
+    en = 1'b1;
+    repeat (200) begin
+      @(posedge clk);
+      #1 sample("during the calibration");
+      cmp = ~cmp;
+    end
+
+    $display("%0d unknown output bits in %0d samples", unknown, samples);
+    $display("unknown_outputs = %0d", unknown);
+    $finish(0);
+  end
+
+endmodule
