@@ -169,3 +169,24 @@ planned for the charge is to end the auto-zero one clock cycle before the short 
 plates move while the replica is still shorted. That needs its own sequencer output and buffer, and it
 is not built yet. Every corner and crossing is within the 5% limit today, the worst being this one at
 -4.1%.
+
+Model f0 above the transistors'
+-------------------------------
+The first model took gm at 1 kHz from the block tables and the node capacitances from a 5 MHz injection,
+and read f0 at the 90-degree point of the biquad's transfer function. At code 25 and tt it gave
+256.0 kHz, where the extracted biquad gives 247.0 kHz. Each transconductor lags by 1.3 degrees at
+250 kHz, and the numerator's lag of both integrators moves the 90-degree point down. The model now gives
+each gm a delay taken from its phase at 250 kHz and finds the point by bisection, which brought it to
+251.5 kHz, 1.8% high. A capacitance swept from 1 to 30 MHz settles at 7.90 pF on node 1 against the
+7.87 pF used, which explains only 0.2%. The rest has not been traced, and the model_f0 row stays open at
+2.9% (tt) and 2.6% (slow_hot), where the model also locks one code above the transistors.
+
+DAC fault on the schematic alone
+--------------------------------
+The planted DAC fault first changed only the schematic transconductor. The whole-circuit configuration
+then refused the merged extraction of the integrator, whose bit 5 no longer matched its schematic, and the
+sweep gave no figure, which counts as no catch. The patch now builds bit 5 with 16 units in the schematic
+and in the layout script alike, and its entry rebuilds the GDS and the merged netlist before the sweep
+runs. The sweep's gm_fb and gm_q tables come from the schematic cell, so the fault shows as one reversal
+at code 32.
+

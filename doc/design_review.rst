@@ -8,6 +8,7 @@ and the model, rows C1 to C3 from the runs that opened the corner work, and rows
 during that work. Each row gives the failing case, its severity, the fix, and the run that covers it with
 the result of the latest run.
 
+Run R8 is ``signoff run signoff/cobtune.toml`` on commit 89f6fcd, with the model, logic and flow benches.
 Run R4 is ``bash .ci/run`` (``make test``) in a clean clone on commit 773f610, with the extracted
 integrator in every whole-circuit bench: ``signoff run`` on ``signoff/cobtune.toml`` and
 ``signoff/integrator.toml``. R5 is ``make crossings`` on commit 1514647, R6 is ``make mismatch`` (30
@@ -176,9 +177,11 @@ samples at tt) on commit e4a459c, and R7 is ``make offset`` and the design bench
      - A DAC fault in the schematic alone does not reach a drawn cell, and a layout fault does not reach a
        GDS built before the patch.
      - high
-     - The layout fault rebuilds the GDS (``build = "make layout"``). The DAC fault comes with the model.
+     - Every fault that touches the drawn cell patches the layout script and rebuilds what it feeds
+       (``make layout``, ``make layout extracted``).
      - Fault run in R4: the open MIM top plate fails LVS (3 MIMs on topp in the layout, 2 in the
-       schematic). Caught. The DAC fault is not built yet.
+       schematic). Caught. Fault run in R8: the DAC's 32-unit bit built with 16 units, patched into the
+       schematic and the layout script, gives one f0 reversal at code 32 in ``sweep``. Caught.
    * - DR14
      - Magic extracts every finger as a device, about 500 in one integrator against 56.
      - medium
@@ -246,4 +249,17 @@ samples at tt) on commit e4a459c, and R7 is ``make offset`` and the design bench
        built.
      - R5: 239.9 kHz at tt with low passives, within the 5% limit. Open, with the rest of the 3.8% not
        traced.
+   * - M1
+     - The model read f0 from gm at 1 kHz and came out 3.6% above the extracted biquad at tt.
+     - medium
+     - Each gm carries a delay from its phase at 250 kHz, and f0 is found at the 90-degree point by
+       bisection.
+     - ``agreement`` (R8): model f0 2.9 / 1.8 / 1.8 / 2.6% above the transistors, codes within 1 LSB.
+       Not met at tt and slow_hot (2%). Open.
+   * - M2
+     - A DAC fault patched into the schematic alone made the merged extraction mismatch, and the sweep gave
+       no figure.
+     - high
+     - The patch covers the schematic and the layout script, and its entry rebuilds both netlists.
+     - Fault run in R8. Caught.
 

@@ -1,0 +1,118 @@
+"""Datasheet curves from one sign-off run folder."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast", "slow_hot")
+SIZE = (6.0, 3.6)
+
+
+def load(path, columns):
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing; run the sign-off first")
+    table = np.loadtxt(path, ndmin=2, delimiter="," if path.suffix == ".csv" else None,
+                       skiprows=1 if path.suffix == ".csv" else 0)
+    if table.shape[1] < columns:
+        raise ValueError(f"{path} has {table.shape[1]} columns, not {columns}")
+    return table
+
+
+def save(figure, target, run):
+    figure.text(0.99, 0.01, run, ha="right", va="bottom", fontsize=6, color="0.4")
+    figure.tight_layout()
+    figure.savefig(target, dpi=110)
+    plt.close(figure)
+    print(f"Wrote {target}")
+
+
+def response(spec, out, run):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        table = load(spec / "calibrated" / corner / "response_ac.txt", 3)
+        axis.semilogx(table[:, 0], table[:, 1] - table[0, 1], label=corner)
+    axis.axhline(-3, color="0.6", linewidth=0.6)
+    axis.axvline(250e3, color="0.6", linewidth=0.6)
+    axis.set_xlim(1e4, 1e7)
+    axis.set_ylim(-60, 3)
+    axis.set_xlabel("frequency, Hz")
+    axis.set_ylabel("gain re DC, dB")
+    axis.set_title("Response at the locked code")
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", linewidth=0.3)
+    save(figure, out / "datasheet_response.png", run)
+
+
+def sweep(spec, out, run):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        table = load(spec / "sweep" / corner / "f0_per_code.csv", 2)
+        axis.plot(table[:, 0], table[:, 1], label=corner)
+    axis.axhspan(237.5, 262.5, color="0.9")
+    axis.set_xlabel("code")
+    axis.set_ylabel("model f0, kHz")
+    axis.set_title("f0 against code, real-number model")
+    axis.legend(fontsize=7)
+    axis.grid(True, linewidth=0.3)
+    save(figure, out / "datasheet_sweep.png", run)
+
+
+def wake(spec, out, run):
+    table = load(spec / "wake" / "tt" / "wake_out.txt", 3)
+    figure, axis = plt.subplots(figsize=SIZE)
+    time_us = (table[:, 0] - 2e-6) * 1e6
+    axis.plot(time_us, table[:, 1] * 1e3, label="output, mV")
+    axis.plot(time_us, table[:, 2] / table[:, 2].max() * 100, label="lock (high = 100)")
+    axis.set_xlim(-2, 20)
+    axis.set_ylim(-20, 120)
+    axis.set_xlabel("time from enable, us")
+    axis.set_ylabel("mV")
+    axis.set_title("Wake-up at tt, 100 mV differential in")
+    axis.legend(fontsize=7)
+    axis.grid(True, linewidth=0.3)
+    save(figure, out / "datasheet_wake.png", run)
+
+
+def spectrum(spec, out, run):
+    table = load(spec / "thd" / "tt" / "thd_out.txt", 2)
+    start, frequency, periods = 32e-6, 50e3, 4
+    inside = (table[:, 0] >= start) & (table[:, 0] < start + periods / frequency)
+    value = table[inside, 1]
+    window = np.hanning(len(value))
+    amplitude = np.abs(np.fft.rfft(value * window)) / (window.sum() / 2)
+    step = np.median(np.diff(table[inside, 0]))
+    bins = np.fft.rfftfreq(len(value), step)
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(bins / 1e3, 20 * np.log10(np.maximum(amplitude / amplitude.max(), 1e-12)))
+    axis.set_xlim(0, 550)
+    axis.set_ylim(-120, 5)
+    axis.set_xlabel("frequency, kHz")
+    axis.set_ylabel("dBc")
+    axis.set_title("Output spectrum at tt, 100 mVpp at 50 kHz")
+    axis.grid(True, linewidth=0.3)
+    save(figure, out / "datasheet_thd.png", run)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", type=Path, help="the spec folder of a run, e.g. build/signoff/cobtune/spec")
+    parser.add_argument("--run", required=True, help="the run's name, printed on every plot")
+    parser.add_argument("--out", type=Path, default=Path("doc"))
+    args = parser.parse_args(argv)
+    try:
+        for plot in (response, sweep, wake, spectrum):
+            plot(args.spec, args.out, args.run)
+    except (FileNotFoundError, ValueError) as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

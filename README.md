@@ -61,8 +61,11 @@ ss at 1.62 V and 85 C with high passives.
 | replica residue at release, mV (own row) | +/-0.1 | -0.004 | -0.004 | -0.003 | -0.001 | extracted integrator |
 | nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.86 | 1.79 | 0.43 | 1.62 | extracted integrator |
 | comparator trip point over replica CM +/-10 mV, % (own row) | 0.3 at most | 0.025 | 0.023 | 0.028 | 0.021 | schematic comparator |
-| model code and f0 against the transistors | 1 LSB, 2% | not built | | | | model |
-| logic bench, reset test, flow slack | 0 failures, 0 ns | not built | | | | |
+| model code against the transistors, LSB (R8) | 1 at most | 1 | 0 | 0 | 1 | model |
+| model f0 against the transistors, % (R8) | 2 at most | 2.9 (not met) | 1.8 | 1.8 | 2.6 (not met) | model |
+| model f0 reversals over 64 codes (R8) | 0 | 0 | 0 | 0 | 0 | model |
+| logic bench failures of 995 checks, unknown outputs after reset (R8) | 0, 0 | 0, 0 | | | | RTL in Icarus |
+| router violations, worst setup and hold slack at slow and fast, ns (R8) | 0, 0, 0 | 0, 47.3, 0.12 | | | | OpenROAD flow |
 
 The drawn integrator (`signoff/integrator.toml`) passes DRC, LVS and extraction in R4, and measures
 293 x 398 um (117,160 um2). Its CMFB margin is the lowest over codes 0, 32 and 63. The whole R4 run took
@@ -83,12 +86,15 @@ Outside CI, on the same circuit:
 - The design bench `input_cm` (run R7): f0 moves by 0.13% at most for an input common mode of 0.85 to
   0.95 V, at tt and at slow_hot.
 
+Run R8 is `signoff run signoff/cobtune.toml` on commit 89f6fcd, which added the real-number model, the logic
+bench and the flow. Its other figures equal R4's. It took 9 min 58 s on 8 cores and 43.4 CPU minutes, the
+longest run still THD at 278 s. The datasheet is doc/datasheet.rst.
+
 f0 sits 0.2 to 1.2% low at most corners and 4.1% low at tt with low passives. The comparator calls a trial
 fast a little early, partly because its input capacitors move from the threshold taps to the replica after
 the reset short has opened (doc/design_notes.rst, "Comparator decides early after the far plates switch").
-That fix is not built yet. The rows of the specification that are not built yet (the real-number model,
-the logic bench, the OpenROAD flow, two of the planted faults and the datasheet) are listed in
-`signoff/pending`.
+That fix is not built yet. The real-number model's f0 lies 1.8 to 2.9% above the transistors', which
+misses the model_f0 row at tt and slow_hot. That row is listed in `signoff/pending` with its attempts.
 
 ## Using it
 
@@ -107,10 +113,12 @@ Run the tests, which build the sequencer and the drawn integrator, run the proje
     make test
 
 The project needs the command `signoff`, the project's sign-off tool, on the PATH, with ngspice (with
-XSPICE and Icarus co-simulation), Icarus Verilog, Magic, netgen, KLayout and the sky130A kit under
-`PDK_ROOT`. Only a last line of
+XSPICE and Icarus co-simulation), Icarus Verilog, Magic, netgen, KLayout, OpenROAD with Yosys and the
+OpenROAD flow scripts under `FLOW_HOME`, and the sky130A kit under `PDK_ROOT`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is on
-the pending list. Python needs NumPy and pytest, which `.ci/run` installs from PyPI.
+the pending list. Python needs NumPy and pytest, which `.ci/run` installs from PyPI. The datasheet's
+plots need matplotlib as well (`python3 scripts/datasheet_plots.py build/signoff/cobtune/spec --run NAME`),
+which CI does not run.
 
 ## Ports
 
@@ -133,14 +141,15 @@ the pending list. Python needs NumPy and pytest, which `.ci/run` installs from P
 | Folder | Content |
 | --- | --- |
 | `cells/` | one SPICE subcircuit a block: the leaf cells transconductor, integrator, comparator, ladder and bias, the levels above them (biquad, calibrator, cobtune), and control with its two sequencer views |
-| `rtl/` | the calibration sequencer in SystemVerilog |
+| `rtl/` | the calibration sequencer in SystemVerilog, and in `rtl/model/` the real-number model of the filter and the replica with its benches |
+| `flow/` | the stock OpenROAD flow of the sequencer: its configuration, constraints and slack script |
 | `layout/` | the Magic Tcl script of the drawn integrator |
 | `benches/` | ngspice decks, with `benches/design.toml` for the block benches used while designing and `benches/crossings.toml` for the crossings of the ranges |
 | `measure/` | scripts that turn simulation output into figures: THD, loop gain, the two-deck calibration bench, run times |
 | `signoff/` | the sign-off configurations of the whole circuit and of the drawn integrator, the locked limits and the pending list |
 | `scripts/` | the test run, the crossings sweep, the finger merge of the extracted netlist and the layout picture |
 | `tests/` | the project's own tests, with inputs written here in `tests/cases/` and outside files in `tests/fixtures/` |
-| `doc/` | design review, design notes and the layout picture (`doc/integrator_layout.png`, made by `make layout_png`) |
+| `doc/` | datasheet, design review, design notes, and the datasheet's pictures (made by `scripts/datasheet_plots.py` and `make layout_png`) |
 
 `make crossings` runs the block benches once at the crossings of the specification's ranges, `make mismatch`
 runs 30 mismatch samples of the calibration at tt, and `make offset` calibrates with 2 mV of offset at the
