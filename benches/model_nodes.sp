@@ -1,4 +1,4 @@
-cobtune node capacitances and step for the real-number model
+cobtune node responses and step for the real-number model
 .include ../cells/biquad.spice
 .include ../cells/calibrator.spice
 .include ../cells/bias.spice
@@ -25,8 +25,10 @@ xladder sp sn sc thp thn vcm vgate vdda 0 ladder
 xspload sp 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xsnload sn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* filter and replica for the node capacitances, at code 32
-xfilter vcm vcm outp outn vcm vgate vcasp pd pdb b0 b1 b2 b3 b4 b5 vdda 0 biquad
+* filter driven at its input, and the replica, at code 32
+vfinp finp 0 dc 0.9 ac 0
+vfinn finn 0 dc 0.9 ac 0
+xfilter finp finn outp outn vcm vgate vcasp pd pdb b0 b1 b2 b3 b4 b5 vdda 0 biquad
 xadcp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
@@ -34,8 +36,6 @@ xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 vlow low 0 0
 vhigh high 0 {vdd}
 xcal vcm vgate vcasp b0 b1 b2 b3 b4 b5 low high high low low high low high high low low high low cmp pd pdb vdda 0 calibrator
-i1 xfilter.n1n xfilter.n1p dc 0 ac 0
-i2 outn outp dc 0 ac 0
 i3 xcal.cn xcal.cp dc 0 ac 0
 
 .control
@@ -45,29 +45,29 @@ let step = v(sp) - v(sn)
 set v_step = "$&step"
 echo "figure v_step 0 $v_step"
 
-* Measure the node capacitances at code 32
-foreach k 1 2 3
-alter i1 acmag = 0
-alter i2 acmag = 0
-alter i3 acmag = 0
-alter i$k acmag = 1n
-ac lin 1 5meg 5meg
-if $k eq 1
-let vd = v(xfilter.n1p) - v(xfilter.n1n)
-end
-if $k eq 2
-let vd = v(outp) - v(outn)
-end
-if $k eq 3
-let vd = v(xcal.cp) - v(xcal.cn)
-end
-let cside = 2*imag(1n/vd)/(2*pi*5meg)
-set c$k = "$&cside"
-end
-alter i3 acmag = 0
-echo "figure c_node1 0 $c1"
-echo "figure c_node2 0 $c2"
-echo "figure c_rep 0 $c3"
+* Print both filter nodes against the input at 250 kHz
+* The model solves each node's current balance for its capacitance at the filter's own frequency.
+alter vfinp acmag = 0.5
+alter vfinn acmag = -0.5
+ac lin 1 250k 250k
+let v1 = v(xfilter.n1p) - v(xfilter.n1n)
+let v2 = v(outp) - v(outn)
+let part = real(v1)
+echo "figure v1_re 0 $&part"
+let part = imag(v1)
+echo "figure v1_im 0 $&part"
+let part = real(v2)
+echo "figure v2_re 0 $&part"
+let part = imag(v2)
+echo "figure v2_im 0 $&part"
+alter vfinp acmag = 0
+alter vfinn acmag = 0
 
+* Measure the replica's capacitance at 250 kHz, where its transconductor adds only its output conductance
+alter i3 acmag = 1n
+ac lin 1 250k 250k
+let vd = v(xcal.cp) - v(xcal.cn)
+let cside = 2*imag(1n/vd)/(2*pi*250k)
+echo "figure c_rep 0 $&cside"
 .endc
 .end

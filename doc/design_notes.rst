@@ -178,8 +178,13 @@ and read f0 at the 90-degree point of the biquad's transfer function. At code 25
 250 kHz, and the numerator's lag of both integrators moves the 90-degree point down. The model now gives
 each gm a delay taken from its phase at 250 kHz and finds the point by bisection, which brought it to
 251.5 kHz, 1.8% high. A capacitance swept from 1 to 30 MHz settles at 7.90 pF on node 1 against the
-7.87 pF used, which explains only 0.2%. The rest has not been traced, and the model_f0 row stays open at
-2.9% (tt) and 2.6% (slow_hot), where the model also locks one code above the transistors.
+7.87 pF used, which explains only 0.2%. Node by node, the driven filter at 250 kHz showed node 2 with
+1.0% less gain and 0.9 degrees more lag than the model gave, which a node-2 capacitance 3.5% above the
+5 MHz figure explains on both counts. The capacitance seen at the filter's own frequency is larger than
+at 5 MHz, and the part that vanishes at higher frequencies was not traced to a device. The node deck now
+drives the filter at 250 kHz and the model solves each node's current balance for its capacitance, with
+the gm tables and their lags. The model then lies within 1.1% of the transistors at every corner, and
+locks at most one code above them (F10).
 
 DAC fault on the schematic alone
 --------------------------------

@@ -252,10 +252,10 @@ samples at tt) on commit e4a459c, and R7 is ``make offset`` and the design bench
    * - M1
      - The model read f0 from gm at 1 kHz and came out 3.6% above the extracted biquad at tt.
      - medium
-     - Each gm carries a delay from its phase at 250 kHz, and f0 is found at the 90-degree point by
-       bisection.
-     - ``agreement`` (R8): model f0 2.9 / 1.8 / 1.8 / 2.6% above the transistors, codes within 1 LSB.
-       Not met at tt and slow_hot (2%). Open.
+     - Each gm carries a delay from its phase at 250 kHz, f0 is found at the 90-degree point by
+       bisection, and the node capacitances are solved from the driven filter's node voltages at 250 kHz.
+     - ``agreement`` in R8, with the delays alone: 2.9 / 1.8 / 1.8 / 2.6%. In R9, with the node
+       capacitances at 250 kHz: see the README. Met (2%).
    * - M2
      - A DAC fault patched into the schematic alone made the merged extraction mismatch, and the sweep gave
        no figure.

@@ -1,6 +1,8 @@
 """The real-number model at one corner: its block figures from simulation, its code sweep and its calibration."""
 
 import argparse
+import cmath
+import math
 import os
 import re
 import subprocess
@@ -12,6 +14,8 @@ from measure.thd import MeasureError
 
 TABLES = ("gm_main", "gm_fb", "gm_damp", "lag_main", "lag_fb", "lag_damp", "g_main", "g_fb", "g_damp", "gm_rep", "g_rep")
 SCALARS = ("c_node1", "c_node2", "c_rep", "v_step")
+NODE_CODE = 32
+NODE_HZ = 250e3
 FIGURE = re.compile(r"^figure (\w+) (\d+) (\S+)\s*$")
 MODEL = ["rtl/model/cobtune_model.sv"]
 
@@ -40,6 +44,32 @@ def block_figures(text):
     if bad:
         raise MeasureError(f"figures that are not positive: {', '.join(bad[:4])}")
     return found
+
+
+def node_capacitances(found):
+    """C1 and C2 a side from each node's current balance at 250 kHz in the driven filter, at code 32.
+
+    Node 1: jw C1 v1 + g1 v1 = gm_in e^-jw tau vin - gm_fb e^-jw tau_fb v2, with vin = 1.
+    Node 2: jw C2 v2 + (g2 + gm_q e^-jw tau_q) v2 = gm_2 e^-jw tau v1. Conductances fall out of the imaginary part.
+    """
+    try:
+        v1 = complex(found[("v1_re", 0)], found[("v1_im", 0)])
+        v2 = complex(found[("v2_re", 0)], found[("v2_im", 0)])
+    except KeyError as missing:
+        raise MeasureError(f"the node deck printed no {missing.args[0][0]}") from None
+    if v1 == 0 or v2 == 0:
+        raise MeasureError("a filter node has no response at 250 kHz")
+    w = 2 * math.pi * NODE_HZ
+    code = NODE_CODE
+
+    def delayed(name, lag):
+        return found[(name, code)] * cmath.exp(-1j * found[(lag, code)])
+
+    c1 = ((delayed("gm_main", "lag_main") - delayed("gm_fb", "lag_fb") * v2) / v1).imag / w
+    c2 = (delayed("gm_main", "lag_main") * v1 / v2 - delayed("gm_damp", "lag_damp")).imag / w
+    if not (c1 > 0 and c2 > 0):
+        raise MeasureError(f"node capacitances of {c1:.3g} and {c2:.3g} F are not positive")
+    return c1, c2
 
 
 def write_params(found, path):
@@ -107,8 +137,12 @@ def main(argv=None):
         more = calibrated.simulate(calibrated.compose(args.tables, header, netlist, folder, root, [f".param stepv={step:.6e}"]),
                                    folder, "tables")
         calibrated.figures(more, [])
+        found = figure_lines(text + "\n" + more)
+        found[("c_node1", 0)], found[("c_node2", 0)] = node_capacitances(found)
+        for name in ("v1_re", "v1_im", "v2_re", "v2_im"):
+            del found[(name, 0)]
         params = folder / "model_params.txt"
-        write_params(block_figures(text + "\n" + more), params)
+        write_params(block_figures("\n".join(f"figure {name} {code} {value!r}" for (name, code), value in found.items())), params)
 
         if args.task == "sweep":
             # Sweep the model over the codes
