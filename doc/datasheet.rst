@@ -75,8 +75,8 @@ en is low leaves lock low, and a new calibration starts when the clock runs agai
 Electrical characteristics
 --------------------------
 
-Figures come from run R8, ``signoff run signoff/cobtune.toml`` on commit 89f6fcd, and from
-``signoff run signoff/integrator.toml`` in run R4 for the drawn cell. "Extracted" means that the three
+Figures come from run R9, ``make test`` in a clean clone on commit f63a70a, which runs
+``signoff run`` on ``signoff/cobtune.toml`` and ``signoff/integrator.toml``. "Extracted" means that the three
 integrators (the filter's two and the replica) are simulated as extracted from their layout and the other
 blocks as schematics. Corners: tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C with high passives,
 fast is ff at 1.98 V and 85 C with low passives, slow_hot is ss at 1.62 V and 85 C with high passives.
@@ -165,7 +165,7 @@ Worst is the worst of the corners that the limit names.
      - 45 at least
      - 81.2
      - 79.6 (slow)
-     - extracted integrator, R4
+     - extracted integrator
    * - Model code against the transistors, LSB
      - 1 at most
      - 1
@@ -173,8 +173,8 @@ Worst is the worst of the corners that the limit names.
      - model
    * - Model f0 against the transistors, %
      - 2 at most
-     - 2.9
-     - 2.9 (tt), not met
+     - 1.04
+     - 1.04 (tt)
      - model
    * - Model f0 reversals over 64 codes
      - 0
@@ -193,13 +193,12 @@ Worst is the worst of the corners that the limit names.
      - OpenROAD flow, slow and fast
 
 The noise figure comes from ``.noise`` at the held code with the clocked parts idle, since ngspice has no
-periodic noise analysis. The model's f0 lies 1.8 to 2.9% above the transistors', which misses the 2%
-limit at tt and slow_hot. That row is open, and ``signoff/pending`` lists it.
+periodic noise analysis.
 
 Main curves
 -----------
 
-The curves are made by ``scripts/datasheet_plots.py`` from run R8, and each plot names its run. The layout
+The curves are made by ``scripts/datasheet_plots.py`` from run R9, and each plot names its run. The layout
 picture is made by ``make layout_png``.
 
 .. figure:: datasheet_response.png
@@ -229,5 +228,6 @@ Limits of this version
 
 f0 sits 0.2 to 1.2% below 250 kHz at the corners, and 4.1% below at tt with low passives, a crossing that
 is run outside CI. The comparator calls a trial fast a little early, partly because its input capacitors
-move from the threshold taps to the replica after the reset short has opened. The real-number model's f0
-is 1.8 to 2.9% above the transistors'. Both are described in the design notes.
+move from the threshold taps to the replica after the reset short has opened, as the design notes
+describe. The real-number model has an ideal comparator, so it locks one code above the transistors at tt
+and slow_hot.

@@ -8,7 +8,8 @@ and the model, rows C1 to C3 from the runs that opened the corner work, and rows
 during that work. Each row gives the failing case, its severity, the fix, and the run that covers it with
 the result of the latest run.
 
-Run R8 is ``signoff run signoff/cobtune.toml`` on commit 89f6fcd, with the model, logic and flow benches.
+Run R8 is ``signoff run signoff/cobtune.toml`` on commit 89f6fcd, with the model, logic and flow benches,
+and R9 is ``bash .ci/run`` in a clean clone on commit f63a70a, where both configurations pass.
 Run R4 is ``bash .ci/run`` (``make test``) in a clean clone on commit 773f610, with the extracted
 integrator in every whole-circuit bench: ``signoff run`` on ``signoff/cobtune.toml`` and
 ``signoff/integrator.toml``. R5 is ``make crossings`` on commit 1514647, R6 is ``make mismatch`` (30
@@ -255,7 +256,7 @@ samples at tt) on commit e4a459c, and R7 is ``make offset`` and the design bench
      - Each gm carries a delay from its phase at 250 kHz, f0 is found at the 90-degree point by
        bisection, and the node capacitances are solved from the driven filter's node voltages at 250 kHz.
      - ``agreement`` in R8, with the delays alone: 2.9 / 1.8 / 1.8 / 2.6%. In R9, with the node
-       capacitances at 250 kHz: see the README. Met (2%).
+       capacitances at 250 kHz: 1.04 / 0.02 / 0.09 / 1.04%, codes within 1 LSB. Met (2%).
    * - M2
      - A DAC fault patched into the schematic alone made the merged extraction mismatch, and the sweep gave
        no figure.

@@ -61,11 +61,11 @@ ss at 1.62 V and 85 C with high passives.
 | replica residue at release, mV (own row) | +/-0.1 | -0.004 | -0.004 | -0.003 | -0.001 | extracted integrator |
 | nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.86 | 1.79 | 0.43 | 1.62 | extracted integrator |
 | comparator trip point over replica CM +/-10 mV, % (own row) | 0.3 at most | 0.025 | 0.023 | 0.028 | 0.021 | schematic comparator |
-| model code against the transistors, LSB (R8) | 1 at most | 1 | 0 | 0 | 1 | model |
-| model f0 against the transistors, % (R8) | 2 at most | 2.9 (not met) | 1.8 | 1.8 | 2.6 (not met) | model |
-| model f0 reversals over 64 codes (R8) | 0 | 0 | 0 | 0 | 0 | model |
-| logic bench failures of 995 checks, unknown outputs after reset (R8) | 0, 0 | 0, 0 | | | | RTL in Icarus |
-| router violations, worst setup and hold slack at slow and fast, ns (R8) | 0, 0, 0 | 0, 47.3, 0.12 | | | | OpenROAD flow |
+| model code against the transistors, LSB (R9) | 1 at most | 1 | 0 | 0 | 1 | model |
+| model f0 against the transistors, % (R9) | 2 at most | 1.04 | 0.02 | 0.09 | 1.04 | model |
+| model f0 reversals over 64 codes (R9) | 0 | 0 | 0 | 0 | 0 | model |
+| logic bench failures of 995 checks, unknown outputs after reset (R9) | 0, 0 | 0, 0 | | | | RTL in Icarus |
+| router violations, worst setup and hold slack at slow and fast, ns (R9) | 0, 0, 0 | 0, 47.3, 0.12 | | | | OpenROAD flow |
 
 The drawn integrator (`signoff/integrator.toml`) passes DRC, LVS and extraction in R4, and measures
 293 x 398 um (117,160 um2). Its CMFB margin is the lowest over codes 0, 32 and 63. The whole R4 run took
@@ -86,15 +86,16 @@ Outside CI, on the same circuit:
 - The design bench `input_cm` (run R7): f0 moves by 0.13% at most for an input common mode of 0.85 to
   0.95 V, at tt and at slow_hot.
 
-Run R8 is `signoff run signoff/cobtune.toml` on commit 89f6fcd, which added the real-number model, the logic
-bench and the flow. Its other figures equal R4's. It took 9 min 58 s on 8 cores and 43.4 CPU minutes, the
-longest run still THD at 278 s. The datasheet is doc/datasheet.rst.
+Run R9 is `bash .ci/run` (`make test`) in a clean clone on commit f63a70a, which added the real-number
+model, the logic bench and the flow. Both configurations end in SIGNOFF PASS. Its other figures equal
+R4's. It took 702 s on 8 cores and 48.9 CPU minutes, the longest run still THD at 346 s. The datasheet is
+doc/datasheet.rst.
 
 f0 sits 0.2 to 1.2% low at most corners and 4.1% low at tt with low passives. The comparator calls a trial
 fast a little early, partly because its input capacitors move from the threshold taps to the replica after
 the reset short has opened (doc/design_notes.rst, "Comparator decides early after the far plates switch").
-That fix is not built yet. The real-number model's f0 lies 1.8 to 2.9% above the transistors', which
-misses the model_f0 row at tt and slow_hot. That row is listed in `signoff/pending` with its attempts.
+That fix is not built yet. The real-number model has an ideal comparator, so it locks one code above the
+transistors at tt and slow_hot. `signoff/pending` lists nothing.
 
 ## Using it
 
