@@ -88,8 +88,9 @@ Outside CI, on the same circuit:
 
 Run R9 is `bash .ci/run` (`make test`) in a clean clone on commit f63a70a, which added the real-number
 model, the logic bench and the flow. Both configurations end in SIGNOFF PASS. Its other figures equal
-R4's. It took 702 s on 8 cores and 48.9 CPU minutes, the longest run still THD at 346 s. The datasheet is
-doc/datasheet.rst.
+R4's. It took 702 s on 8 cores and 48.9 CPU minutes, the longest run still THD at 346 s. On commit 8a17c18,
+whose circuits and benches equal f63a70a's, `signoff run --release` on both configurations, with the lock
+compared, also ended in SIGNOFF PASS. The datasheet is doc/datasheet.rst.
 
 f0 sits 0.2 to 1.2% low at most corners and 4.1% low at tt with low passives. The comparator calls a trial
 fast a little early, partly because its input capacitors move from the threshold taps to the replica after
