@@ -58,7 +58,6 @@ offset: rtl
 # Own tests, then the whole sign-off run
 tests: rtl
 	python3 -m pytest -q tests
-	bash tests/test_fsm.sh
 
 test: rtl
 	bash scripts/check.sh

@@ -102,12 +102,12 @@ samples at tt) on commit e4a459c, and R7 is ``make offset`` and the design bench
      - pd cycled with en high leaves lock high with a stale code, and en before pd runs the trials unpowered.
      - high
      - pd high counts as en low: the sequencer is cleared and a full wake and calibration follow pd.
-     - ``tests/test_fsm.sh`` (pd cycled, pd pulsed during a calibration), ``control_sequences``. Fixed.
+     - ``logic`` (pd cycled, pd pulsed during a calibration, in the bench around the model), ``control_sequences``. Fixed.
    * - SR2
      - A clock stopped as en falls keeps lock high, and the next wake-up skips calibration.
      - high
      - State and lock cleared asynchronously by en low or pd high, released through two flip-flops.
-     - ``tests/test_fsm.sh`` (clock stopped across en low), ``control_sequences``. Fixed.
+     - ``logic`` (clock stopped across en low), ``control_sequences``. Fixed.
    * - SR3
      - Only the CMFB moves the loads 4:1 with the code, beyond its error amplifier's range.
      - high

@@ -83,6 +83,14 @@ def draws(text):
     return found
 
 
+def signoff_paths():
+    """The header, netlist and run folder that signoff gives a command bench."""
+    try:
+        return tuple(Path(os.environ[key]) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        raise MeasureError(f"{missing} is not set; run this through signoff") from None
+
+
 def simulate(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -104,10 +112,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         root = Path.cwd()
-        try:
-            header, netlist, folder = (Path(os.environ[key]) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        except KeyError as missing:
-            raise MeasureError(f"{missing} is not set; run this through signoff") from None
+        header, netlist, folder = signoff_paths()
 
         # Calibrate
         text = simulate(compose(args.transient, header, netlist, folder, root), folder, "transient")

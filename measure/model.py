@@ -3,7 +3,6 @@
 import argparse
 import cmath
 import math
-import os
 import re
 import subprocess
 import sys
@@ -125,10 +124,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         root = Path.cwd()
-        try:
-            header, netlist, folder = (Path(os.environ[key]) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        except KeyError as missing:
-            raise MeasureError(f"{missing} is not set; run this through signoff") from None
+        header, netlist, folder = calibrated.signoff_paths()
 
         # Simulate the nodes and the ladder, then the transconductors at every code
         text = calibrated.simulate(calibrated.compose(args.nodes, header, netlist, folder, root), folder, "nodes")

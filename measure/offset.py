@@ -1,12 +1,11 @@
 """Calibration with an offset at the replica's input."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-from measure.calibrated import compose, draws, figures, simulate
+from measure.calibrated import compose, draws, figures, signoff_paths, simulate
 from measure.thd import MeasureError
 
 REPLICA = re.compile(r"^(Xreplica\s+)rip(\s.*)$", re.I | re.M)
@@ -33,10 +32,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         root = Path.cwd()
-        try:
-            header, netlist, folder = (Path(os.environ[key]) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        except KeyError as missing:
-            raise MeasureError(f"{missing} is not set; run this through signoff") from None
+        header, netlist, folder = signoff_paths()
 
         # Patch every deck before the first run
         transient = compose(args.transient, header, netlist, folder, root)

@@ -12,7 +12,6 @@ make -s rtl layout extracted || exit 1
 # Run the project's own tests
 echo "== own tests"
 python3 -m pytest -q tests || status=1
-bash tests/test_fsm.sh || status=1
 
 # Run the sign-off, whole, on each configuration
 folders=()
