@@ -24,6 +24,15 @@ def load(path, columns):
     return table
 
 
+def label(axis, x, y, title, legend=True):
+    axis.set_xlabel(x)
+    axis.set_ylabel(y)
+    axis.set_title(title)
+    if legend:
+        axis.legend(fontsize=7)
+    axis.grid(True, which="both", linewidth=0.3)
+
+
 def save(figure, target, run):
     figure.text(0.99, 0.01, run, ha="right", va="bottom", fontsize=6, color="0.4")
     figure.tight_layout()
@@ -41,11 +50,7 @@ def response(spec, out, run):
     axis.axvline(250e3, color="0.6", linewidth=0.6)
     axis.set_xlim(1e4, 1e7)
     axis.set_ylim(-60, 3)
-    axis.set_xlabel("frequency, Hz")
-    axis.set_ylabel("gain re DC, dB")
-    axis.set_title("Response at the locked code")
-    axis.legend(fontsize=7)
-    axis.grid(True, which="both", linewidth=0.3)
+    label(axis, "frequency, Hz", "gain re DC, dB", "Response at the locked code")
     save(figure, out / "datasheet_response.png", run)
 
 
@@ -55,11 +60,7 @@ def sweep(spec, out, run):
         table = load(spec / "sweep" / corner / "f0_per_code.csv", 2)
         axis.plot(table[:, 0], table[:, 1], label=corner)
     axis.axhspan(237.5, 262.5, color="0.9")
-    axis.set_xlabel("code")
-    axis.set_ylabel("model f0, kHz")
-    axis.set_title("f0 against code, real-number model")
-    axis.legend(fontsize=7)
-    axis.grid(True, linewidth=0.3)
+    label(axis, "code", "model f0, kHz", "f0 against code, real-number model")
     save(figure, out / "datasheet_sweep.png", run)
 
 
@@ -71,11 +72,7 @@ def wake(spec, out, run):
     axis.plot(time_us, table[:, 2] / table[:, 2].max() * 100, label="lock (high = 100)")
     axis.set_xlim(-2, 20)
     axis.set_ylim(-20, 120)
-    axis.set_xlabel("time from enable, us")
-    axis.set_ylabel("mV")
-    axis.set_title("Wake-up at tt, 100 mV differential in")
-    axis.legend(fontsize=7)
-    axis.grid(True, linewidth=0.3)
+    label(axis, "time from enable, us", "mV", "Wake-up at tt, 100 mV differential in")
     save(figure, out / "datasheet_wake.png", run)
 
 
@@ -92,10 +89,7 @@ def spectrum(spec, out, run):
     axis.plot(bins / 1e3, 20 * np.log10(np.maximum(amplitude / amplitude.max(), 1e-12)))
     axis.set_xlim(0, 550)
     axis.set_ylim(-120, 5)
-    axis.set_xlabel("frequency, kHz")
-    axis.set_ylabel("dBc")
-    axis.set_title("Output spectrum at tt, 100 mVpp at 50 kHz")
-    axis.grid(True, linewidth=0.3)
+    label(axis, "frequency, kHz", "dBc", "Output spectrum at tt, 100 mVpp at 50 kHz", legend=False)
     save(figure, out / "datasheet_thd.png", run)
 
 
@@ -106,6 +100,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
     try:
+        args.out.mkdir(parents=True, exist_ok=True)
         for plot in (response, sweep, wake, spectrum):
             plot(args.spec, args.out, args.run)
     except (FileNotFoundError, ValueError) as error:
