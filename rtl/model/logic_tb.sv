@@ -41,6 +41,15 @@ module logic_tb;
 
   always @(posedge clk) edges = edges + 1;
 
+  // Wait for lock and check its cycle count and code
+  task automatic expect_lock(input int code, input string name);
+    int cycles;
+
+    wait_lock(edges + 1, cycles);
+    check(cycles == LOCK_CYCLES, $sformatf("%s lock after %0d cycles", name, cycles));
+    check(code_main == 6'(code), $sformatf("%s code %0d, expected %0d", name, code_main, code));
+  endtask
+
   // Load a gm/C table whose nearest code is the target
   // Every unit adds the same gm, the replica carries half a unit less, and the balance lies a fraction of a
   // unit from the target, so that the nearest code of the filter is the target itself.
@@ -142,8 +151,6 @@ module logic_tb;
   endtask
 
   initial begin
-    int cycles;
-
     // Check the outputs after power-down
     $display("power-down reset");
     repeat (3) @(posedge clk);
@@ -194,9 +201,7 @@ module logic_tb;
     load_table(40.1);
     @(negedge clk);
     pd = 1'b0;
-    wait_lock(edges + 1, cycles);
-    check(cycles == LOCK_CYCLES, $sformatf("lock %0d cycles after pd falls", cycles));
-    check(code_main == 6'd19, $sformatf("code %0d after pd, expected 19", code_main));
+    expect_lock(19, "after pd falls");
 
     // Power down during a calibration
     $display("pd pulsed during calibration");
@@ -210,9 +215,7 @@ module logic_tb;
     pd = 1'b1;
     @(negedge clk);
     pd = 1'b0;
-    wait_lock(edges + 1, cycles);
-    check(cycles == LOCK_CYCLES, $sformatf("lock %0d cycles after pd pulse", cycles));
-    check(code_main == 6'd44, $sformatf("code %0d after pd pulse, expected 44", code_main));
+    expect_lock(44, "after pd pulse");
 
     // Stop the clock with en low
     $display("clock stopped with en low");
@@ -229,9 +232,7 @@ module logic_tb;
     #2000;
     check(!lock, "no lock while the clock is stopped");
     clock_running = 1'b1;
-    wait_lock(edges + 1, cycles);
-    check(cycles == LOCK_CYCLES, $sformatf("lock %0d cycles after the clock restarts", cycles));
-    check(code_main == 6'd11, $sformatf("code %0d after the clock restarts, expected 11", code_main));
+    expect_lock(11, "after the clock restarts");
 
     // Check the switch controls
     $display("switch control timing");
