@@ -20,7 +20,7 @@ build/rtl/cobtune_fsm.vvp: rtl/cobtune_fsm.sv
 # Drawn integrator, GDS built from the Magic script
 layout: build/gds/integrator.gds
 
-build/gds/integrator.gds: layout/integrator.tcl
+build/gds/integrator.gds: layout/integrator.tcl layout/paint.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl < /dev/null
 
