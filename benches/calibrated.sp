@@ -38,8 +38,9 @@ xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 .control
 save v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.rst) v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn) v(vccd)
+save v(xdut.xcalibrator.thp) v(xdut.xcalibrator.thn)
 save v(xdut.strobe) v(xdut.xcalibrator.sp) v(xdut.xcalibrator.sn) v(xdut.rep0) v(xdut.rep1) v(xdut.rep2) v(xdut.rep3) v(xdut.rep4) v(xdut.rep5)
-tran 1n 12u 0 4n
+tran 1n 12.5u 0 4n
 
 * lock and code
 meas tran tlock when v(lock)=0.9 rise=1
@@ -49,7 +50,7 @@ let half = v(vccd)/2
 let code = 0
 let weight = 1
 foreach k 0 1 2 3 4 5
-meas tran bitv find v(code$k) at=11.9u
+meas tran bitv find v(code$k) at=12.4u
 if bitv gt half[0]
 let code = code + weight
 end
@@ -68,6 +69,15 @@ let release_mv = left
 end
 end
 echo "release_mv = $&release_mv"
+
+* replica and threshold at each strobe, for the log
+let thdiff = (v(xdut.xcalibrator.thp) - v(xdut.xcalibrator.thn))*1e3
+foreach k 1 2 3 4 5 6
+meas tran tstrobe when v(xdut.strobe)=0.9 rise=$k
+meas tran strobe_rep_mv find rdiff at=tstrobe
+meas tran strobe_th_mv find thdiff at=tstrobe
+echo "trial $k: replica $&strobe_rep_mv mV, threshold $&strobe_th_mv mV"
+end
 
 * replica's own f0 in the last trial, from its ramp against the step
 meas tran tlast when v(xdut.strobe)=0.9 rise=6

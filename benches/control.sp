@@ -29,7 +29,7 @@ ccmp cmp 0 50f
 xcontrol clk en pd cmp
 + code_main0 code_main1 code_main2 code_main3 code_main4 code_main5
 + code_rep0 code_rep1 code_rep2 code_rep3 code_rep4 code_rep5
-+ rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe lock pda pdab
++ az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe lock pda pdab
 + vccd vssd control
 
 * Load the outputs
@@ -39,6 +39,8 @@ cl2 code_main2 0 20f
 cl3 code_main3 0 20f
 cl4 code_main4 0 20f
 cl5 code_main5 0 20f
+claz az 0 50f
+clazb azb 0 50f
 clrst rst 0 50f
 clrstb rstb 0 50f
 clhold hold 0 50f
@@ -76,18 +78,18 @@ meas tran tstrobe when v(strobe)=$&vth rise=1 td=1u
 meas tran bridge_high max v(xcontrol.a_lock)
 
 * Read the locked codes
-meas tran m0 find v(code_main0) at=12.5u
-meas tran m1 find v(code_main1) at=12.5u
-meas tran m2 find v(code_main2) at=12.5u
-meas tran m3 find v(code_main3) at=12.5u
-meas tran m4 find v(code_main4) at=12.5u
-meas tran m5 find v(code_main5) at=12.5u
-meas tran n0 find v(code_main0) at=25.5u
-meas tran n1 find v(code_main1) at=25.5u
-meas tran n2 find v(code_main2) at=25.5u
-meas tran n3 find v(code_main3) at=25.5u
-meas tran n4 find v(code_main4) at=25.5u
-meas tran n5 find v(code_main5) at=25.5u
+meas tran m0 find v(code_main0) at=12.9u
+meas tran m1 find v(code_main1) at=12.9u
+meas tran m2 find v(code_main2) at=12.9u
+meas tran m3 find v(code_main3) at=12.9u
+meas tran m4 find v(code_main4) at=12.9u
+meas tran m5 find v(code_main5) at=12.9u
+meas tran n0 find v(code_main0) at=25.9u
+meas tran n1 find v(code_main1) at=25.9u
+meas tran n2 find v(code_main2) at=25.9u
+meas tran n3 find v(code_main3) at=25.9u
+meas tran n4 find v(code_main4) at=25.9u
+meas tran n5 find v(code_main5) at=25.9u
 
 let lock_us = (tlock - ten)*1e6
 let relock_us = (tlock2 - ten2)*1e6

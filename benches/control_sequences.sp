@@ -34,7 +34,7 @@ ccmp cmp 0 50f
 xcontrol clk en pd cmp
 + code_main0 code_main1 code_main2 code_main3 code_main4 code_main5
 + code_rep0 code_rep1 code_rep2 code_rep3 code_rep4 code_rep5
-+ rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe lock pda pdab
++ az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe lock pda pdab
 + vccd vssd control
 
 * Load the outputs
@@ -44,6 +44,8 @@ cl2 code_main2 0 20f
 cl3 code_main3 0 20f
 cl4 code_main4 0 20f
 cl5 code_main5 0 20f
+claz az 0 50f
+clazb azb 0 50f
 clrst rst 0 50f
 clrstb rstb 0 50f
 clhold hold 0 50f
@@ -63,18 +65,18 @@ clpdab pdab 0 50f
 
 .control
 save v(en) v(pd) v(clk) v(lock) v(vccd) v(pda) v(pdab) v(code_main0) v(code_main1) v(code_main2) v(code_main3) v(code_main4) v(code_main5)
-tran 5n 46u
+tran 5n 47u
 let vth = 0.5*v(vccd)[0]
 
 * Measure the first lock
 meas tran ten when v(en)=$&vth rise=1
 meas tran tlock when v(lock)=$&vth rise=1
-meas tran a0 find v(code_main0) at=12.5u
-meas tran a1 find v(code_main1) at=12.5u
-meas tran a2 find v(code_main2) at=12.5u
-meas tran a3 find v(code_main3) at=12.5u
-meas tran a4 find v(code_main4) at=12.5u
-meas tran a5 find v(code_main5) at=12.5u
+meas tran a0 find v(code_main0) at=12.9u
+meas tran a1 find v(code_main1) at=12.9u
+meas tran a2 find v(code_main2) at=12.9u
+meas tran a3 find v(code_main3) at=12.9u
+meas tran a4 find v(code_main4) at=12.9u
+meas tran a5 find v(code_main5) at=12.9u
 
 * Measure pd cycled with en high
 meas tran lock_pd max v(lock) from=13.1u to=15u
@@ -88,24 +90,24 @@ meas tran b4 find v(code_main4) at=14u
 meas tran b5 find v(code_main5) at=14u
 meas tran tpd when v(pd)=$&vth fall=2
 meas tran tlock2 when v(lock)=$&vth rise=2
-meas tran c0 find v(code_main0) at=26.5u
-meas tran c1 find v(code_main1) at=26.5u
-meas tran c2 find v(code_main2) at=26.5u
-meas tran c3 find v(code_main3) at=26.5u
-meas tran c4 find v(code_main4) at=26.5u
-meas tran c5 find v(code_main5) at=26.5u
+meas tran c0 find v(code_main0) at=26.9u
+meas tran c1 find v(code_main1) at=26.9u
+meas tran c2 find v(code_main2) at=26.9u
+meas tran c3 find v(code_main3) at=26.9u
+meas tran c4 find v(code_main4) at=26.9u
+meas tran c5 find v(code_main5) at=26.9u
 
 * Measure the stopped clock
 meas tran clk_stopped max v(clk) from=27.1u to=33.9u
 meas tran lock_stopped max v(lock) from=28.1u to=34u
 meas tran tclk when v(clk)=$&vth rise=1 td=33u
 meas tran tlock3 when v(lock)=$&vth rise=3
-meas tran d0 find v(code_main0) at=45.5u
-meas tran d1 find v(code_main1) at=45.5u
-meas tran d2 find v(code_main2) at=45.5u
-meas tran d3 find v(code_main3) at=45.5u
-meas tran d4 find v(code_main4) at=45.5u
-meas tran d5 find v(code_main5) at=45.5u
+meas tran d0 find v(code_main0) at=46.5u
+meas tran d1 find v(code_main1) at=46.5u
+meas tran d2 find v(code_main2) at=46.5u
+meas tran d3 find v(code_main3) at=46.5u
+meas tran d4 find v(code_main4) at=46.5u
+meas tran d5 find v(code_main5) at=46.5u
 
 let lock_us = (tlock - ten)*1e6
 let code = (a0 gt vth) + 2*(a1 gt vth) + 4*(a2 gt vth) + 8*(a3 gt vth) + 16*(a4 gt vth) + 32*(a5 gt vth)

@@ -35,7 +35,7 @@ xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 vlow low 0 0
 vhigh high 0 {vdd}
-xcal vcm vgate vcasp b0 b1 b2 b3 b4 b5 low high high low low high low high high low low high low cmp pd pdb vdda 0 calibrator
+xcal vcm vgate vcasp b0 b1 b2 b3 b4 b5 low high low high high low low high low high high low low high low cmp pd pdb vdda 0 calibrator
 i3 xcal.cn xcal.cp dc 0 ac 0
 
 .control

@@ -5,7 +5,7 @@
 .include comparator.spice
 .include tgate.spice
 
-.subckt calibrator vcm vgate vcasp r0 r1 r2 r3 r4 r5 rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe cmp pda pdab vdda vssa
+.subckt calibrator vcm vgate vcasp r0 r1 r2 r3 r4 r5 az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe cmp pda pdab vdda vssa
 
 * step and threshold taps
 Xladder sp sn sc thp thn vcm vgate vdda vssa ladder
@@ -45,7 +45,7 @@ Xclampp cp vcm pda pdab vdda vssa tgate
 Xclampn cn vcm pda pdab vdda vssa tgate
 
 * comparator against the threshold taps
-Xcomparator cp cn thp thn rst rstb strobe cmp vgate vdda vssa comparator
+Xcomparator cp cn thp thn az azb strobe cmp vgate vdda vssa comparator
 
 * wire estimates
 Cw_cp cp vssa 30f

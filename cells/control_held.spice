@@ -5,7 +5,7 @@
 .subckt control_logic clk en pd cmp
 + a_main0 a_main1 a_main2 a_main3 a_main4 a_main5
 + a_rep0 a_rep1 a_rep2 a_rep3 a_rep4 a_rep5
-+ a_rst a_hold a_ina a_inb a_chop a_strobe a_lock
++ a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock
 + vccd vssd
 
 * Hold the code at the buffer inputs
@@ -22,6 +22,7 @@ va_rep2 a_rep2 vssd 0
 va_rep3 a_rep3 vssd 0
 va_rep4 a_rep4 vssd 0
 va_rep5 a_rep5 vssd {vccd}
+va_az a_az vssd {vccd}
 va_rst a_rst vssd {vccd}
 va_hold a_hold vssd {vccd}
 va_ina a_ina vssd 0

@@ -9,6 +9,7 @@ module cobtune_fsm (
   input  logic       cmp,
   output logic [5:0] code_main,
   output logic [5:0] code_rep,
+  output logic       az,
   output logic       rst,
   output logic       hold,
   output logic       ina,
@@ -20,14 +21,15 @@ module cobtune_fsm (
 
   localparam logic [5:0] MID_CODE = 6'd32;
   localparam int WAKE_CYCLES = 48;
-  localparam int PHASE_A_START = 2;
-  localparam int PARK_CYCLE = 10;
-  localparam int PHASE_B_START = 11;
-  localparam int HOLD_START = 19;
-  localparam int TRIAL_CYCLES = 21;
+  localparam int AZ_END = 2;
+  localparam int PHASE_A_START = 3;
+  localparam int PARK_CYCLE = 11;
+  localparam int PHASE_B_START = 12;
+  localparam int HOLD_START = 20;
+  localparam int TRIAL_CYCLES = 22;
 
-  // Replica parked: mid code, short closed, inputs on the centre tap, chopper straight
-  localparam logic [11:0] PARKED = {MID_CODE, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
+  // Replica parked: mid code, preamp auto-zeroed, short closed, inputs on the centre tap, chopper straight
+  localparam logic [12:0] PARKED = {MID_CODE, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
 
   typedef enum logic [1:0] {WAKE, TRIAL, DONE} phase_t;
 
@@ -98,11 +100,15 @@ module cobtune_fsm (
   // Register the replica controls
   always_ff @(posedge clk or negedge ready) begin
     if (!ready) begin
-      {code_rep, rst, hold, ina, inb, chop, strobe} <= PARKED;
+      {code_rep, az, rst, hold, ina, inb, chop, strobe} <= PARKED;
     end else if (phase_next == TRIAL) begin
       // Park the inputs for one cycle between the halves, and swap the outputs as it ends.
       // The pair's channel charge then lands half on each connection and cancels, and the window holds 16 signal cycles.
+      // End the auto-zero a cycle before the short opens, while the inputs are still parked.
+      // The comparator's far plates then move onto the shorted replica, and the step taps' kick
+      // as the inputs move comes after the preamp has stored its offset.
       code_rep <= trial_next;
+      az <= count_next < 6'(AZ_END);
       rst <= count_next < 6'(PHASE_A_START);
       hold <= count_next < 6'(PHASE_A_START) || count_next == 6'(PARK_CYCLE) || count_next >= 6'(HOLD_START);
       ina <= count_next >= 6'(PHASE_A_START) && count_next < 6'(PARK_CYCLE);
@@ -110,7 +116,7 @@ module cobtune_fsm (
       chop <= count_next >= 6'(PHASE_B_START);
       strobe <= count_next == 6'(TRIAL_CYCLES - 1);
     end else begin
-      {code_rep, rst, hold, ina, inb, chop, strobe} <= PARKED;
+      {code_rep, az, rst, hold, ina, inb, chop, strobe} <= PARKED;
     end
   end
 

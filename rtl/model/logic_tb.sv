@@ -5,7 +5,7 @@
 module logic_tb;
 
   localparam real HALF_PERIOD = 31.25;
-  localparam int LOCK_CYCLES = 177;
+  localparam int LOCK_CYCLES = 183;
   localparam int LOCK_LIMIT = 400;
   localparam real CAP = 7.8e-12;
   localparam real STEP = 0.04;
@@ -18,13 +18,14 @@ module logic_tb;
   logic       pd = 1'b1;
   logic       cmp;
   logic [5:0] code_main, code_rep;
-  logic       rst, hold, ina, inb, chop, strobe, lock;
+  logic       az, rst, hold, ina, inb, chop, strobe, lock;
 
   real fractions[3] = '{-0.3, 0.0, 0.3};
   int passed = 0;
   int failed = 0;
   int edges = 0;
   int window_start = 0;
+  int az_end = 0;
   int windows = 0;
   int parks = 0;
   int window_faults = 0;
@@ -89,16 +90,21 @@ module logic_tb;
   always @* if (ina === 1'b1 && inb === 1'b1) overlaps = overlaps + 1;
 
   always @(posedge clk) begin : window
-    logic rst_was, hold_was, ina_was, inb_was;
+    logic az_was, rst_was, hold_was, ina_was, inb_was;
 
+    az_was = az;
     rst_was = rst;
     hold_was = hold;
     ina_was = ina;
     inb_was = inb;
     #1;
+    if (az_was && !az) begin
+      az_end = edges;
+      if (!rst || !hold || ina || inb) window_faults = window_faults + 1;
+    end
     if (rst_was && !rst) begin
       window_start = edges;
-      if (hold || !ina) window_faults = window_faults + 1;
+      if (hold || !ina || az || edges - az_end != 1) window_faults = window_faults + 1;
     end
     if (!rst && !hold_was && hold) begin
       if (ina_was && !ina && !chop && edges - window_start == 8) parks = parks + 1;
@@ -147,7 +153,7 @@ module logic_tb;
     repeat (3) @(posedge clk);
     #1;
     check(!lock && code_main == held, $sformatf("%s code held", name));
-    check(rst && hold && !ina && !inb && !chop && !strobe && code_rep == 6'd32, $sformatf("%s replica parked", name));
+    check(az && rst && hold && !ina && !inb && !chop && !strobe && code_rep == 6'd32, $sformatf("%s replica parked", name));
   endtask
 
   initial begin
@@ -156,7 +162,7 @@ module logic_tb;
     repeat (3) @(posedge clk);
     #1;
     // Icarus 13 gives $isunknown of a concatenation as 1, so test the parity for x instead.
-    check((^{code_main, code_rep, rst, hold, ina, inb, chop, strobe, lock}) !== 1'bx, "no unknown output after pd");
+    check((^{code_main, code_rep, az, rst, hold, ina, inb, chop, strobe, lock}) !== 1'bx, "no unknown output after pd");
     check(code_main == 6'd32 && code_rep == 6'd32 && !lock, "codes at 32 and lock low in pd");
     @(negedge clk);
     pd = 1'b0;
@@ -238,7 +244,7 @@ module logic_tb;
     $display("switch control timing");
     check(overlaps == 0, $sformatf("ina and inb high together %0d times", overlaps));
     check(windows > 0 && parks >= windows && window_faults == 0,
-          $sformatf("%0d faults in %0d windows with %0d parks: halves of 8 cycles, one parked cycle, shared edges", window_faults, windows, parks));
+          $sformatf("%0d faults in %0d windows with %0d parks: auto-zero ending a cycle before the short, halves of 8 cycles, one parked cycle, shared edges", window_faults, windows, parks));
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);
