@@ -51,8 +51,8 @@ vdrvinj drvinj 0 dc 0 ac 1
 
 * auto-zero loop, the first preamp stage in unity feedback through its own reset switches, held closed
 xpre prep pren azp azn pre2p pre2n vdda 0 vgate vdda 0 comparator_autozero
-xcinp prep prefar sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcinn pren prefar sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcinp prep prefar sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcinn pren prefar sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 vprefar prefar 0 0.9
 xcstp pre2p prelat sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcstn pre2n prelat sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -67,8 +67,8 @@ vpreinjn preinjn 0 dc 0 ac -0.5
 * ladder centre servo, opened between the centre tap and the buffer's feedback input
 xstring lsp lsn lsc lthp lthn vgate 0 ladder_string
 xservo vcm lfb lthp vgate vdda 0 ladder_buffer
-xlthp lthp 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xlthn lthn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xlthp lthp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xlthn lthn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xlsp lsp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xlsn lsn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 lbrkl lsc lfb 1t

@@ -92,13 +92,9 @@ XFRPN fpp sampleb rep_p vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29
 XFRPP fpp sample rep_p vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFRNN fpn sampleb rep_n vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFRNP fpn sample rep_n vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire estimates
-Cwfpp fpp vssa 5f
-Cwfpn fpn vssa 5f
-
 * Input capacitors, bottom plate on the far side
-XCIP in1p fpp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCIN in1n fpn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCIP in1p fpp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCIN in1n fpn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * Auto-zeroed preamp, its loop closed here
 XAZ in1p in1n in1p in1n out2p out2n az azb vgate vdda vssa comparator_autozero
