@@ -17,42 +17,43 @@ build/rtl/cobtune_fsm.vvp: rtl/cobtune_fsm.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# Drawn integrator, GDS built from the Magic script
-layout: build/gds/integrator.gds
+# Drawn blocks, each GDS built from its Magic script
+LAYOUTS := integrator ladder
+layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/integrator.gds: layout/integrator.tcl layout/paint.tcl
+build/gds/%.gds: layout/%.tcl layout/paint.tcl
 	mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/integrator.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl < /dev/null
 
-# Extracted integrator with each bit's fingers merged, simulated in the whole-circuit benches
-extracted: build/extracted/integrator_merged.spice
+# Extracted blocks with each device's fingers merged, simulated in the whole-circuit benches
+extracted: $(LAYOUTS:%=build/extracted/%_merged.spice)
 
-build/extracted/integrator_merged.spice: build/gds/integrator.gds scripts/merge_fingers.py
-	signoff extract signoff/integrator.toml integrator
-	python3 scripts/merge_fingers.py build/extracted/integrator.spice $@
+build/extracted/%_merged.spice: build/gds/%.gds scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
 
-# Picture of the drawn integrator for the datasheet
+# Pictures of the drawn blocks for the datasheet
 layout_png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/gds/integrator.gds doc/integrator_layout.png
+	for name in $(LAYOUTS); do $(PYTHON_EXE) scripts/layout_png.py build/gds/$$name.gds doc/$${name}_layout.png || exit 1; done
 
 # One bench at one corner, e.g. make wake CORNER=slow
-$(BENCHES): rtl
+$(BENCHES): rtl extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Block benches used while designing, kept out of the sign-off run
-$(DESIGN_BENCHES): rtl
+$(DESIGN_BENCHES): rtl extracted
 	signoff sim benches/design.toml $@ --corner $(CORNER)
 
 # Crossings of the specification's ranges, outside CI
-crossings: rtl
+crossings: rtl extracted
 	bash scripts/crossings.sh
 
 # Long mismatch run at tt, outside CI
-mismatch: rtl
+mismatch: rtl extracted
 	signoff sim $(CONFIG) calibrated --corner tt --samples 30 --out build/mismatch
 
 # Replica with a deliberate offset at its input, outside CI
-offset: rtl
+offset: rtl extracted
 	signoff sim benches/design.toml offset --corner tt --out build/offset
 
 # Own tests, then the whole sign-off run
