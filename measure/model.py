@@ -116,11 +116,53 @@ def model_lock(text):
     return int(code[1]), float(f0[1])
 
 
+def noise_record(args, header, netlist, folder, root, params):
+    """Wake-ups of the model with the estimated trial noise, against the noiseless lock."""
+    text = calibrated.simulate(calibrated.compose(args.trial_noise, header, netlist, folder, root), folder, "trial_noise")
+    sigma_uv = calibrated.figures(text, ["total_uv"])["total_uv"]
+    sources = [str(root / "rtl/cobtune_fsm.sv")] + [str(root / source) for source in MODEL]
+    quiet_code, quiet_f0 = model_lock(run_model(sources + [str(root / "rtl/model/model_calibration_tb.sv")],
+                                                "model_calibration_tb", params, folder, "calibration"))
+    image = folder / "noise.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_noise_tb", "-o", str(image),
+                            *sources, str(root / "rtl/model/model_noise_tb.sv")], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise MeasureError(f"iverilog failed on model_noise_tb: {build.stderr.strip()[:300]}")
+    print(f"Running {args.wakes} wake-ups with {sigma_uv:.1f} uV of trial noise, seed {args.seed}", flush=True)
+    done = subprocess.run(["vvp", "-n", str(image), f"+params={params}", f"+sigma_uv={sigma_uv}",
+                           f"+seed={args.seed}", f"+wakes={args.wakes}"], capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "noise.log").write_text(log)
+    wakes = [(int(code), float(f0)) for code, f0 in re.findall(r"^wake \d+ (\d+) (\S+)$", log, re.M)]
+    if done.returncode != 0 or "FATAL" in log.upper() or len(wakes) != args.wakes:
+        raise MeasureError(f"the noise record gave {len(wakes)} of {args.wakes} wake-ups: {log.strip()[-300:]}")
+
+    f0 = [value / 1e3 for _, value in wakes]
+    mean = sum(f0) / len(f0)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in f0) / (len(f0) - 1))
+    codes = [code for code, _ in wakes]
+    print(f"trial_noise_uv = {sigma_uv:.2f}")
+    print(f"quiet_code = {quiet_code}")
+    print(f"quiet_f0_khz = {quiet_f0 / 1e3:.4f}")
+    print(f"noise_code_min = {min(codes)}")
+    print(f"noise_code_max = {max(codes)}")
+    print(f"noise_code_moved_pct = {100 * sum(code != quiet_code for code in codes) / len(codes):.2f}")
+    print(f"noise_f0_mean_khz = {mean:.4f}")
+    print(f"noise_f0_sigma_khz = {sigma:.4f}")
+    print(f"noise_f0_min_khz = {min(f0):.4f}")
+    print(f"noise_f0_max_khz = {max(f0):.4f}")
+    print(f"noise_f0_3sigma_pct = {100 * max(abs(mean - 3 * sigma - 250), abs(mean + 3 * sigma - 250)) / 250:.3f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("task", choices=["sweep", "agreement"])
+    parser.add_argument("task", choices=["sweep", "agreement", "noise"])
     parser.add_argument("--nodes", type=Path, default=Path("benches/model_nodes.sp"))
     parser.add_argument("--tables", type=Path, default=Path("benches/model_gm.sp"))
+    parser.add_argument("--trial-noise", type=Path, default=Path("benches/trial_noise.sp"))
+    parser.add_argument("--seed", type=int, default=1, help="seed of the trial noise")
+    parser.add_argument("--wakes", type=int, default=200, help="wake-ups in the noise record")
     args = parser.parse_args(argv)
     try:
         root = Path.cwd()
@@ -153,6 +195,9 @@ def main(argv=None):
             if found:
                 print(f"Codes not above the code below: {', '.join(map(str, found))}")
             return 0
+
+        if args.task == "noise":
+            return noise_record(args, header, netlist, folder, root, params)
 
         # Calibrate the transistors and the model
         transistor = calibrated.simulate(calibrated.compose(Path("benches/calibrated.sp"), header, netlist, folder, root),

@@ -31,6 +31,10 @@ module cobtune_model (
   real v_rep;         // replica differential voltage, V
   bit  loaded = 1'b0;
 
+  // Trial noise, referred to the comparator's input
+  real trial_sigma = 0.0;   // V rms
+  int  trial_seed = 1;
+
   // Load the figures
   task automatic load(input string path);
     int file, code, found;
@@ -119,10 +123,21 @@ module cobtune_model (
     end
   end
 
+  // Set the trial noise and its seed
+  task automatic noise(input real sigma, input int seed);
+    trial_sigma = sigma;
+    trial_seed = seed;
+  endtask
+
   // Decide at the strobe
   // cmp high means the replica passed the threshold, so its trial code is too fast.
   initial cmp = 1'b0;
 
-  always @(posedge strobe) cmp <= v_rep > v_step * THRESHOLD_UNITS / STEP_UNITS;
+  always @(posedge strobe) begin
+    real offset;
+
+    offset = trial_sigma * $dist_normal(trial_seed, 0, 1000000) * 1.0e-6;
+    cmp <= v_rep + offset > v_step * THRESHOLD_UNITS / STEP_UNITS;
+  end
 
 endmodule
