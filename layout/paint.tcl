@@ -9,7 +9,10 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Snap the centre first, so that a cut never loses its size to rounding at both edges
 proc pad {layer x y half_width half_height} {
+    set x [grid $x]
+    set y [grid $y]
     rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
 }
 
