@@ -18,7 +18,7 @@ build/rtl/cobtune_fsm.vvp: rtl/cobtune_fsm.sv
 	iverilog -g2012 -o $@ $<
 
 # Drawn blocks, each GDS built from its Magic script
-LAYOUTS := integrator ladder
+LAYOUTS := integrator ladder comparator
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/paint.tcl

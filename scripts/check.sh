@@ -5,8 +5,8 @@ cd "$(dirname "${BASH_SOURCE[0]}")/.."
 start=$(date +%s)
 status=0
 
-# Build the sequencer and the drawn integrator
-echo "== building the sequencer and the drawn integrator"
+# Build the sequencer and the drawn blocks
+echo "== building the sequencer and the drawn blocks"
 make -s rtl layout extracted || exit 1
 
 # Run the project's own tests

@@ -104,12 +104,13 @@ Run the main bench, calibration then response and noise at the locked code, at o
 
     make calibrated CORNER=tt
 
-Build the drawn integrator's GDS from its Magic script, and its extracted netlist with each bit's fingers
-merged, which the whole-circuit benches simulate:
+Build the drawn blocks' GDS (integrator, ladder and comparator) from their Magic scripts, and their
+extracted netlists with each device's fingers merged, which the whole-circuit benches simulate. Every bench
+target builds them first, so `make calibrated` works on a fresh clone:
 
     make layout extracted
 
-Run the tests, which build the sequencer and the drawn integrator, run the project's own tests and then
+Run the tests, which build the sequencer and the drawn blocks, run the project's own tests and then
 `signoff run` whole on each configuration in `signoff/`:
 
     make test
@@ -145,10 +146,10 @@ which CI does not run.
 | `cells/` | one SPICE subcircuit a block: the leaf cells transconductor, integrator, comparator, ladder and bias, the levels above them (biquad, calibrator, cobtune), and control with its two sequencer views |
 | `rtl/` | the calibration sequencer in SystemVerilog, and in `rtl/model/` the real-number model of the filter and the replica with its benches |
 | `flow/` | the stock OpenROAD flow of the sequencer: its configuration, constraints and slack script |
-| `layout/` | the Magic Tcl script of the drawn integrator |
+| `layout/` | the Magic Tcl scripts of the drawn integrator, ladder and comparator, and their shared painting helpers |
 | `benches/` | ngspice decks, with `benches/design.toml` for the block benches used while designing and `benches/crossings.toml` for the crossings of the ranges |
 | `measure/` | scripts that turn simulation output into figures: THD, loop gain, the two-deck calibration bench, run times |
-| `signoff/` | the sign-off configurations of the whole circuit and of the drawn integrator, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the whole circuit and of the drawn integrator, ladder and comparator, the locked limits and the pending list |
 | `scripts/` | the test run, the crossings sweep, the finger merge of the extracted netlist and the layout picture |
 | `tests/` | the project's own tests, with inputs written here in `tests/cases/` and outside files in `tests/fixtures/` |
 | `doc/` | datasheet, design review, design notes, and the datasheet's pictures (made by `scripts/datasheet_plots.py` and `make layout_png`) |
