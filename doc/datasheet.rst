@@ -4,7 +4,7 @@ cobtune datasheet
 cobtune is a fully differential second-order Gm-C low-pass filter for the input of a SAR ADC, on SKY130
 1.8 V devices. Its Butterworth natural frequency is 250 kHz. Each time you enable it, a replica integrator
 timed by your 16 MHz clock sets a 6-bit tail-current code by bisection, so f0 stays within 5% over process,
-supply, temperature and mismatch. The code is locked 177 clock cycles (11.08 us) after enable, and the output
+supply, temperature and mismatch. The code is locked 183 clock cycles (11.46 us) after enable, and the output
 has settled to 1% by about 12 to 13 us.
 
 The filter drives the ADC's sampling capacitors (2 pF a side) directly. Its output common mode is held at
@@ -223,11 +223,22 @@ picture is made by ``make layout_png``.
    The drawn integrator, 293 x 398 um: the tail DAC and its copy at the top, the sense resistors, the
    CMFB and the input pair in the middle, and the eight MIM units at the bottom.
 
+.. figure:: ladder_layout.png
+
+   The drawn ladder, 161 x 112 um: the 22 string units in one row in string order between two dummies,
+   with the taps symmetric about the centre tap, the sink below and the servo buffer's pair side by side.
+
+.. figure:: comparator_layout.png
+
+   The drawn comparator, 92 x 223 um: the StrongARM and the set-reset latch at the top, the preamp's
+   folded load resistors and tails in the middle, the preamp pairs and the two 1 pF input capacitors at
+   the bottom.
+
 Limits of this version
 ----------------------
 
-f0 sits 0.2 to 1.2% below 250 kHz at the corners, and 4.1% below at tt with low passives, a crossing that
-is run outside CI. The comparator calls a trial fast a little early, partly because its input capacitors
-move from the threshold taps to the replica after the reset short has opened, as the design notes
-describe. The real-number model has an ideal comparator, so it locks one code above the transistors at tt
-and slow_hot.
+A trial is noisy, and the estimate for one trial at tt is 0.55 mV rms at the comparator's input, most of
+it the preamp's own noise at the decision. In the model's record of 200 wake-ups with that noise, f0 has a
+sigma of 0.9% and a code that differs from the noiseless one in about half of the wake-ups, so repeated
+wake-ups can land one or two codes apart. The drawn comparator calls a trial 1.0% early at the slow corner
+after a trial that it called slow. Both are open items of ``signoff/pending``.

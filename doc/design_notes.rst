@@ -170,6 +170,54 @@ plates move while the replica is still shorted. That needs its own sequencer out
 is not built yet. Every corner and crossing is within the 5% limit today, the worst being this one at
 -4.1%.
 
+Comparator stored the step taps' dip
+------------------------------------
+With the extracted integrator at tt the replica locked at code 25 where 27 was right. The fifth trial read
+59.02 mV against a threshold of 59.95 mV and was called fast. A calibration at tt with the comparator's
+nodes saved (run R10) showed the cause. The auto-zero ended on the same clock edge on which the replica's
+inputs moved from the centre tap onto the step taps. Their gate charge pulled the threshold taps' difference
+from 59.9 to 50.0 mV within 1 ns, and it was still 0.3 to 0.4 mV short 20 ns later. The input capacitors'
+near plates float from that edge on, so the dip reached the preamp, and the output storage was released
+28.6 ns after the edge with the latch inputs at -31 mV instead of their auto-zeroed level. At the fifth
+strobe the preamp's input read -0.74 mV, yet the latch saw +2.4 mV, which is the stored error of about
+0.8 mV at the input. Every trial carried it in the same direction. The time step near the strobes was at
+most 1.2 ns, the latch inputs were at least 2.4 mV from balance at every strobe, and every call agreed with
+their sign, so a StrongARM frozen by coarse steps was ruled out.
+
+The sequencer now has its own output az, which falls one cycle before the reset short opens, while the
+inputs are still parked on the centre tap. The output storage is released and the far plates move onto the
+shorted replica in that cycle, and the step taps' dip comes after the comparator has stored its offset. A
+trial is still 22 cycles. In the ``comparator_trial`` bench on the schematic comparator the trip point
+moved from -1.15% to -0.13% of the threshold at tt (run R11), and the whole-circuit calibration at tt on
+commit e001b58 then locked at code 27 (252.3 kHz), where the replica's own extra node capacitance took
+over (DR3b).
+
+Drawn comparator early after a slow call
+----------------------------------------
+On the drawn comparator the ``comparator_trial`` row reads -0.40% at tt and -0.30% at fast, but -1.00% at
+slow after a trial that it called slow (run R13). The schematic reads -0.36% there. With the drawn
+comparator in every whole-circuit bench (run R14), the ``comparator`` bench saw no falling decision at
+slow and slow_hot, and f0 at slow fell to 241.3 kHz. An auto-zero of three cycles, with the trial grown to
+23 cycles, gave -1.37 to -1.00% at slow in the row bench, no better. The extraction shows where the time
+goes. The minimum-size inverters of the store and sample chain drive 70 to 90 fF of clock wiring each, so
+sample rises about 8 ns after az where the schematic takes 3 ns, and the far plates have not settled back
+onto the threshold taps when the auto-zero ends, on top of 60 fF at each preamp input and 66 fF at each
+far plate. Reordering the clock tracks halved the memory in the comparator bench but did not remove it.
+The fix needs stronger drive for the far-plate and storage clocks, and the whole circuit simulates the
+schematic comparator until then (``signoff/pending``).
+
+Preamp noise at the decision
+----------------------------
+The plan's noise estimate for a trial counted only kT/C of the input capacitors. The ``trial_noise`` bench
+(run R11) shows that the preamp's own noise at the decision is larger. The first stage's 300 kOhm loads
+see only some 20 fF, so its noise reaches about 50 MHz, and the latch compares the output against a copy
+stored 1.2 us earlier, which doubles the white part. At tt this gives about 0.50 mV at the input, against
+0.19 mV sampled on the 1 pF input capacitors, 0.10 mV from the replica's window and 0.03 mV from its reset.
+Band-limiting the first stage with 50 fF across its outputs halved the decision term, but the preamp then
+kept the memory of a fast call for more than 2.4% of the threshold, with two or three cycles of
+auto-zero. Loads of 600 kOhm cut the decision term to 0.39 mV and kept the trip point at +0.16%, which
+is too little to adopt on its own. The trial noise is open (``signoff/pending``).
+
 Model f0 above the transistors'
 -------------------------------
 The first model took gm at 1 kHz from the block tables and the node capacitances from a 5 MHz injection,

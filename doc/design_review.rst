@@ -14,7 +14,16 @@ Run R4 is ``bash .ci/run`` (``make test``) in a clean clone on commit 773f610, w
 integrator in every whole-circuit bench: ``signoff run`` on ``signoff/cobtune.toml`` and
 ``signoff/integrator.toml``. R5 is ``make crossings`` on commit 1514647, R6 is ``make mismatch`` (30
 samples at tt) on commit e4a459c, and R7 is ``make offset`` and the design bench ``input_cm`` on commit
-773f610. The circuit is the same in all four. Bench names refer to ``signoff/cobtune.toml`` and
+773f610. The circuit is the same in all four. Rows DR16 to DR22 come from the review of the plan for the
+calibration path and the modes. R10 is a calibration at tt on commit 3db5a68 with the comparator's nodes
+saved. R11 is the design benches ``comparator_trial`` (schematic comparator, with the auto-zero ending on
+the short's edge and a cycle before it), ``trial_noise`` and ``noise_record`` on commit 6c2f078. R12 is
+``calibrated`` at the four corners with the drawn ladder and the schematic comparator, on commit 6be5346.
+R13 is ``comparator_trial`` of ``signoff/comparator.toml`` on the drawn comparator, R14 is ``bash .ci/run``
+in a clean clone and R16 the ``calibrated`` bench of ``make crossings`` at its four crossings, all three on
+commit 561fc6f, where every whole-circuit bench simulated the three drawn blocks. R14 was stopped after
+the whole-circuit configuration failed at slow. R15 is ``bash .ci/run`` in a clean clone on commit 54d1a25,
+where the whole circuit simulates the drawn integrator and ladder and the schematic comparator. Bench names refer to ``signoff/cobtune.toml`` and
 ``benches/design.toml``. Figures are given as tt / slow / fast / slow_hot unless a corner is named.
 
 .. list-table::
@@ -246,10 +255,10 @@ samples at tt) on commit e4a459c, and R7 is ``make offset`` and the design bench
        preamp's input capacitors move from the threshold to the replica after the reset short has opened,
        and their charge lands on the integrating nodes (estimated 1.3% of the threshold).
      - medium
-     - Planned: end the auto-zero one clock cycle before the short opens. Needs a sequencer output. Not
-       built.
-     - R5: 239.9 kHz at tt with low passives, within the 5% limit. Open, with the rest of the 3.8% not
-       traced.
+     - The sequencer's output az ends the auto-zero one clock cycle before the short opens (DR16).
+     - R5: 239.9 kHz at tt with low passives, within the 5% limit. The early call was traced to the step
+       taps' dip (DR16), but R16 still gives 239.9 kHz (code 15, the replica's own f0 237.9 kHz) there, so
+       this crossing's error has another cause, not traced. Open, within the 5% limit.
    * - M1
      - The model read f0 from gm at 1 kHz and came out 3.6% above the extracted biquad at tt.
      - medium
@@ -264,3 +273,64 @@ samples at tt) on commit e4a459c, and R7 is ``make offset`` and the design bench
      - The patch covers the schematic and the layout script, and its entry rebuilds both netlists.
      - Fault run in R8. Caught.
 
+   * - DR16
+     - At tt the comparator called a trial fast with the replica 0.93 mV under a 59.95 mV threshold, and
+       the lock ended at code 25 where 27 was right.
+     - high
+     - Cause found in R10 (``doc/design_notes.rst``, "Comparator stored the step taps' dip"). The
+       sequencer's own output az ends the auto-zero a cycle before the short opens, with the inputs parked.
+       The row bench ``comparator_trial`` runs the ladder, the input chopper and the replica's pair gates
+       at the sequencer's edges through the kit's buffers, after a trial 15% over and one 15% under.
+     - R11, schematic comparator, trip point before / after the fix: -1.15 / -0.13% at tt, -1.54 /
+       -0.36% at slow, -1.15 / -0.27% at fast (locked row comparator_trip, 0.5%). Drawn comparator in
+       R13: -0.40 / -1.00 / -0.30%, missed at slow (``signoff/pending``). R12: code 26 and 249.7 kHz at
+       tt. Fixed on the schematic, open on the drawn comparator at slow.
+   * - DR17
+     - Sleep of the calibrator switches mirror units on the filter's gate line.
+     - high
+     - Belongs to the modes (next step).
+     - Not run.
+   * - DR18
+     - A retune slot cannot hold two trials and the calibrator's wake.
+     - high
+     - Belongs to the modes (next step).
+     - Not run.
+   * - DR19
+     - Trials are noisy and the simulations are not.
+     - high
+     - ``trial_noise`` estimates one trial's noise from kT/C and ``.noise``, and the model carries it as a
+       seeded offset per trial (``noise_record``). Input capacitors grown from 0.1 to 1 pF.
+     - R11 at tt, an estimate: 0.55 mV rms in all (sampled on the input capacitors 0.19, preamp at the
+       decision 0.50, replica window 0.10, replica reset 0.03). With 0.1 pF capacitors the total was 0.66 mV.
+       ``noise_record`` (200 wake-ups, seed 1): f0 mean 249.7 kHz, sigma 2.27 kHz, 3 sigma 2.85% from
+       250 kHz, the code moved in 52.5% of wake-ups. Open: 2% at 3 sigma is missed (``signoff/pending``).
+   * - DR20
+     - A retune run with a 3% step cannot tell a broken update.
+     - medium
+     - Belongs to the modes (next step).
+     - Not run.
+   * - DR21
+     - ``make calibrated CORNER=tt`` failed on a fresh clone, because the bench targets built only the
+       sequencer.
+     - high
+     - Every bench target builds the layouts and their merged extractions.
+     - R15 runs ``make test`` on a fresh clone with an empty HOME, which builds them first. ``make
+       calibrated CORNER=tt`` was not run on its own there.
+   * - DR22
+     - A range flag raised on every end code says nothing at 63 and misses the case at 0.
+     - medium
+     - Belongs to the modes (next step).
+     - Not run.
+   * - DR3b
+     - With the comparator's early call gone, the replica's 1.5% of extra node capacitance put f0 0.9% high
+       at tt (252.3 kHz).
+     - high
+     - The replica's second balance unit is trimmed from 22.4 to 19.8 um.
+     - ``nodes`` at tt with the drawn ladder: 7.871 pF on node 1, 7.498 pF on node 2 and 7.678 pF on the
+       replica, against a geometric mean of 7.682 pF. R12: 249.7 / 247.6 / 248.0 / 249.9 kHz, 8 samples
+       at tt 246.2 to 252.3 kHz. With the drawn comparator the replica carried 7.724 pF, and a unit of
+       18.9 um balanced it (7.683 pF), but that comparator is not in the whole circuit yet. R16, with all
+       three drawn: 250.5 kHz at ff and -40 C, 247.3 at ff, 85 C and 1.62 V, 248.5 at tt with high
+       passives, and 239.9 kHz (4.1% low, code 15) at tt with low passives, which misses the 2% band.
+       ``make mismatch`` (30 samples) was not run on this circuit. Met at the four corners, missed at one
+       crossing.

@@ -73,30 +73,22 @@ The drawn integrator (`signoff/integrator.toml`) passes DRC, LVS and extraction 
 held code with the clocked parts idle after lock, since ngspice has no periodic noise analysis, so it is an
 estimate. Mismatch samples are drawn at tt with fixed seeds.
 
-Outside CI, on the same circuit:
+Outside CI:
 
-- `make mismatch` (run R6, commit e4a459c), 30 samples at tt: f0 from 245.8 to 251.9 kHz, mean 247.7 kHz,
-  sigma 1.34 kHz, codes 25 to 27.
-- `make crossings` (run R5, commit 1514647): ff at -40 C locks at code 6 (250.5 kHz), ff at 85 C and
-  1.62 V at 24 (247.3 kHz), tt with high passives at 35 (248.5 kHz), and tt with low passives at 15
-  (239.9 kHz, 4.1% low). Every block bench met its figures there, the lowest loop margin being 56.0
-  degrees.
-- `make offset` (run R7, commit 773f610): 2 mV in series with the replica's input leaves the code at 25 and
-  f0 at 247.06 kHz for either sign.
-- The design bench `input_cm` (run R7): f0 moves by 0.13% at most for an input common mode of 0.85 to
-  0.95 V, at tt and at slow_hot.
-
-Run R9 is `bash .ci/run` (`make test`) in a clean clone on commit f63a70a, which added the real-number
-model, the logic bench and the flow. Both configurations end in SIGNOFF PASS. Its other figures equal
-R4's. It took 702 s on 8 cores and 48.9 CPU minutes, the longest run still THD at 346 s. On commit 8a17c18,
-whose circuits and benches equal f63a70a's, `signoff run --release` on both configurations, with the lock
-compared, also ended in SIGNOFF PASS. The datasheet is doc/datasheet.rst.
-
-f0 sits 0.2 to 1.2% low at most corners and 4.1% low at tt with low passives. The comparator calls a trial
-fast a little early, partly because its input capacitors move from the threshold taps to the replica after
-the reset short has opened (doc/design_notes.rst, "Comparator decides early after the far plates switch").
-That fix is not built yet. The real-number model has an ideal comparator, so it locks one code above the
-transistors at tt and slow_hot. `signoff/pending` lists nothing.
+- `make crossings`, its `calibrated` bench (run R16, commit 561fc6f, with the integrator, ladder and
+  comparator all drawn): ff at -40 C locks at code 6 (250.5 kHz), ff at 85 C and 1.62 V at 24 (247.3 kHz),
+  tt with high passives at 35 (248.5 kHz), and tt with low passives at 15 (239.9 kHz, 4.1% low, outside
+  the 2% band and listed in `signoff/pending`). The block benches of `make crossings` were not run on this
+  circuit.
+- `make mismatch` (30 samples at tt) was last run as R6 on commit e4a459c (245.8 to 251.9 kHz) and was not
+  run on this circuit.
+- The comparator's row bench on the drawn comparator (run R13, commit 561fc6f): trip point -0.40% at tt,
+  -1.00% at slow and -0.30% at fast, against 0.5%, so slow misses. The drawn comparator is kept out of the
+  whole circuit because, with its extraction in every bench (R14), the comparator bench saw no falling
+  decision at slow and slow_hot and f0 at slow fell to 241.3 kHz. Both are in `signoff/pending`.
+- The trial-noise estimate (`trial_noise`, run R11) is 0.55 mV rms a trial at tt, and the model's record of
+  200 wake-ups with it (`noise_record`, seed 1) gives f0 a sigma of 0.9%, 2.85% at 3 sigma, which misses the
+  2% band (`signoff/pending`).
 
 ## Using it
 
