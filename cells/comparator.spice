@@ -83,15 +83,17 @@ XI3 store sampleb vdda vssa comparator_inv
 XI4 sampleb sample vdda vssa comparator_inv
 
 * Far plates, threshold while sampling, replica after
-* lvt NMOS so that the gates conduct near mid-supply at the slow corner
+* The threshold must settle on the 1 pF input capacitors within the auto-zero's two cycles.
+* lvt PMOS, since the standard PMOS at mid-supply is about 800 kohm at the slow corner when cold
+* (a 800 ns time constant); the lvt pair is about 12 kohm there at w=2 (12 ns). lvt NMOS beside it.
 XFTPN fpp sample thp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFTPP fpp sampleb thp vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFTPP fpp sampleb thp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFTNN fpn sample thn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFTNP fpn sampleb thn vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFTNP fpn sampleb thn vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFRPN fpp sampleb rep_p vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFRPP fpp sample rep_p vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFRPP fpp sample rep_p vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFRNN fpn sampleb rep_n vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFRNP fpn sample rep_n vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFRNP fpn sample rep_n vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Input capacitors, bottom plate on the far side
 XCIP in1p fpp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCIN in1n fpn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

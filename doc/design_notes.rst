@@ -206,6 +206,23 @@ far plate. Reordering the clock tracks halved the memory in the comparator bench
 The fix needs stronger drive for the far-plate and storage clocks, and the whole circuit simulates the
 schematic comparator until then (``signoff/pending``).
 
+Far plates short of the threshold when cold
+-------------------------------------------
+The ``wake`` bench at slow on commit 54d1a25 (run R15) locked at code 11, where the ``calibrated`` bench
+locked at 21, and the output settled 15.1 us after enable. A rerun of that deck with the comparator's nodes
+saved (run R17) showed the second trial read 61.6 mV against a threshold of 67.1 mV and was called fast,
+and so was the fourth at 57.5 mV. During the auto-zero the far plates stood 17 to 22 mV short of the
+threshold taps and crept towards them with a time constant of about 650 ns. As soon as the auto-zero ended
+the near plates floated and the far plates reached the taps within 10 ns, carrying that error onto the
+preamp's inputs. A trial therefore compared the replica against wherever the far plates had got to, which
+depends on the previous trial's end. A DC run of one far-plate switch at mid-supply gave the cause. The
+standard PMOS beside the lvt NMOS gives about 800 kOhm at the slow corner when cold (23 kOhm at tt), and
+the input capacitors had grown tenfold to 1 pF for trial noise.
+
+The four far-plate PMOS are now lvt devices, w=2 and l=0.35, about 12 kOhm at the slow corner when cold.
+On the schematic the ``comparator_trial`` row moved from -0.36% to +0.12% at slow (run R18), and the
+``wake`` bench at slow locked at code 22 and settled in 13.5 us.
+
 Preamp noise at the decision
 ----------------------------
 The plan's noise estimate for a trial counted only kT/C of the input capacitors. The ``trial_noise`` bench
