@@ -35,8 +35,11 @@ xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 vlow low 0 0
 vhigh high 0 {vdd}
-xcal vcm vgate vcasp b0 b1 b2 b3 b4 b5 low high low high high low low high low high high low low high low cmp pd pdb vdda 0 calibrator
+xcal vcm vgate vcasp b0 b1 b2 b3 b4 b5 low high low high high low low high low high choa choab low high low cmp pd pdb vdda 0 calibrator
 i3 xcal.cn xcal.cp dc 0 ac 0
+i4 xcal.ron xcal.rop dc 0 ac 0
+vchoa choa 0 {vdd}
+vchoab choab 0 0
 
 .control
 * Measure the step
@@ -44,6 +47,8 @@ op
 let step = v(sp) - v(sn)
 set v_step = "$&step"
 echo "figure v_step 0 $v_step"
+let supply = v(high)
+set supply = "$&supply"
 
 * Print both filter nodes against the input at 250 kHz
 * The model solves each node's current balance for its capacitance at the filter's own frequency.
@@ -69,5 +74,15 @@ ac lin 1 250k 250k
 let vd = v(xcal.cp) - v(xcal.cn)
 let cside = 2*imag(1n/vd)/(2*pi*250k)
 echo "figure c_rep 0 $&cside"
+alter i3 acmag = 0
+
+* Measure the replica's own output nodes with the output chopper open, for the charge they swap
+alter vchoa dc = 0
+alter vchoab dc = $supply
+alter i4 acmag = 1n
+ac lin 1 250k 250k
+let vd = v(xcal.rop) - v(xcal.ron)
+let cside = 2*imag(1n/vd)/(2*pi*250k)
+echo "figure c_swap 0 $&cside"
 .endc
 .end

@@ -235,6 +235,19 @@ kept the memory of a fast call for more than 2.4% of the threshold, with two or 
 auto-zero. Loads of 600 kOhm cut the decision term to 0.39 mV and kept the trip point at +0.16%, which
 is too little to adopt on its own. The trial noise is open (``signoff/pending``).
 
+Model replica ahead of the transistors at slow_hot
+--------------------------------------------------
+In run R15 the model locked at code 56 at slow_hot where the transistors locked at 60, 4 LSB against a limit
+of 1. The window was not the cause. The integral of the replica's input difference over a trial, taken from
+a ``calibrated`` run at slow_hot (run R19), was within 0.3% of the step times 1 us. The replica's ramp was
+2.1% short of gm_rep v_step T / c_rep at the same code, and about 1 mV of it went at the output chopper's
+swap, where the replica's difference fell from 34.5 to 33.2 mV within 5 ns. Each output node of the
+replica's own transconductor is at one side's voltage before the swap and joins the other side after it.
+The ``nodes`` bench now also measures that node with the chopper open (c_swap, 0.104 pF a side at slow_hot
+against 8.418 pF for the whole replica node), and the model scales the replica's difference by
+(c_rep - 2 c_swap) / c_rep at the swap. The ``agreement`` bench then gave code 59 against 60 at slow_hot and
+26 against 26 at tt (run R19).
+
 Model f0 above the transistors'
 -------------------------------
 The first model took gm at 1 kHz from the block tables and the node capacitances from a 5 MHz injection,

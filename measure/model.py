@@ -12,7 +12,7 @@ from measure import calibrated
 from measure.thd import MeasureError
 
 TABLES = ("gm_main", "gm_fb", "gm_damp", "lag_main", "lag_fb", "lag_damp", "g_main", "g_fb", "g_damp", "gm_rep", "g_rep")
-SCALARS = ("c_node1", "c_node2", "c_rep", "v_step")
+SCALARS = ("c_node1", "c_node2", "c_rep", "c_swap", "v_step")
 NODE_CODE = 32
 NODE_HZ = 250e3
 FIGURE = re.compile(r"^figure (\w+) (\d+) (\S+)\s*$")

@@ -26,9 +26,11 @@ module cobtune_model (
   real gm_rep[64];    // large-signal gm of the replica at the step
   real g_rep[64];
   real c_node1, c_node2, c_rep;   // per side, F
+  real c_swap = 0.0;              // replica's own output node a side, chopper open, F
   real v_step;                    // differential step, V
 
   real v_rep;         // replica differential voltage, V
+  logic chop_before = 1'b0;
   bit  loaded = 1'b0;
 
   // Trial noise, referred to the comparator's input
@@ -62,6 +64,7 @@ module cobtune_model (
         "c_node1": c_node1 = value;
         "c_node2": c_node2 = value;
         "c_rep":   c_rep = value;
+        "c_swap":  c_swap = value;
         "v_step":  v_step = value;
         default: $fatal(1, "cobtune_model: unknown figure %s in %s", name, path);
       endcase
@@ -109,6 +112,8 @@ module cobtune_model (
 
   // Integrate the replica
   // C dv/dt = gm_step vstep s - g v, with s the product of the two chopper signs
+  // When the output chopper swaps, each output node of the replica's own transconductor joins the other
+  // side at the opposite voltage, so the charge it carries scales v by (C - 2 C_swap) / C.
   always #(STEP_NS) begin
     real drive;
 
@@ -116,11 +121,13 @@ module cobtune_model (
       if (rst) begin
         v_rep = 0.0;
       end else begin
+        if (chop && !chop_before) v_rep = v_rep * (c_rep - 2.0 * c_swap) / c_rep;
         drive = hold ? 0.0 : (ina ? v_step : (inb ? -v_step : 0.0));
         if (chop) drive = -drive;
         v_rep = v_rep + STEP_NS * 1e-9 * (gm_rep[code_rep] * drive - g_rep[code_rep] * v_rep) / c_rep;
       end
     end
+    chop_before = chop;
   end
 
   // Set the trial noise and its seed
