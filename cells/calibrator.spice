@@ -30,11 +30,11 @@ Xoutbp rop cn chob chobb vdda vssa tgate
 Xoutbn ron cp chob chobb vdda vssa tgate
 
 * balance to the filter's nodes, 1.9 pF and 12 dummy fingers
-* the second unit is trimmed to 19.8 um, which puts the replica on the geometric mean of the filter's two nodes
+* the second unit is trimmed to 19.2 um, which puts the replica on the geometric mean of the filter's two nodes
 Xbalp1 cp vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-Xbalp2 cp vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=19.8
+Xbalp2 cp vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=19.2
 Xbaln1 cn vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-Xbaln2 cn vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=19.8
+Xbaln2 cn vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=19.2
 Xdummy cp cn vgate vdda vssa dummy_pair fingers=12
 
 * reset short

@@ -65,6 +65,14 @@ XP y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd
 XN y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends comparator_inv
 
+* Clock driver
+* Four times the inverter, because each stage of the store and sample chain drives 70 to 90 fF of wiring
+* in the layout, and a slow sample edge leaves the far plates short of the taps.
+.subckt comparator_driver a y vdda vssa
+XP y a vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.974 as=0.974 pd=7.88 ps=7.88
+XN y a vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.487 as=0.487 pd=4.52 ps=4.52
+.ends comparator_driver
+
 * Comparator
 .subckt comparator rep_p rep_n thp thn az azb strobe cmp vgate vdda vssa
 * Delay the release of the output storage
@@ -77,10 +85,10 @@ XDN slow azb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.
 XDR late slow vssa sky130_fd_pr__res_high_po w=0.35 l=200
 * gate as delay capacitor, about 0.2 pF
 XDC vssa late vssa vssa sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XI1 late storeb vdda vssa comparator_inv
-XI2 storeb store vdda vssa comparator_inv
-XI3 store sampleb vdda vssa comparator_inv
-XI4 sampleb sample vdda vssa comparator_inv
+XI1 late storeb vdda vssa comparator_driver
+XI2 storeb store vdda vssa comparator_driver
+XI3 store sampleb vdda vssa comparator_driver
+XI4 sampleb sample vdda vssa comparator_driver
 
 * Far plates, threshold while sampling, replica after
 * The threshold must settle on the 1 pF input capacitors within the auto-zero's two cycles.

@@ -2,6 +2,8 @@
 
 # Device sizes
 set switch_l 0.15
+set far_w 2
+set far_l 0.35
 set pair_w 2
 set pair_l 0.5
 set tail_l 4
@@ -29,6 +31,7 @@ array set generator {
     n sky130_fd_pr__nfet_01v8
     nlvt sky130_fd_pr__nfet_01v8_lvt
     p sky130_fd_pr__pfet_01v8
+    plvt sky130_fd_pr__pfet_01v8_lvt
     res sky130_fd_pr__res_high_po_0p35
     mim sky130_fd_pr__cap_mim_m3_1
 }
@@ -66,13 +69,13 @@ proc place {kind w l x y {orient 0}} {
 # Outline and terminals of one finger, about its centre
 proc half_width {kind w l} {
     if {[segments $kind]} {return [expr {[segments $kind] * $::res_pitch / 2.0 + 0.5}]}
-    if {$kind eq "p"} {return [expr {$l / 2.0 + 0.47}]}
+    if {$kind in {p plvt}} {return [expr {$l / 2.0 + 0.47}]}
     return [expr {$l / 2.0 + 0.29}]
 }
 
 proc half_height {kind w l} {
     if {[segments $kind]} {return [expr {$l / 2.0 + 2.8}]}
-    if {$kind eq "p"} {return [expr {$w / 2.0 + 0.5}]}
+    if {$kind in {p plvt}} {return [expr {$w / 2.0 + 0.5}]}
     return [expr {$w / 2.0 + 0.44}]
 }
 
@@ -87,7 +90,7 @@ proc terminal {kind w l which} {
         left {return [list [expr {-$l / 2.0 - 0.145}] 0]}
         right {return [list [expr {$l / 2.0 + 0.145}] 0]}
     }
-    if {$kind eq "p"} {set contact_gap 0.205} else {set contact_gap 0.16}
+    if {$kind in {p plvt}} {set contact_gap 0.205} else {set contact_gap 0.16}
     return [list 0 [expr {$w / 2.0 + $contact_gap + 0.13}]]
 }
 
@@ -181,7 +184,7 @@ proc flank {row left right} {
 
 # Far-plate, auto-zero and hold switches, mirrored about the centre
 set nswitch [list nlvt 1 $switch_l]
-set pswitch [list p 1 $switch_l]
+set pswitch [list plvt $far_w $far_l]
 set nsmall [list n 0.42 $switch_l]
 set psmall [list p 0.42 $switch_l]
 set nswitch_half [list \
@@ -214,24 +217,31 @@ set delay_x [expr {[lindex [row_span $load_row] 1] + 3.4 + [half_width {*}$delay
 set resistor_row [concat $load_row [list [concat $delay slow - late uu $delay_x]]]
 
 # Latch output buffers on the axis, the set-reset latch to their left and the delay chain to their right
+# Each clock driver is two fingers with its output between them.
 set inverter_n [list n 0.42 $switch_l]
 set inverter_p [list p 0.84 $switch_l]
+set driver_n [list n 0.84 $switch_l]
+set driver_p [list p 1.68 $switch_l]
 set nor_p [list p 1.68 $switch_l]
 set logic_n_row [flank \
     [lineup [list [concat $inverter_n setb outb vssa ddu] [concat $inverter_n vssa outa seta ddu]]] \
     [list [concat $inverter_n q setb vssa ddu] [concat $inverter_n q qb vssa ddu] \
         [concat $inverter_n qb seta vssa ddu] [concat $inverter_n qb q vssa ddu] \
         [concat $inverter_n qdummy q vssa ddu] [concat $inverter_n cmp qb vssa ddu]] \
-    [list [concat $inverter_n sample sampleb vssa ddu] [concat $inverter_n sampleb store vssa ddu] \
-        [concat $inverter_n store storeb vssa ddu] [concat $inverter_n storeb late vssa ddu] \
+    [list [concat $driver_n vssa sampleb sample ddu] [concat $driver_n sample sampleb vssa ddu] \
+        [concat $driver_n vssa store sampleb ddu] [concat $driver_n sampleb store vssa ddu] \
+        [concat $driver_n vssa storeb store ddu] [concat $driver_n store storeb vssa ddu] \
+        [concat $driver_n vssa late storeb ddu] [concat $driver_n storeb late vssa ddu] \
         [list n 5 5 vssa late vssa ddu] [concat $inverter_n slow azb vssa ddu]]]
 set logic_p_row [flank \
     [lineup [list [concat $inverter_p setb outb vdda uud] [concat $inverter_p vdda outa seta uud]]] \
     [list [concat $nor_p q_mid setb vdda uud] [concat $nor_p q qb q_mid uud] \
         [concat $nor_p qb_mid seta vdda uud] [concat $nor_p qb q qb_mid uud] \
         [concat $inverter_p qdummy q vdda uud] [concat $inverter_p cmp qb vdda uud]] \
-    [list [concat $inverter_p sample sampleb vdda uud] [concat $inverter_p sampleb store vdda uud] \
-        [concat $inverter_p store storeb vdda uud] [concat $inverter_p storeb late vdda uud] \
+    [list [concat $driver_p vdda sampleb sample uud] [concat $driver_p sample sampleb vdda uud] \
+        [concat $driver_p vdda store sampleb uud] [concat $driver_p sampleb store vdda uud] \
+        [concat $driver_p vdda storeb store uud] [concat $driver_p store storeb vdda uud] \
+        [concat $driver_p vdda late storeb uud] [concat $driver_p storeb late vdda uud] \
         [concat $inverter_p late azb vdda uud]]]
 
 # StrongARM latch about the axis
@@ -248,11 +258,11 @@ set rows [list \
     [list {n vdda} $pswitch_row] \
     [list {p vssa} $pair_row] \
     [list {} $resistor_row] \
-    {*}$tail_rows \
     [list {p vssa} $logic_n_row] \
     [list {n vdda} $logic_p_row] \
     [list {p vssa} $latch_n_row] \
-    [list {n vdda} $latch_p_row]]
+    [list {n vdda} $latch_p_row] \
+    {*}$tail_rows]
 set row_count [llength $rows]
 
 # Capacitors, the right ones mirrored, and the spines that rise from their plates
@@ -274,12 +284,11 @@ foreach {net x y} [list \
     set spine_points([dict get $partner $net]) [list [expr {$y + 0.5}]]
 }
 
-# Spines of the other partners within the array, and the strobe on the axis
-foreach {net x} {out1n -9 outa 3.5 xa -5.5} {
+# Spines of the other partners and the threshold inputs within the array
+foreach {net x} {out1n -9 outa 3.5 xa -5.5 rep_p -17.6 thp -19.2} {
     set spine_x($net) $x
     set spine_x([dict get $partner $net]) [expr {-$x}]
 }
-set spine_x(strobe) 0
 
 # Gather the nets of each band and where their terminals land
 for {set b 0} {$b <= $row_count} {incr b} {
@@ -311,12 +320,15 @@ for {set i 0} {$i < $row_count} {incr i} {
     if {$ring ne ""} {request $above lower [lindex $ring 1] [expr {[lindex [row_span $fingers] 0] - 0.5}]}
 }
 
-# Quiet track on the far side of the latch outputs where they cross the axis above the latch
-set latch_band $row_count
-request $latch_band lower vssa
+# Supply tracks as shields, beyond the latch outputs where they cross the axis above the latch and between the
+# rising and falling clocks at the switch gates
+set latch_row [lsearch -exact $rows [list {p vssa} $latch_n_row]]
+set above_latch [expr {$latch_row + 2}]
+request $above_latch lower vssa
+request 1 upper vdda
 
 # Partners that keep to opposite halves share a track
-set pairs {fpp fpn in1p in1n out1n out1p out2p out2n lap lan xa xb outa outb}
+set pairs {fpp fpn in1p in1n out1n out1p out2p out2n lap lan xa xb outa outb rep_p rep_n}
 proc side {b group net} {
     global terminal_x spine_x
     set xs $terminal_x($b,$group,$net)
@@ -338,9 +350,10 @@ foreach key [array names band_nets] {
     }
 }
 
-# Order the preamp and latch bands
-# No preamp input has its own stage's output on the next track, and each latch output that crosses the axis has
-# the other beside it and a supply track on its far side.
+# Order the preamp, clock and latch bands
+# No preamp input has its own stage's output on the next track. Clocks that rise at the start of a sample are kept
+# apart from those that fall, since the coupling between them slows the release of the storage and far plates.
+# Each latch output that crosses the axis has the other beside it and a supply track on its far side.
 proc arrange {b group first last} {
     global band_nets
     set nets $band_nets($b,$group)
@@ -349,21 +362,24 @@ proc arrange {b group first last} {
     set middle [lmap net $nets {if {$net in $first || $net in $last} continue; set net}]
     set band_nets($b,$group) [concat $first $middle $last]
 }
-set switch_order {in1p rep_p fpp thp lap thn out1n}
+set switch_order {thp in1p rep_p fpp lap out1n thn}
 arrange 0 upper $switch_order {}
 arrange 2 lower $switch_order vdda
 arrange 3 lower {in1p vssa} out1n
 arrange 3 upper {out1n vdda out2p} {}
-arrange 4 upper {vssa tail1} {}
-set below_latch [expr {$row_count - 2}]
-set inside_latch [expr {$row_count - 1}]
-arrange $below_latch lower {} vdda
-arrange $below_latch upper {outa outb vssa} {}
-arrange $inside_latch lower {outa lap vssa} strobe
-arrange $inside_latch upper strobe {}
-arrange $latch_band lower {xa vssa outa outb} vdda
+arrange 1 lower {az store sample vssa} sampleb
+arrange 1 upper {sampleb storeb azb vdda} sample
+arrange [expr {$latch_row - 2}] upper {vssa storeb sampleb} {store sample slow}
+arrange [expr {$latch_row - 1}] lower {late store} {azb storeb sampleb}
+arrange [expr {$latch_row - 1}] upper {sampleb storeb azb} {store late}
+arrange $latch_row lower {late store sample} {sampleb storeb vdda}
+arrange $latch_row upper {outa outb vssa} {}
+arrange [expr {$latch_row + 1}] lower {outa lap vssa} strobe
+arrange [expr {$latch_row + 1}] upper strobe {}
+arrange $above_latch lower {xa vssa outa outb} vdda
 
-# Tracks from the top of a band's lower group up, a net closing the lower group and opening the upper sharing one
+# Number the tracks of a band from the bottom
+# A net that closes the lower group and opens the upper one keeps a single track, since no strap reaches past it.
 proc index_band {b} {
     global band_nets track_index
     set k 0
@@ -472,7 +488,6 @@ for {set i 0} {$i <= $row_count} {incr i} {
     set row_y($i) [expr {$y + $top + 1.5}]
     set y [expr {$y + 2 * ($top + 1.5)}]
 }
-lappend spine_points(strobe) [expr {$y + 0.5}]
 
 # Draw the rows
 puts "comparator: drawing $row_count rows"
@@ -482,16 +497,21 @@ for {set i 0} {$i < $row_count} {incr i} {
     draw_row $i {*}[lindex $rows $i]
 }
 
-# Spines on met4 either side of the array, the inputs and preamp bias on the left and the clocks, logic and supplies on the right
+# Nets whose spines stand inside the array
+set inside_nets [array names spine_x]
+
+# Spines on met4 either side of the array, the preamp bias and tails on the left and the clocks, logic and supplies on the right
 set ports {rep_p rep_n thp thn az azb strobe cmp vgate vdda vssa}
-set left_nets {rep_p thp rep_n thn vgate tail1 tail2}
+set left_nets {vgate tail1 tail2}
 foreach key [array names terminal_x] {
     lassign [split $key ,] b group net
     lappend net_tracks($net) $key
 }
+# Clocks that rise at the start of a sample are kept apart from those that fall, with a supply between
+set right_order {az late slow store sample vssa azb storeb sampleb vdda strobe q cmp qb seta qdummy setb}
 set right_nets {}
-foreach net [lsort [array names net_tracks]] {
-    if {$net in $left_nets || [info exists spine_x($net)]} continue
+foreach net [concat $right_order [lsort [array names net_tracks]]] {
+    if {$net in $left_nets || $net in $right_nets || [info exists spine_x($net)] || ![info exists net_tracks($net)]} continue
     if {[llength $net_tracks($net)] > 1 || $net in $ports} {lappend right_nets $net}
 }
 set k 0
@@ -526,10 +546,10 @@ foreach key [array names terminal_x] {
     }
 }
 proc reach {b y} {
-    global band_reach pairs spine_x spine_points
+    global band_reach inside_nets spine_x spine_points
     set r 0
     if {[info exists band_reach($b)]} {set r $band_reach($b)}
-    foreach net $pairs {
+    foreach net $inside_nets {
         if {$y > [tcl::mathfunc::min {*}$spine_points($net)] && $y < [tcl::mathfunc::max {*}$spine_points($net)]} {
             set r [expr {max($r, abs($spine_x($net)))}]
         }
