@@ -4,7 +4,7 @@ cobtune datasheet
 cobtune is a fully differential second-order Gm-C low-pass filter for the input of a SAR ADC, on SKY130
 1.8 V devices. Its Butterworth natural frequency is 250 kHz. Each time you enable it, a replica integrator
 timed by your 16 MHz clock sets a 6-bit tail-current code by bisection, so f0 stays within 5% over process,
-supply, temperature and mismatch. The code is locked 183 clock cycles (11.46 us) after enable, and the output
+supply, temperature and mismatch. The code is locked 189 clock cycles (11.81 us) after enable, and the output
 has settled to 1% by about 12 to 13 us.
 
 The filter drives the ADC's sampling capacitors (2 pF a side) directly. Its output common mode is held at
@@ -230,7 +230,7 @@ picture is made by ``make layout_png``.
 
 .. figure:: comparator_layout.png
 
-   The drawn comparator, 92 x 223 um: the StrongARM and the set-reset latch at the top, the preamp's
+   The drawn comparator, 90 x 220 um: the StrongARM and the set-reset latch at the top, the preamp's
    folded load resistors and tails in the middle, the preamp pairs and the two 1 pF input capacitors at
    the bottom.
 
@@ -240,5 +240,6 @@ Limits of this version
 A trial is noisy, and the estimate for one trial at tt is 0.55 mV rms at the comparator's input, most of
 it the preamp's own noise at the decision. In the model's record of 200 wake-ups with that noise, f0 has a
 sigma of 0.9% and a code that differs from the noiseless one in about half of the wake-ups, so repeated
-wake-ups can land one or two codes apart. The drawn comparator calls a trial 1.0% early at the slow corner
-after a trial that it called slow. Both are open items of ``signoff/pending``.
+wake-ups can land one or two codes apart. With low passives at tt the threshold taps ring after the
+auto-zero starts, and the lock there ends at 239.9 kHz, inside the 5% band but outside 2%. Both are open
+items of ``signoff/pending``.

@@ -203,8 +203,12 @@ goes. The minimum-size inverters of the store and sample chain drive 70 to 90 fF
 sample rises about 8 ns after az where the schematic takes 3 ns, and the far plates have not settled back
 onto the threshold taps when the auto-zero ends, on top of 60 fF at each preamp input and 66 fF at each
 far plate. Reordering the clock tracks halved the memory in the comparator bench but did not remove it.
-The fix needs stronger drive for the far-plate and storage clocks, and the whole circuit simulates the
-schematic comparator until then (``signoff/pending``).
+The far plates' PMOS was the larger part of it (see "Far plates short of the threshold when cold"). With
+lvt far-plate PMOS the drawn comparator read -0.30% at tt, -0.50% at slow and -0.29% at fast. The store and
+sample chain (XI1 to XI4) is now four times the inverter, in two fingers, so sample rises about 4 ns after
+az on the drawn block, and the row reads +0.15% at tt, -0.45% at slow and -0.20% at fast on the extraction
+(run R21). The whole circuit simulates the drawn comparator again, with the replica's second balance unit
+trimmed to 19.2 um for the comparator's extracted load (7.683 pF against a geometric mean of 7.682 pF).
 
 Far plates short of the threshold when cold
 -------------------------------------------
@@ -222,6 +226,15 @@ the input capacitors had grown tenfold to 1 pF for trial noise.
 The four far-plate PMOS are now lvt devices, w=2 and l=0.35, about 12 kOhm at the slow corner when cold.
 On the schematic the ``comparator_trial`` row moved from -0.36% to +0.12% at slow (run R18), and the
 ``wake`` bench at slow locked at code 22 and settled in 13.5 us.
+
+Replica residue with the drawn comparator
+-----------------------------------------
+With the drawn comparator in the whole circuit the ``calibrated`` bench at slow left 0.22 mV on the replica
+when the short opened, against a limit of 0.1 mV (run R21). Its storage release waits on an RC delay that the
+extraction lengthens at the slow corner, and sample follows the release, so the far plates moved onto the
+replica about 60 ns after the auto-zero ended, at the edge on which the short opened. Their charge then
+landed on the integrating nodes. The short now opens two cycles after the auto-zero ends, and a trial is 23
+cycles, so the lock takes 189 cycles (11.81 us).
 
 Preamp noise at the decision
 ----------------------------

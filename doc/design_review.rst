@@ -27,7 +27,11 @@ where the whole circuit simulates the drawn integrator and ladder and the schema
 ``wake`` deck at slow run again with the comparator's nodes saved. R18 is ``comparator_trial`` on the
 schematic comparator at tt, slow and fast, ``wake`` at slow and ``calibrated`` at the four corners, and R20
 the ``calibrated`` bench of ``make crossings`` at tt with low passives, on commit 87ce71c. R19 is
-``agreement`` at tt and slow_hot on commit c39bd46. Bench names refer to ``signoff/cobtune.toml`` and
+``agreement`` at tt and slow_hot on commit c39bd46. R21 is ``comparator_trial`` of
+``signoff/comparator.toml`` on the drawn comparator, ``nodes`` at tt and ``calibrated`` at the four
+corners with all three blocks drawn, on commit 9473713. R22 is ``calibrated`` at slow and slow_hot, ``wake``
+and ``comparator_trial`` at slow and ``comparator`` at slow and slow_hot, with the short opening two
+cycles after the auto-zero, on the commit that follows it. Bench names refer to ``signoff/cobtune.toml`` and
 ``benches/design.toml``. Figures are given as tt / slow / fast / slow_hot unless a corner is named.
 
 .. list-table::
@@ -304,7 +308,17 @@ the ``calibrated`` bench of ``make crossings`` at tt with low passives, on commi
        800 kOhm at the slow corner when cold, which left the far plates 17 to 22 mV short of the taps
        (``doc/design_notes.rst``, "Far plates short of the threshold when cold"). With lvt PMOS of w=2
        and l=0.35, R18 gives -0.18 / +0.12 / -0.44% on the schematic, code 22 and 13.5 us in ``wake`` at
-       slow, and 249.7 / 250.6 / 248.0 / 249.9 kHz (codes 26 / 22 / 24 / 60). Fixed on the schematic.
+       slow, and 249.7 / 250.6 / 248.0 / 249.9 kHz (codes 26 / 22 / 24 / 60). With the clock chain at four
+       times the inverter, R21 gives +0.15 / -0.45 / -0.20% on the drawn comparator, and R22 -0.34% at
+       slow. Fixed, drawn.
+   * - F11
+     - With the drawn comparator in the whole circuit the replica held 0.22 mV as the short opened at slow
+       (limit 0.1 mV), because the far plates moved onto it on the same edge.
+     - high
+     - The short opens two cycles after the auto-zero ends, and a trial grows to 23 cycles (lock in 189
+       cycles, 11.81 us).
+     - R21: 0.22 mV at slow. R22: 0.004 mV at slow and -0.001 mV at slow_hot, codes 23 and 60 (253.5 and
+       249.9 kHz), wake time at slow 12.7 us. Fixed.
    * - DR17
      - Sleep of the calibrator switches mirror units on the filter's gate line.
      - high
@@ -349,7 +363,8 @@ the ``calibrated`` bench of ``make crossings`` at tt with low passives, on commi
      - ``nodes`` at tt with the drawn ladder: 7.871 pF on node 1, 7.498 pF on node 2 and 7.678 pF on the
        replica, against a geometric mean of 7.682 pF. R12: 249.7 / 247.6 / 248.0 / 249.9 kHz, 8 samples
        at tt 246.2 to 252.3 kHz. With the drawn comparator the replica carried 7.724 pF, and a unit of
-       18.9 um balanced it (7.683 pF), but that comparator is not in the whole circuit yet. R16, with all
+       18.9 um balanced it (7.683 pF). R21, with the comparator's clock drivers and lvt far plates drawn:
+       7.710 pF at 19.8 um and 7.683 pF at 19.2 um, which is kept. R16, with all
        three drawn: 250.5 kHz at ff and -40 C, 247.3 at ff, 85 C and 1.62 V, 248.5 at tt with high
        passives, and 239.9 kHz (4.1% low, code 15) at tt with low passives, which misses the 2% band.
        ``make mismatch`` (30 samples) was not run on this circuit. Met at the four corners, missed at one

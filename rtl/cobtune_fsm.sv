@@ -22,11 +22,11 @@ module cobtune_fsm (
   localparam logic [5:0] MID_CODE = 6'd32;
   localparam int WAKE_CYCLES = 48;
   localparam int AZ_END = 2;
-  localparam int PHASE_A_START = 3;
-  localparam int PARK_CYCLE = 11;
-  localparam int PHASE_B_START = 12;
-  localparam int HOLD_START = 20;
-  localparam int TRIAL_CYCLES = 22;
+  localparam int PHASE_A_START = 4;
+  localparam int PARK_CYCLE = 12;
+  localparam int PHASE_B_START = 13;
+  localparam int HOLD_START = 21;
+  localparam int TRIAL_CYCLES = 23;
 
   // Replica parked: mid code, preamp auto-zeroed, short closed, inputs on the centre tap, chopper straight
   localparam logic [12:0] PARKED = {MID_CODE, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
@@ -104,9 +104,10 @@ module cobtune_fsm (
     end else if (phase_next == TRIAL) begin
       // Park the inputs for one cycle between the halves, and swap the outputs as it ends.
       // The pair's channel charge then lands half on each connection and cancels, and the window holds 16 signal cycles.
-      // End the auto-zero a cycle before the short opens, while the inputs are still parked.
-      // The comparator's far plates then move onto the shorted replica, and the step taps' kick
-      // as the inputs move comes after the preamp has stored its offset.
+      // End the auto-zero two cycles before the short opens, while the inputs are still parked.
+      // The comparator's far plates then move onto the shorted replica, which takes most of a cycle
+      // on the drawn comparator at the slow corner, and the step taps' kick as the inputs move
+      // comes after the preamp has stored its offset.
       code_rep <= trial_next;
       az <= count_next < 6'(AZ_END);
       rst <= count_next < 6'(PHASE_A_START);

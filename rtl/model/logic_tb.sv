@@ -5,7 +5,7 @@
 module logic_tb;
 
   localparam real HALF_PERIOD = 31.25;
-  localparam int LOCK_CYCLES = 183;
+  localparam int LOCK_CYCLES = 189;
   localparam int LOCK_LIMIT = 400;
   localparam real CAP = 7.8e-12;
   localparam real STEP = 0.04;
@@ -104,7 +104,7 @@ module logic_tb;
     end
     if (rst_was && !rst) begin
       window_start = edges;
-      if (hold || !ina || az || edges - az_end != 1) window_faults = window_faults + 1;
+      if (hold || !ina || az || edges - az_end != 2) window_faults = window_faults + 1;
     end
     if (!rst && !hold_was && hold) begin
       if (ina_was && !ina && !chop && edges - window_start == 8) parks = parks + 1;
@@ -244,7 +244,7 @@ module logic_tb;
     $display("switch control timing");
     check(overlaps == 0, $sformatf("ina and inb high together %0d times", overlaps));
     check(windows > 0 && parks >= windows && window_faults == 0,
-          $sformatf("%0d faults in %0d windows with %0d parks: auto-zero ending a cycle before the short, halves of 8 cycles, one parked cycle, shared edges", window_faults, windows, parks));
+          $sformatf("%0d faults in %0d windows with %0d parks: auto-zero ending two cycles before the short, halves of 8 cycles, one parked cycle, shared edges", window_faults, windows, parks));
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);

@@ -82,10 +82,9 @@ Outside CI:
   circuit.
 - `make mismatch` (30 samples at tt) was last run as R6 on commit e4a459c (245.8 to 251.9 kHz) and was not
   run on this circuit.
-- The comparator's row bench on the drawn comparator (run R13, commit 561fc6f): trip point -0.40% at tt,
-  -1.00% at slow and -0.30% at fast, against 0.5%, so slow misses. The drawn comparator is kept out of the
-  whole circuit because, with its extraction in every bench (R14), the comparator bench saw no falling
-  decision at slow and slow_hot and f0 at slow fell to 241.3 kHz. Both are in `signoff/pending`.
+- The comparator's row bench on the drawn comparator (run R21, before the short moved to two cycles after
+  the auto-zero): trip point +0.15% at tt, -0.45% at slow and -0.20% at fast, against 0.5%. With the
+  current sequencer it reads -0.34% at slow.
 - The trial-noise estimate (`trial_noise`, run R11) is 0.55 mV rms a trial at tt, and the model's record of
   200 wake-ups with it (`noise_record`, seed 1) gives f0 a sigma of 0.9%, 2.85% at 3 sigma, which misses the
   2% band (`signoff/pending`).
