@@ -75,10 +75,10 @@ en is low leaves lock low, and a new calibration starts when the clock runs agai
 Electrical characteristics
 --------------------------
 
-Figures come from run R9, ``make test`` in a clean clone on commit f63a70a, which runs
-``signoff run`` on ``signoff/cobtune.toml`` and ``signoff/integrator.toml``. "Extracted" means that the three
-integrators (the filter's two and the replica) are simulated as extracted from their layout and the other
-blocks as schematics. Corners: tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C with high passives,
+Figures come from run R23, ``make test`` in a clean clone on commit 628d7cc, which runs
+``signoff run`` on every configuration in ``signoff/``. "Extracted" means that the three drawn blocks (the
+integrator in its three instances, the ladder and the comparator) are simulated as extracted from their
+layout and the other blocks as schematics. Corners: tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C with high passives,
 fast is ff at 1.98 V and 85 C with low passives, slow_hot is ss at 1.62 V and 85 C with high passives.
 Worst is the worst of the corners that the limit names.
 
@@ -93,23 +93,23 @@ Worst is the worst of the corners that the limit names.
      - Source
    * - f0 after calibration, kHz
      - 237.5 to 262.5
-     - 247.1
-     - 250.6 (slow)
+     - 249.7
+     - 253.5 (slow)
      - extracted
    * - f0, 8 mismatch samples at tt, kHz
      - 237.5 to 262.5
-     - 246.5 to 249.0
-     - 246.5
+     - 247.6 to 252.7
+     - 247.6
      - extracted
    * - Locked code
      -
-     - 25
-     - 22 (slow), 58 (slow_hot)
+     - 26
+     - 23 (slow), 60 (slow_hot)
      - extracted
    * - Gain at f0 against DC, dB
      - -4 to -2
-     - -2.96
-     - -3.03 (slow)
+     - -2.95
+     - -3.04 (slow)
      - extracted
    * - Peaking, dB
      - 0.5 at most
@@ -118,38 +118,38 @@ Worst is the worst of the corners that the limit names.
      - extracted
    * - Wake time from enable, 100 mV in, us
      - 15 at most
-     - 12.0
-     - 13.1 (slow)
+     - 12.8
+     - 13.1 (slow_hot)
      - extracted
    * - Output common-mode error after wake-up, mV
      - 50 at most
-     - 2.1
-     - 11.3 (slow_hot)
+     - 2.2
+     - 11.5 (slow_hot)
      - extracted
    * - THD at 100 mVpp and 50 kHz, dBc
      - -40 at most (tt)
-     - -51.6
+     - -53.7
      -
      - extracted
    * - Input-referred noise, 1 Hz to 250 kHz, uVrms
      - 200 at most (tt)
-     - 70.6
+     - 70.1
      -
      - extracted, .noise estimate
    * - Analog supply current after lock, uA
      - 150 at most (tt)
-     - 96.6
+     - 97.6
      -
      - extracted
    * - Analog power-down current, uA
      - 2 at most (fast)
-     - 0.01
-     - 0.27 (fast)
+     - 0.00
+     - 0.52 (fast)
      - extracted
    * - Power-down current with iref left on, uA
      - 2 at most (fast)
      -
-     - 0.91 (fast)
+     - 0.96 (fast)
      - extracted
    * - gm at code 63 over code 0
      - 1.8 at least
@@ -158,8 +158,8 @@ Worst is the worst of the corners that the limit names.
      - schematic transconductor
    * - Lowest phase margin of the feedback loops, deg
      - 45 at least
-     - 58.1
-     - 56.1 (fast)
+     - 45.4
+     - 45.3 (fast)
      - schematic blocks
    * - CMFB margin of the drawn integrator, deg
      - 45 at least
@@ -168,13 +168,13 @@ Worst is the worst of the corners that the limit names.
      - extracted integrator
    * - Model code against the transistors, LSB
      - 1 at most
-     - 1
-     - 1 (tt, slow_hot)
+     - 0
+     - 2 (slow_hot, missed)
      - model
    * - Model f0 against the transistors, %
      - 2 at most
-     - 1.04
-     - 1.04 (tt)
+     - 0.02
+     - 1.17 (fast)
      - model
    * - Model f0 reversals over 64 codes
      - 0
@@ -189,7 +189,7 @@ Worst is the worst of the corners that the limit names.
    * - Router violations, setup and hold slack, ns
      - 0, 0, 0
      -
-     - 0, 47.3, 0.12
+     - 0, 47.4, 0.10
      - OpenROAD flow, slow and fast
 
 The noise figure comes from ``.noise`` at the held code with the clocked parts idle, since ngspice has no
@@ -241,5 +241,6 @@ A trial is noisy, and the estimate for one trial at tt is 0.55 mV rms at the com
 it the preamp's own noise at the decision. In the model's record of 200 wake-ups with that noise, f0 has a
 sigma of 0.9% and a code that differs from the noiseless one in about half of the wake-ups, so repeated
 wake-ups can land one or two codes apart. With low passives at tt the threshold taps ring after the
-auto-zero starts, and the lock there ends at 239.9 kHz, inside the 5% band but outside 2%. Both are open
-items of ``signoff/pending``.
+auto-zero starts, and the lock there ends at 239.9 kHz, inside the 5% band but outside 2%. The real-number
+model's replica ramps about 0.6% above the transistors', so at slow_hot, where one code is about 0.5% of
+f0, the model locks two codes under them. All three are open items of ``signoff/pending``.

@@ -31,7 +31,8 @@ the ``calibrated`` bench of ``make crossings`` at tt with low passives, on commi
 ``signoff/comparator.toml`` on the drawn comparator, ``nodes`` at tt and ``calibrated`` at the four
 corners with all three blocks drawn, on commit 9473713. R22 is ``calibrated`` at slow and slow_hot, ``wake``
 and ``comparator_trial`` at slow and ``comparator`` at slow and slow_hot, with the short opening two
-cycles after the auto-zero, on the commit that follows it. Bench names refer to ``signoff/cobtune.toml`` and
+cycles after the auto-zero, on the commit that follows it. R23 is ``bash .ci/run`` in a clean clone on
+commit 628d7cc. Bench names refer to ``signoff/cobtune.toml`` and
 ``benches/design.toml``. Figures are given as tt / slow / fast / slow_hot unless a corner is named.
 
 .. list-table::
@@ -285,7 +286,9 @@ cycles after the auto-zero, on the commit that follows it. Bench names refer to 
        chopper open, and the model scales the replica's difference by (c_rep - 2 c_swap) / c_rep at the
        swap (``doc/design_notes.rst``, "Model replica ahead of the transistors at slow_hot").
      - R19: code 26 against 26 at tt (f0 0.02% apart) and 59 against 60 at slow_hot (0.04%), with
-       c_swap 0.104 pF at slow_hot. Met (1 LSB).
+       c_swap 0.104 pF at slow_hot. R23, with the drawn comparator and 23-cycle trials: 0 / 1 / 1 / 2 LSB.
+       The model's replica still ramps 0.3 to 0.7% above the transistors' at every corner, and the second
+       trial, after the largest code step, departs from that by up to 0.6%. Open at slow_hot (``signoff/pending``).
    * - M2
      - A DAC fault patched into the schematic alone made the merged extraction mismatch, and the sweep gave
        no figure.

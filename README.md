@@ -33,58 +33,59 @@ between the two chopped halves, and the comparator tells whether it passed pi/2 
 
 ## Results
 
-The whole-circuit figures are from run R4, `bash .ci/run` (`make test`) in a clean clone on commit 773f610,
-which runs `signoff run` on both configurations. Every whole-circuit bench simulates the drawn integrator as
-extracted by Magic with each bit's fingers merged (three instances: the filter's two and the replica), and
-the other blocks as schematics with junction areas and estimated wire loads. tt is 1.8 V and 27 C, slow is
-ss at 1.62 V and -40 C with high passives, fast is ff at 1.98 V and 85 C with low passives, and slow_hot is
-ss at 1.62 V and 85 C with high passives.
+The whole-circuit figures are from run R23, `bash .ci/run` (`make test`) in a clean clone on commit 628d7cc,
+which runs `signoff run` on every configuration in `signoff/`. Every whole-circuit bench simulates the three
+drawn blocks as extracted by Magic with each device's fingers merged: the integrator (three instances, the
+filter's two and the replica), the ladder and the comparator. The other blocks are schematics with junction
+areas and estimated wire loads. tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C with high passives,
+fast is ff at 1.98 V and 85 C with low passives, and slow_hot is ss at 1.62 V and 85 C with high passives.
 
 | Figure | Limit | tt | slow | fast | slow_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| f0 after calibration, kHz | 237.5 to 262.5 | 247.1 | 250.6 | 248.0 | 247.4 | extracted integrator |
-| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 246.5 to 249.0 | | | | extracted integrator |
-| locked code | | 25 | 22 | 24 | 58 | extracted integrator |
-| gain at f0, dB | -4 to -2 | -2.95 | -3.03 | -2.86 | -3.01 | extracted integrator |
-| peaking, dB | 0.5 at most | 0 | 0 | 0 | 0 | extracted integrator |
-| wake time from enable, 100 mV in, us | 15 at most | 12.04 | 13.11 | 12.08 | 12.19 | extracted integrator |
-| output common-mode error after wake-up, mV | 50 at most | 2.1 | 7.1 | 5.7 | 11.3 | extracted integrator |
-| THD at 100 mVpp and 50 kHz, dBc | -40 at most (tt) | -51.6 | | | | extracted integrator |
-| input-referred noise, 1 Hz to 250 kHz, uVrms | 200 at most (tt) | 70.6 | 58.1 | 81.2 | 76.4 | extracted integrator, .noise |
-| analog supply current after lock, uA | 150 at most (tt) | 96.6 | 92.2 | 95.4 | 126.7 | extracted integrator |
-| analog power-down current, uA | 2 at most (fast) | 0.01 | 0.00 | 0.27 | 0.01 | extracted integrator |
-| power-down current with iref left on, uA (own row) | 2 at most (fast) | | | 0.91 | | extracted integrator |
+| f0 after calibration, kHz | 237.5 to 262.5 | 249.7 | 253.5 | 250.7 | 249.9 | drawn blocks |
+| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 247.6 to 252.7 | | | | drawn blocks |
+| locked code | | 26 | 23 | 25 | 60 | drawn blocks |
+| gain at f0, dB | -4 to -2 | -2.95 | -3.04 | -2.85 | -3.00 | drawn blocks |
+| peaking, dB | 0.5 at most | 0 | 0 | 0 | 0 | drawn blocks |
+| wake time from enable, 100 mV in, us | 15 at most | 12.78 | 12.72 | 12.81 | 13.07 | drawn blocks |
+| output common-mode error after wake-up, mV | 50 at most | 2.2 | 7.3 | 5.6 | 11.5 | drawn blocks |
+| THD at 100 mVpp and 50 kHz, dBc | -40 at most (tt) | -53.7 | | | | drawn blocks |
+| input-referred noise, 1 Hz to 250 kHz, uVrms | 200 at most (tt) | 70.1 | | | | drawn blocks, .noise |
+| analog supply current after lock, uA | 150 at most (tt) | 97.6 | 93.1 | 96.7 | 127.6 | drawn blocks |
+| analog power-down current, uA | 2 at most (fast) | 0.00 | 0.01 | 0.52 | 0.00 | drawn blocks |
+| power-down current with iref left on, uA (own row) | 2 at most (fast) | | | 0.96 | | drawn blocks |
 | gm at code 63 over code 0 | 1.8 at least | 2.04 | 2.09 | 2.00 | 1.96 | schematic transconductor |
-| lowest phase margin of the feedback loops, deg | 45 at least | 58.1 | 58.0 | 56.1 | 60.1 | schematic blocks |
+| lowest phase margin of the feedback loops, deg | 45 at least | 45.4 | 45.5 | 45.3 | 47.4 | schematic blocks |
 | CMFB margin of the drawn integrator, deg | 45 at least | 81.2 | 79.6 | 84.1 | | extracted integrator |
+| comparator trip point after a trial 15% over or under, % (comparator) | 0.5 at most | -0.16 | -0.34 | -0.22 | | drawn comparator |
+| ladder ratio error, % (ladder) | 0.5 at most | 0.29 | 0.34 | 0.25 | | drawn ladder |
 | output common mode at code 0 and 63, mV (own row) | +/-50 | 1.7, -5.1 | -3.5, -14.6 | 9.3, 2.9 | 0.9, -11.5 | schematic transconductor |
-| replica residue at release, mV (own row) | +/-0.1 | -0.004 | -0.004 | -0.003 | -0.001 | extracted integrator |
-| nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.86 | 1.79 | 0.43 | 1.62 | extracted integrator |
-| comparator trip point over replica CM +/-10 mV, % (own row) | 0.3 at most | 0.025 | 0.023 | 0.028 | 0.021 | schematic comparator |
-| model code against the transistors, LSB (R9) | 1 at most | 1 | 0 | 0 | 1 | model |
-| model f0 against the transistors, % (R9) | 2 at most | 1.04 | 0.02 | 0.09 | 1.04 | model |
-| model f0 reversals over 64 codes (R9) | 0 | 0 | 0 | 0 | 0 | model |
-| logic bench failures of 995 checks, unknown outputs after reset (R9) | 0, 0 | 0, 0 | | | | RTL in Icarus |
-| router violations, worst setup and hold slack at slow and fast, ns (R9) | 0, 0, 0 | 0, 47.3, 0.12 | | | | OpenROAD flow |
+| replica residue at release, mV (own row) | +/-0.1 | -0.003 | 0.004 | -0.003 | -0.001 | drawn blocks |
+| nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.51 | 1.85 | 0.45 | 1.39 | drawn blocks |
+| comparator trip point over replica CM +/-10 mV, % (own row) | 0.3 at most | 0.025 | 0.023 | 0.028 | 0.021 | drawn comparator |
+| model code against the transistors, LSB | 1 at most | 0 | 1 | 1 | 2 (missed) | model |
+| model f0 against the transistors, % | 2 at most | 0.02 | 1.14 | 1.17 | 0.46 | model |
+| model f0 reversals over 64 codes | 0 | 0 | 0 | 0 | 0 | model |
+| logic bench failures of 995 checks, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
+| router violations, worst setup and hold slack at slow and fast, ns | 0, 0, 0 | 0, 47.4, 0.10 | | | | OpenROAD flow |
 
-The drawn integrator (`signoff/integrator.toml`) passes DRC, LVS and extraction in R4, and measures
-293 x 398 um (117,160 um2). Its CMFB margin is the lowest over codes 0, 32 and 63. The whole R4 run took
-442 s on 8 cores and 27.8 CPU minutes, and its longest run, THD, 266 s. Noise comes from `.noise` at the
-held code with the clocked parts idle after lock, since ngspice has no periodic noise analysis, so it is an
+The drawn integrator, ladder and comparator each pass DRC, LVS and their own rows in R23 (SIGNOFF PASS
+for `signoff/integrator.toml`, `signoff/ladder.toml` and `signoff/comparator.toml`). They measure 293 x 398,
+161 x 112 and 90 x 220 um. The model's code at slow_hot misses its limit by one LSB. R23 ended in SIGNOFF
+FAIL for the whole circuit because that row was not yet listed in `signoff/pending`, where it now stands. The lowest phase
+margin is the auto-zeroed preamp's loop with its 1 pF input capacitors. Noise comes from `.noise` at the held
+code with the clocked parts idle after lock, since ngspice has no periodic noise analysis, so it is an
 estimate. Mismatch samples are drawn at tt with fixed seeds.
 
 Outside CI:
 
 - `make crossings`, its `calibrated` bench (run R16, commit 561fc6f, with the integrator, ladder and
-  comparator all drawn): ff at -40 C locks at code 6 (250.5 kHz), ff at 85 C and 1.62 V at 24 (247.3 kHz),
+  comparator all drawn, before the far-plate and timing changes): ff at -40 C locks at code 6 (250.5 kHz), ff at 85 C and 1.62 V at 24 (247.3 kHz),
   tt with high passives at 35 (248.5 kHz), and tt with low passives at 15 (239.9 kHz, 4.1% low, outside
   the 2% band and listed in `signoff/pending`). The block benches of `make crossings` were not run on this
   circuit.
 - `make mismatch` (30 samples at tt) was last run as R6 on commit e4a459c (245.8 to 251.9 kHz) and was not
   run on this circuit.
-- The comparator's row bench on the drawn comparator (run R21, before the short moved to two cycles after
-  the auto-zero): trip point +0.15% at tt, -0.45% at slow and -0.20% at fast, against 0.5%. With the
-  current sequencer it reads -0.34% at slow.
 - The trial-noise estimate (`trial_noise`, run R11) is 0.55 mV rms a trial at tt, and the model's record of
   200 wake-ups with it (`noise_record`, seed 1) gives f0 a sigma of 0.9%, 2.85% at 3 sigma, which misses the
   2% band (`signoff/pending`).
