@@ -91,9 +91,9 @@ XI3 store sampleb vdda vssa comparator_driver
 XI4 sampleb sample vdda vssa comparator_driver
 
 * Far plates, threshold while sampling, replica after
-* The threshold must settle on the 1 pF input capacitors within the auto-zero's two cycles.
-* lvt PMOS, since the standard PMOS at mid-supply is about 800 kohm at the slow corner when cold
-* (a 800 ns time constant); the lvt pair is about 12 kohm there at w=2 (12 ns). lvt NMOS beside it.
+* The threshold must settle on the 1 pF input capacitors within the auto-zero's two cycles. The PMOS are lvt
+* because the standard PMOS at mid-supply is about 800 kohm at the slow corner when cold, which is an 800 ns
+* time constant. The lvt pair at w=2 is about 12 kohm there.
 XFTPN fpp sample thp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFTPP fpp sampleb thp vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XFTNN fpn sample thn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -72,10 +72,10 @@ fast is ff at 1.98 V and 85 C with low passives, and slow_hot is ss at 1.62 V an
 The drawn integrator, ladder and comparator each pass DRC, LVS and their own rows in R23 (SIGNOFF PASS
 for `signoff/integrator.toml`, `signoff/ladder.toml` and `signoff/comparator.toml`). They measure 293 x 398,
 161 x 112 and 90 x 220 um. The model's code at slow_hot misses its limit by one LSB. R23 ended in SIGNOFF
-FAIL for the whole circuit because that row was not yet listed in `signoff/pending`, where it now stands. The lowest phase
-margin is the auto-zeroed preamp's loop with its 1 pF input capacitors. Noise comes from `.noise` at the held
-code with the clocked parts idle after lock, since ngspice has no periodic noise analysis, so it is an
-estimate. Mismatch samples are drawn at tt with fixed seeds.
+FAIL for the whole circuit because that row was not yet listed in `signoff/pending`, where it now stands.
+The lowest phase margin is the ladder's centre-tap servo with the comparator's 1 pF input capacitors on
+its taps. Noise comes from `.noise` at the held code with the clocked parts idle after lock, since ngspice
+has no periodic noise analysis, so it is an estimate. Mismatch samples are drawn at tt with fixed seeds.
 
 Outside CI:
 
