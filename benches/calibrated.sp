@@ -40,7 +40,7 @@ xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 save v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.rst) v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn) v(vccd)
 save v(xdut.xcalibrator.thp) v(xdut.xcalibrator.thn)
 save v(xdut.strobe) v(xdut.xcalibrator.sp) v(xdut.xcalibrator.sn) v(xdut.rep0) v(xdut.rep1) v(xdut.rep2) v(xdut.rep3) v(xdut.rep4) v(xdut.rep5)
-tran 1n 12.5u 0 4n
+tran 1n 13.5u 0 4n
 
 * lock and code
 meas tran tlock when v(lock)=0.9 rise=1
@@ -50,7 +50,7 @@ let half = v(vccd)/2
 let code = 0
 let weight = 1
 foreach k 0 1 2 3 4 5
-meas tran bitv find v(code$k) at=12.4u
+meas tran bitv find v(code$k) at=13.4u
 if bitv gt half[0]
 let code = code + weight
 end

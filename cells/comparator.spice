@@ -91,7 +91,7 @@ XI3 store sampleb vdda vssa comparator_driver
 XI4 sampleb sample vdda vssa comparator_driver
 
 * Far plates, threshold while sampling, replica after
-* The threshold must settle on the 1 pF input capacitors within the auto-zero's two cycles. The PMOS are lvt
+* The threshold must settle on the 1 pF input capacitors within the auto-zero's four cycles. The PMOS are lvt
 * because the standard PMOS at mid-supply is about 800 kohm at the slow corner when cold, which is an 800 ns
 * time constant. The lvt pair at w=2 is about 12 kohm there.
 XFTPN fpp sample thp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -236,6 +236,19 @@ replica about 60 ns after the auto-zero ended, at the edge on which the short op
 landed on the integrating nodes. The short now opens two cycles after the auto-zero ends, and a trial is 23
 cycles, so the lock takes 189 cycles (11.81 us).
 
+Threshold taps ringing at the end of the auto-zero
+--------------------------------------------------
+At the crossing tt with low passives the lock ended at code 15 and 239.85 kHz (run R20), inside the
+specification's 5% but outside 2%. The second trial read 49.9 mV against 51.4 mV and was called fast,
+because the threshold taps stood at 48.9 mV when the auto-zero ended. As the auto-zero starts, the taps'
+common mode falls 12 mV within 5 ns, and the ladder's centre-tap servo rings as it recovers (45.3 degrees
+of phase margin at tt with the comparator's 1 pF on each tap). The string current that it moves took the
+taps' difference 2.6 mV low some 120 ns later, as a two-cycle auto-zero ended. The source of the kick was
+not traced further. The auto-zero now lasts four cycles, the short still opens two cycles after it, and a
+trial is 25 cycles, so the lock takes 201 cycles (12.58 us). The same crossing then locked at code 18 and
+249.86 kHz with all six calls right, and ``comparator_trial`` gave -0.07 / -0.06 / -0.13% at tt / slow /
+fast (run R25).
+
 Preamp noise at the decision
 ----------------------------
 The plan's noise estimate for a trial counted only kT/C of the input capacitors. The ``trial_noise`` bench
@@ -260,6 +273,20 @@ The ``nodes`` bench now also measures that node with the chopper open (c_swap, 0
 against 8.418 pF for the whole replica node), and the model scales the replica's difference by
 (c_rep - 2 c_swap) / c_rep at the swap. The ``agreement`` bench then gave code 59 against 60 at slow_hot and
 26 against 26 at tt (run R19).
+
+In run R24 the model still locked at 58 at slow_hot, against 60 for the transistors. The model's own
+equation, integrated with its figures at each of the six trial codes, gave 0.63 to 0.83% more than the
+transistors' replica read at the strobes, and two parts of that were found. The step taps sag each time the
+input chopper moves the pair's gates onto them, so over a phase the gates see 0.29% less than the taps' DC
+difference. A constant current into the replica's nodes over the trial's 70 mV also charges them about
+0.25% more slowly than the small-signal capacitance says, although that capacitance is the same from
+10 kHz to 1 MHz. That points to a charge on the nodes that is not linear over the range, such as the
+gates of the dummy pair, but no device was singled out. A third
+deck, ``benches/model_charge.sp``, runs one trial of the replica with ideal edges and a charge ramp into
+its nodes, and the model now integrates the gates' drive (v_drive, 43.11 mV against a 43.24 mV step at
+slow_hot) on the ramp's capacitance (c_ramp, 8.427 pF against 8.406 pF). The model then lies 0.09 to
+0.15% above the transistors at each trial at slow_hot and locks at 59 against 60, and the code error is
+0 / 1 / 1 / 1 LSB at tt / slow / fast / slow_hot (run R25).
 
 Model f0 above the transistors'
 -------------------------------

@@ -287,8 +287,10 @@ commit 628d7cc. Bench names refer to ``signoff/cobtune.toml`` and
        swap (``doc/design_notes.rst``, "Model replica ahead of the transistors at slow_hot").
      - R19: code 26 against 26 at tt (f0 0.02% apart) and 59 against 60 at slow_hot (0.04%), with
        c_swap 0.104 pF at slow_hot. R23, with the drawn comparator and 23-cycle trials: 0 / 1 / 1 / 2 LSB.
-       The model's replica still ramps 0.3 to 0.7% above the transistors' at every corner, and the second
-       trial, after the largest code step, departs from that by up to 0.6%. Open at slow_hot (``signoff/pending``).
+       In R24 the model's replica ramped 0.63 to 0.83% above the transistors' at the six trials at
+       slow_hot. A charge deck now gives the model the gates' drive over a phase and the nodes'
+       capacitance over a trial's range (``doc/design_notes.rst``, same note). R25: 0 / 1 / 1 / 1 LSB,
+       and 0.09 to 0.15% at each trial at slow_hot. Met.
    * - M2
      - A DAC fault patched into the schematic alone made the merged extraction mismatch, and the sweep gave
        no figure.
@@ -322,6 +324,17 @@ commit 628d7cc. Bench names refer to ``signoff/cobtune.toml`` and
        cycles, 11.81 us).
      - R21: 0.22 mV at slow. R22: 0.004 mV at slow and -0.001 mV at slow_hot, codes 23 and 60 (253.5 and
        249.9 kHz), wake time at slow 12.7 us. Fixed.
+   * - F12
+     - At tt with low passives the lock ended at code 15 and 239.85 kHz, because a two-cycle auto-zero
+       stored the threshold 2.6 mV low while the ladder's centre-tap servo still rang from the kick as
+       the auto-zero started.
+     - high
+     - The auto-zero lasts four cycles, the short opens two cycles after it, and a trial grows to 25
+       cycles (lock in 201 cycles, 12.58 us) (``doc/design_notes.rst``, "Threshold taps ringing at the
+       end of the auto-zero").
+     - R20: code 15, 239.85 kHz. R25: code 18 and 249.86 kHz at that crossing, 250.45 / 250.02 /
+       250.56 kHz at the other three (codes 6 / 25 / 36), ``comparator_trial`` -0.07 / -0.06 / -0.13%
+       at tt / slow / fast, ``wake`` at slow_hot 13.8 us. Fixed.
    * - DR17
      - Sleep of the calibrator switches mirror units on the filter's gate line.
      - high

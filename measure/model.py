@@ -12,7 +12,7 @@ from measure import calibrated
 from measure.thd import MeasureError
 
 TABLES = ("gm_main", "gm_fb", "gm_damp", "lag_main", "lag_fb", "lag_damp", "g_main", "g_fb", "g_damp", "gm_rep", "g_rep")
-SCALARS = ("c_node1", "c_node2", "c_rep", "c_swap", "v_step")
+SCALARS = ("c_node1", "c_node2", "c_rep", "c_swap", "c_ramp", "v_step", "v_drive")
 NODE_CODE = 32
 NODE_HZ = 250e3
 FIGURE = re.compile(r"^figure (\w+) (\d+) (\S+)\s*$")
@@ -69,6 +69,22 @@ def node_capacitances(found):
     if not (c1 > 0 and c2 > 0):
         raise MeasureError(f"node capacitances of {c1:.3g} and {c2:.3g} F are not positive")
     return c1, c2
+
+
+def ramp_capacitance(found):
+    """The replica's capacitance a side over a trial's range, from a constant current into its nodes.
+
+    With the inputs parked, C dv/dt = 2 i - g v for the difference v, so v(T) = (2 i / g)(1 - exp(-g T / C)),
+    with g the replica's output conductance at the ramp's code.
+    """
+    try:
+        volts, amps, seconds = found[("ramp_v", 0)], found[("ramp_i", 0)], found[("ramp_t", 0)]
+    except KeyError as missing:
+        raise MeasureError(f"the charge deck printed no {missing.args[0][0]}") from None
+    g = found[("g_rep", NODE_CODE)]
+    if not (volts > 0 and g * volts < 2 * amps):
+        raise MeasureError(f"a ramp of {volts:.4g} V from {amps:.3g} A is not a charge ramp")
+    return -g * seconds / math.log(1 - g * volts / (2 * amps))
 
 
 def write_params(found, path):
@@ -160,6 +176,7 @@ def main(argv=None):
     parser.add_argument("task", choices=["sweep", "agreement", "noise"])
     parser.add_argument("--nodes", type=Path, default=Path("benches/model_nodes.sp"))
     parser.add_argument("--tables", type=Path, default=Path("benches/model_gm.sp"))
+    parser.add_argument("--charge", type=Path, default=Path("benches/model_charge.sp"))
     parser.add_argument("--trial-noise", type=Path, default=Path("benches/trial_noise.sp"))
     parser.add_argument("--seed", type=int, default=1, help="seed of the trial noise")
     parser.add_argument("--wakes", type=int, default=200, help="wake-ups in the noise record")
@@ -175,9 +192,12 @@ def main(argv=None):
         more = calibrated.simulate(calibrated.compose(args.tables, header, netlist, folder, root, [f".param stepv={step:.6e}"]),
                                    folder, "tables")
         calibrated.figures(more, [])
-        found = figure_lines(text + "\n" + more)
+        charge = calibrated.simulate(calibrated.compose(args.charge, header, netlist, folder, root), folder, "charge")
+        calibrated.figures(charge, [])
+        found = figure_lines(text + "\n" + more + "\n" + charge)
         found[("c_node1", 0)], found[("c_node2", 0)] = node_capacitances(found)
-        for name in ("v1_re", "v1_im", "v2_re", "v2_im"):
+        found[("c_ramp", 0)] = ramp_capacitance(found)
+        for name in ("v1_re", "v1_im", "v2_re", "v2_im", "ramp_v", "ramp_i", "ramp_t"):
             del found[(name, 0)]
         params = folder / "model_params.txt"
         write_params(block_figures("\n".join(f"figure {name} {code} {value!r}" for (name, code), value in found.items())), params)

@@ -21,12 +21,12 @@ module cobtune_fsm (
 
   localparam logic [5:0] MID_CODE = 6'd32;
   localparam int WAKE_CYCLES = 48;
-  localparam int AZ_END = 2;
-  localparam int PHASE_A_START = 4;
-  localparam int PARK_CYCLE = 12;
-  localparam int PHASE_B_START = 13;
-  localparam int HOLD_START = 21;
-  localparam int TRIAL_CYCLES = 23;
+  localparam int AZ_END = 4;
+  localparam int PHASE_A_START = 6;
+  localparam int PARK_CYCLE = 14;
+  localparam int PHASE_B_START = 15;
+  localparam int HOLD_START = 23;
+  localparam int TRIAL_CYCLES = 25;
 
   // Replica parked: mid code, preamp auto-zeroed, short closed, inputs on the centre tap, chopper straight
   localparam logic [12:0] PARKED = {MID_CODE, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
@@ -104,6 +104,8 @@ module cobtune_fsm (
     end else if (phase_next == TRIAL) begin
       // Park the inputs for one cycle between the halves, and swap the outputs as it ends.
       // The pair's channel charge then lands half on each connection and cancels, and the window holds 16 signal cycles.
+      // Auto-zero for four cycles: as it starts, the taps' common mode is kicked and the ladder's centre-tap
+      // servo rings, and with low passives a two-cycle auto-zero stored the threshold while it still rang.
       // End the auto-zero two cycles before the short opens, while the inputs are still parked.
       // The comparator's far plates then move onto the shorted replica, which takes most of a cycle
       // on the drawn comparator at the slow corner, and the step taps' kick as the inputs move

@@ -27,7 +27,9 @@ module cobtune_model (
   real g_rep[64];
   real c_node1, c_node2, c_rep;   // per side, F
   real c_swap = 0.0;              // replica's own output node a side, chopper open, F
-  real v_step;                    // differential step, V
+  real c_ramp;                    // replica's nodes a side over a trial's range, from a charge ramp, F
+  real v_step;                    // differential step at the taps, V
+  real v_drive;                   // the step as the replica's gates see it over a phase, V
 
   real v_rep;         // replica differential voltage, V
   logic chop_before = 1'b0;
@@ -65,7 +67,9 @@ module cobtune_model (
         "c_node2": c_node2 = value;
         "c_rep":   c_rep = value;
         "c_swap":  c_swap = value;
+        "c_ramp":  c_ramp = value;
         "v_step":  v_step = value;
+        "v_drive": v_drive = value;
         default: $fatal(1, "cobtune_model: unknown figure %s in %s", name, path);
       endcase
     end
@@ -111,9 +115,11 @@ module cobtune_model (
   endfunction
 
   // Integrate the replica
-  // C dv/dt = gm_step vstep s - g v, with s the product of the two chopper signs
-  // When the output chopper swaps, each output node of the replica's own transconductor joins the other
-  // side at the opposite voltage, so the charge it carries scales v by (C - 2 C_swap) / C.
+  // C_ramp dv/dt = gm_step vdrive s - g v, with s the product of the two chopper signs
+  // C_ramp is the nodes' capacitance over the trial's range, and vdrive the step less the taps' sag as
+  // the gates move onto them. When the output chopper swaps, each output node of the replica's own
+  // transconductor joins the other side at the opposite voltage, so the charge it carries scales v by
+  // (C - 2 C_swap) / C.
   always #(STEP_NS) begin
     real drive;
 
@@ -122,9 +128,9 @@ module cobtune_model (
         v_rep = 0.0;
       end else begin
         if (chop && !chop_before) v_rep = v_rep * (c_rep - 2.0 * c_swap) / c_rep;
-        drive = hold ? 0.0 : (ina ? v_step : (inb ? -v_step : 0.0));
+        drive = hold ? 0.0 : (ina ? v_drive : (inb ? -v_drive : 0.0));
         if (chop) drive = -drive;
-        v_rep = v_rep + STEP_NS * 1e-9 * (gm_rep[code_rep] * drive - g_rep[code_rep] * v_rep) / c_rep;
+        v_rep = v_rep + STEP_NS * 1e-9 * (gm_rep[code_rep] * drive - g_rep[code_rep] * v_rep) / c_ramp;
       end
     end
     chop_before = chop;

@@ -5,7 +5,7 @@
 module logic_tb;
 
   localparam real HALF_PERIOD = 31.25;
-  localparam int LOCK_CYCLES = 189;
+  localparam int LOCK_CYCLES = 201;
   localparam int LOCK_LIMIT = 400;
   localparam real CAP = 7.8e-12;
   localparam real STEP = 0.04;
@@ -74,7 +74,9 @@ module logic_tb;
     model.c_node1 = CAP;
     model.c_node2 = CAP;
     model.c_rep = CAP;
+    model.c_ramp = CAP;
     model.v_step = STEP;
+    model.v_drive = STEP;
     model.loaded = 1'b1;
   endtask
 
