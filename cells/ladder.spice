@@ -18,7 +18,8 @@ XPB drive mirror vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 
 XPS out drive vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 
 * Miller compensation
-XCC drive out sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* 0.9 pF so that the phase margin stays near 60 degrees with the comparator's 1 pF on each threshold tap
+XCC drive out sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 .ends ladder_buffer
 
 * Resistor string and its sink

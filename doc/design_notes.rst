@@ -249,6 +249,15 @@ trial is 25 cycles, so the lock takes 201 cycles (12.58 us). The same crossing t
 249.86 kHz with all six calls right, and ``comparator_trial`` gave -0.07 / -0.06 / -0.13% at tt / slow /
 fast (run R25).
 
+Ladder servo short of phase margin at the crossings
+---------------------------------------------------
+The ``stability`` bench of ``make crossings`` gave the ladder's centre-tap servo 43.6 degrees at ff and
+-40 C and 44.1 degrees at tt with low passives, under the specification's 45, and 45.3 degrees at tt
+(run R25). Its Miller capacitor was 15 um a side (0.45 pF) against the comparator's 1 pF on each threshold
+tap. On the schematic, sides of 18, 21 and 24 um gave 53.6, 61.1 and 66.5 degrees at ff and -40 C. The
+capacitor is now 21 um a side (0.9 pF), and the drawn ladder gives 61.1 / 61.4 / 62.0 degrees at ff and
+-40 C / tt with low passives / tt, with unity gain at 2.5 / 2.0 / 1.8 MHz (run R26).
+
 Preamp noise at the decision
 ----------------------------
 The plan's noise estimate for a trial counted only kT/C of the input capacitors. The ``trial_noise`` bench

@@ -335,6 +335,14 @@ commit 628d7cc. Bench names refer to ``signoff/cobtune.toml`` and
      - R20: code 15, 239.85 kHz. R25: code 18 and 249.86 kHz at that crossing, 250.45 / 250.02 /
        250.56 kHz at the other three (codes 6 / 25 / 36), ``comparator_trial`` -0.07 / -0.06 / -0.13%
        at tt / slow / fast, ``wake`` at slow_hot 13.8 us. Fixed.
+   * - F13
+     - The ladder's centre-tap servo had 43.6 degrees of phase margin at ff and -40 C and 44.1 at tt with
+       low passives, with the comparator's 1 pF on each threshold tap.
+     - medium
+     - The servo's Miller capacitor grows from 15 to 21 um a side (0.45 to 0.9 pF) in the schematic and
+       the layout script (``doc/design_notes.rst``, "Ladder servo short of phase margin at the crossings").
+     - R25: 43.6 / 44.1 / 45.3 degrees at ff and -40 C / tt with low passives / tt. R26 on the drawn
+       ladder: 61.1 / 61.4 / 62.0 degrees. Fixed, drawn.
    * - DR17
      - Sleep of the calibrator switches mirror units on the filter's gate line.
      - high

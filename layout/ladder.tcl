@@ -363,10 +363,11 @@ foreach net $right_nets {
 
 # Miller capacitor beside the sink rows and under the buffer's band
 # It is mirrored, so that its bottom plate contact faces away from the spines.
-set mim_side 15
-set mim_reach 8.43
-set mim_half_height 7.7
-set mim_x [expr {$xmax - 1 - $mim_reach}]
+# Its right edge sits on xmax, so that its bottom plate clears the sink rows' met3 tracks by 0.67 um.
+set mim_side 21
+set mim_reach 11.43
+set mim_half_height 10.7
+set mim_x [expr {$xmax - $mim_reach}]
 set mim_y [expr {$band_y($sink_rows) - 1.5 - $mim_half_height}]
 place mim $mim_side $mim_side $mim_x $mim_y h
 
