@@ -258,6 +258,14 @@ tap. On the schematic, sides of 18, 21 and 24 um gave 53.6, 61.1 and 66.5 degree
 capacitor is now 21 um a side (0.9 pF), and the drawn ladder gives 61.1 / 61.4 / 62.0 degrees at ff and
 -40 C / tt with low passives / tt, with unity gain at 2.5 / 2.0 / 1.8 MHz (run R26).
 
+Sequencer's detailed routing took 14 minutes
+--------------------------------------------
+With the 25-cycle trial the ``flow`` bench took 14 min 10 s in run R27, over the 10 minutes that a single
+run may take, although it ended with no violations. The detailed router spent 13 min 46 s on four
+violations that stayed through 30 iterations, in a core that the repairs had filled to 41% from the 30%
+that the configuration asked for. At 20% the router ends in 24 s with no violations, and the slack is
+47.4 ns for setup and 0.10 ns for hold (run R28).
+
 Preamp noise at the decision
 ----------------------------
 The plan's noise estimate for a trial counted only kT/C of the input capacitors. The ``trial_noise`` bench
