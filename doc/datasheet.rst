@@ -4,8 +4,8 @@ cobtune datasheet
 cobtune is a fully differential second-order Gm-C low-pass filter for the input of a SAR ADC, on SKY130
 1.8 V devices. Its Butterworth natural frequency is 250 kHz. Each time you enable it, a replica integrator
 timed by your 16 MHz clock sets a 6-bit tail-current code by bisection, so f0 stays within 5% over process,
-supply, temperature and mismatch. The code is locked 189 clock cycles (11.81 us) after enable, and the output
-has settled to 1% by about 12 to 13 us.
+supply, temperature and mismatch. The code is locked 201 clock cycles (12.58 us) after enable, and the output
+has settled to 1% by about 13.5 to 14 us.
 
 The filter drives the ADC's sampling capacitors (2 pF a side) directly. Its output common mode is held at
 vcm by the filter's own feedback loops.
@@ -75,7 +75,7 @@ en is low leaves lock low, and a new calibration starts when the clock runs agai
 Electrical characteristics
 --------------------------
 
-Figures come from run R23, ``make test`` in a clean clone on commit 628d7cc, which runs
+Figures come from run R27, ``make test`` in a clean clone on commit 00f3393, which runs
 ``signoff run`` on every configuration in ``signoff/``. "Extracted" means that the three drawn blocks (the
 integrator in its three instances, the ladder and the comparator) are simulated as extracted from their
 layout and the other blocks as schematics. Corners: tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C with high passives,
@@ -98,8 +98,8 @@ Worst is the worst of the corners that the limit names.
      - extracted
    * - f0, 8 mismatch samples at tt, kHz
      - 237.5 to 262.5
-     - 247.6 to 252.7
-     - 247.6
+     - 247.6 to 253.3
+     - 253.3
      - extracted
    * - Locked code
      -
@@ -118,8 +118,8 @@ Worst is the worst of the corners that the limit names.
      - extracted
    * - Wake time from enable, 100 mV in, us
      - 15 at most
-     - 12.8
-     - 13.1 (slow_hot)
+     - 13.5
+     - 13.8 (slow_hot)
      - extracted
    * - Output common-mode error after wake-up, mV
      - 50 at most
@@ -158,9 +158,9 @@ Worst is the worst of the corners that the limit names.
      - schematic transconductor
    * - Lowest phase margin of the feedback loops, deg
      - 45 at least
-     - 45.4
-     - 45.3 (fast)
-     - schematic blocks
+     - 62.0
+     - 56.1 (fast)
+     - schematic blocks, drawn ladder
    * - CMFB margin of the drawn integrator, deg
      - 45 at least
      - 81.2
@@ -169,12 +169,12 @@ Worst is the worst of the corners that the limit names.
    * - Model code against the transistors, LSB
      - 1 at most
      - 0
-     - 2 (slow_hot, missed)
+     - 1 (slow, slow_hot)
      - model
    * - Model f0 against the transistors, %
      - 2 at most
      - 0.02
-     - 1.17 (fast)
+     - 1.14 (slow)
      - model
    * - Model f0 reversals over 64 codes
      - 0
@@ -190,7 +190,7 @@ Worst is the worst of the corners that the limit names.
      - 0, 0, 0
      -
      - 0, 47.4, 0.10
-     - OpenROAD flow, slow and fast
+     - OpenROAD flow, slow and fast (run R28)
 
 The noise figure comes from ``.noise`` at the held code with the clocked parts idle, since ngspice has no
 periodic noise analysis.
@@ -198,7 +198,7 @@ periodic noise analysis.
 Main curves
 -----------
 
-The curves are made by ``scripts/datasheet_plots.py`` from run R9, and each plot names its run. The layout
+The curves are made by ``scripts/datasheet_plots.py`` from run R27, and each plot names its run. The layout
 picture is made by ``make layout_png``.
 
 .. figure:: datasheet_response.png
@@ -238,9 +238,7 @@ Limits of this version
 ----------------------
 
 A trial is noisy, and the estimate for one trial at tt is 0.55 mV rms at the comparator's input, most of
-it the preamp's own noise at the decision. In the model's record of 200 wake-ups with that noise, f0 has a
-sigma of 0.9% and a code that differs from the noiseless one in about half of the wake-ups, so repeated
-wake-ups can land one or two codes apart. With low passives at tt the threshold taps ring after the
-auto-zero starts, and the lock there ends at 239.9 kHz, inside the 5% band but outside 2%. The real-number
-model's replica ramps about 0.6% above the transistors', so at slow_hot, where one code is about 0.5% of
-f0, the model locks two codes under them. All three are open items of ``signoff/pending``.
+it the preamp's own noise at the decision. In the model's record of 200 wake-ups with that noise (run
+R26), f0 has a sigma of 1.0% and a code that differs from the noiseless one in 60% of the wake-ups, so
+repeated wake-ups can land one or two codes apart, and f0 is 3.1% from 250 kHz at 3 sigma. This is an
+open item of ``signoff/pending``.

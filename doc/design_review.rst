@@ -32,7 +32,16 @@ the ``calibrated`` bench of ``make crossings`` at tt with low passives, on commi
 corners with all three blocks drawn, on commit 9473713. R22 is ``calibrated`` at slow and slow_hot, ``wake``
 and ``comparator_trial`` at slow and ``comparator`` at slow and slow_hot, with the short opening two
 cycles after the auto-zero, on the commit that follows it. R23 is ``bash .ci/run`` in a clean clone on
-commit 628d7cc. Bench names refer to ``signoff/cobtune.toml`` and
+commit 628d7cc, and R24 the same on commit a2b8e2b. R25 is ``calibrated`` at the four corners and the four
+crossings, ``comparator_trial`` at tt, slow and fast, ``wake`` at slow_hot, ``agreement`` at the four
+corners, ``noise_record`` and the block benches of ``make crossings``, with the four-cycle auto-zero and the
+model's charge deck, on commit 5dff769. R26 is ``calibrated`` at the four corners and the four crossings,
+``make mismatch``, ``noise_record``, ``signoff run signoff/ladder.toml``, ``stability`` at tt and two
+crossings, and ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME, all with the ladder's
+larger Miller capacitor on commit 22a8617. R27 is ``bash .ci/run`` in a clean clone on commit 00f3393,
+which ended in SIGNOFF PASS for all four configurations in 1777 s, and R28 is ``flow/run.sh`` alone on
+commit aba4110.
+Bench names refer to ``signoff/cobtune.toml`` and
 ``benches/design.toml``. Figures are given as tt / slow / fast / slow_hot unless a corner is named.
 
 .. list-table::
@@ -115,7 +124,8 @@ commit 628d7cc. Bench names refer to ``signoff/cobtune.toml`` and
      - medium
      - Each bit is one device of k fingers.
      - ``make test`` prints the whole run time and the longest run. R4: 442 s in all, 27.8 CPU minutes,
-       the longest run THD at 266 s. Met.
+       the longest run THD at 266 s. R24, with three drawn blocks and four configurations: 1029 s,
+       73.3 CPU minutes, THD the longest at 335 s. Met.
    * - SR1
      - pd cycled with en high leaves lock high with a stale code, and en before pd runs the trials unpowered.
      - high
@@ -315,7 +325,8 @@ commit 628d7cc. Bench names refer to ``signoff/cobtune.toml`` and
        and l=0.35, R18 gives -0.18 / +0.12 / -0.44% on the schematic, code 22 and 13.5 us in ``wake`` at
        slow, and 249.7 / 250.6 / 248.0 / 249.9 kHz (codes 26 / 22 / 24 / 60). With the clock chain at four
        times the inverter, R21 gives +0.15 / -0.45 / -0.20% on the drawn comparator, and R22 -0.34% at
-       slow. Fixed, drawn.
+       slow. R27, with the four-cycle auto-zero (F12) and the larger Miller capacitor (F13): -0.07 /
+       +0.12 / -0.22%. Fixed, drawn.
    * - F11
      - With the drawn comparator in the whole circuit the replica held 0.22 mV as the short opened at slow
        (limit 0.1 mV), because the far plates moved onto it on the same edge.
@@ -343,6 +354,13 @@ commit 628d7cc. Bench names refer to ``signoff/cobtune.toml`` and
        the layout script (``doc/design_notes.rst``, "Ladder servo short of phase margin at the crossings").
      - R25: 43.6 / 44.1 / 45.3 degrees at ff and -40 C / tt with low passives / tt. R26 on the drawn
        ladder: 61.1 / 61.4 / 62.0 degrees. Fixed, drawn.
+   * - F14
+     - The sequencer's flow took 900 s in R27, over the 10 minutes allowed a run, because the detailed
+       router spent 30 iterations on four violations in a core filled to 41%.
+     - medium
+     - The flow runs at 20% core utilisation (``doc/design_notes.rst``, "Sequencer's detailed routing
+       took 14 minutes").
+     - R28: routed in 24 s, no violations, slack 47.4 ns for setup and 0.10 ns for hold. Fixed.
    * - DR17
      - Sleep of the calibrator switches mirror units on the filter's gate line.
      - high
@@ -372,8 +390,9 @@ commit 628d7cc. Bench names refer to ``signoff/cobtune.toml`` and
        sequencer.
      - high
      - Every bench target builds the layouts and their merged extractions.
-     - R15 runs ``make test`` on a fresh clone with an empty HOME, which builds them first. ``make
-       calibrated CORNER=tt`` was not run on its own there.
+     - R15 runs ``make test`` on a fresh clone with an empty HOME, which builds them first. R26 runs
+       ``make calibrated CORNER=tt`` alone in a fresh clone with an empty HOME: it builds the sequencer,
+       the three layouts and their merged extractions, and ends with every row of the bench met. Fixed.
    * - DR22
      - A range flag raised on every end code says nothing at 63 and misses the case at 0.
      - medium
@@ -390,6 +409,8 @@ commit 628d7cc. Bench names refer to ``signoff/cobtune.toml`` and
        18.9 um balanced it (7.683 pF). R21, with the comparator's clock drivers and lvt far plates drawn:
        7.710 pF at 19.8 um and 7.683 pF at 19.2 um, which is kept. R16, with all
        three drawn: 250.5 kHz at ff and -40 C, 247.3 at ff, 85 C and 1.62 V, 248.5 at tt with high
-       passives, and 239.9 kHz (4.1% low, code 15) at tt with low passives, which misses the 2% band.
-       ``make mismatch`` (30 samples) was not run on this circuit. Met at the four corners, missed at one
-       crossing.
+       passives, and 239.9 kHz (4.1% low, code 15) at tt with low passives, which missed the 2% band
+       (F12). R26, with the four-cycle auto-zero and the larger Miller capacitor: 250.45 / 250.02 / 248.46
+       / 249.86 kHz at the four crossings (codes 6 / 25 / 35 / 18), ``make mismatch`` 246.0 to 253.4 kHz
+       in 30 samples (mean 250.6, sigma 1.72 kHz). R27: 249.7 / 253.5 / 250.7 / 249.9 kHz at the four
+       corners, 247.6 to 253.3 kHz in 8 samples at tt. Met at every corner, crossing and sample.

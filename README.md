@@ -4,7 +4,7 @@ cobtune is a self-calibrating, fully differential second-order Gm-C anti-alias f
 of a duty-cycled microcontroller, on SKY130 1.8 V devices. Its Butterworth natural frequency is 250 kHz.
 At every wake-up a replica integrator, timed by the 16 MHz clock and compared against taps of one resistor
 ladder, sets a 6-bit tail-current code by bisection, so f0 holds within 5% at every corner and across
-mismatch. The code is locked 11.1 us after enable.
+mismatch. The code is locked 12.6 us after enable.
 
 ```
                       +----------------------------- biquad ------------------------------+
@@ -33,7 +33,7 @@ between the two chopped halves, and the comparator tells whether it passed pi/2 
 
 ## Results
 
-The whole-circuit figures are from run R23, `bash .ci/run` (`make test`) in a clean clone on commit 628d7cc,
+The whole-circuit figures are from run R27, `bash .ci/run` (`make test`) in a clean clone on commit 00f3393,
 which runs `signoff run` on every configuration in `signoff/`. Every whole-circuit bench simulates the three
 drawn blocks as extracted by Magic with each device's fingers merged: the integrator (three instances, the
 filter's two and the replica), the ladder and the comparator. The other blocks are schematics with junction
@@ -43,52 +43,56 @@ fast is ff at 1.98 V and 85 C with low passives, and slow_hot is ss at 1.62 V an
 | Figure | Limit | tt | slow | fast | slow_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
 | f0 after calibration, kHz | 237.5 to 262.5 | 249.7 | 253.5 | 250.7 | 249.9 | drawn blocks |
-| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 247.6 to 252.7 | | | | drawn blocks |
+| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 247.6 to 253.3 | | | | drawn blocks |
 | locked code | | 26 | 23 | 25 | 60 | drawn blocks |
 | gain at f0, dB | -4 to -2 | -2.95 | -3.04 | -2.85 | -3.00 | drawn blocks |
 | peaking, dB | 0.5 at most | 0 | 0 | 0 | 0 | drawn blocks |
-| wake time from enable, 100 mV in, us | 15 at most | 12.78 | 12.72 | 12.81 | 13.07 | drawn blocks |
+| wake time from enable, 100 mV in, us | 15 at most | 13.53 | 13.47 | 13.56 | 13.82 | drawn blocks |
 | output common-mode error after wake-up, mV | 50 at most | 2.2 | 7.3 | 5.6 | 11.5 | drawn blocks |
 | THD at 100 mVpp and 50 kHz, dBc | -40 at most (tt) | -53.7 | | | | drawn blocks |
 | input-referred noise, 1 Hz to 250 kHz, uVrms | 200 at most (tt) | 70.1 | | | | drawn blocks, .noise |
 | analog supply current after lock, uA | 150 at most (tt) | 97.6 | 93.1 | 96.7 | 127.6 | drawn blocks |
-| analog power-down current, uA | 2 at most (fast) | 0.00 | 0.01 | 0.52 | 0.00 | drawn blocks |
+| analog power-down current, uA | 2 at most (fast) | 0.00 | -0.02 | 0.52 | 0.00 | drawn blocks |
 | power-down current with iref left on, uA (own row) | 2 at most (fast) | | | 0.96 | | drawn blocks |
 | gm at code 63 over code 0 | 1.8 at least | 2.04 | 2.09 | 2.00 | 1.96 | schematic transconductor |
-| lowest phase margin of the feedback loops, deg | 45 at least | 45.4 | 45.5 | 45.3 | 47.4 | schematic blocks |
+| lowest phase margin of the feedback loops, deg | 45 at least | 62.0 | 61.8 | 56.1 | 63.2 | schematic blocks, drawn ladder |
 | CMFB margin of the drawn integrator, deg | 45 at least | 81.2 | 79.6 | 84.1 | | extracted integrator |
-| comparator trip point after a trial 15% over or under, % (comparator) | 0.5 at most | -0.16 | -0.34 | -0.22 | | drawn comparator |
-| ladder ratio error, % (ladder) | 0.5 at most | 0.29 | 0.34 | 0.25 | | drawn ladder |
+| comparator trip point after a trial 15% over or under, % (comparator) | 0.5 at most | -0.07 | 0.12 | -0.22 | | drawn comparator |
+| ladder ratio error, % (ladder) | 0.5 at most | 0.28 | 0.32 | 0.24 | | drawn ladder |
 | output common mode at code 0 and 63, mV (own row) | +/-50 | 1.7, -5.1 | -3.5, -14.6 | 9.3, 2.9 | 0.9, -11.5 | schematic transconductor |
 | replica residue at release, mV (own row) | +/-0.1 | -0.003 | 0.004 | -0.003 | -0.001 | drawn blocks |
-| nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.51 | 1.85 | 0.45 | 1.39 | drawn blocks |
-| comparator trip point over replica CM +/-10 mV, % (own row) | 0.3 at most | 0.025 | 0.023 | 0.028 | 0.021 | drawn comparator |
-| model code against the transistors, LSB | 1 at most | 0 | 1 | 1 | 2 (missed) | model |
-| model f0 against the transistors, % | 2 at most | 0.02 | 1.14 | 1.17 | 0.46 | model |
+| nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.51 | 1.83 | 0.45 | 1.39 | drawn blocks |
+| comparator trip point over replica CM +/-10 mV, % (own row) | 0.3 at most | 0.025 | 0.045 | 0.028 | 0.021 | drawn comparator |
+| model code against the transistors, LSB | 1 at most | 0 | 1 | 0 | 1 | model |
+| model f0 against the transistors, % | 2 at most | 0.02 | 1.14 | 0.06 | 0.04 | model |
 | model f0 reversals over 64 codes | 0 | 0 | 0 | 0 | 0 | model |
 | logic bench failures of 995 checks, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
-| router violations, worst setup and hold slack at slow and fast, ns | 0, 0, 0 | 0, 47.4, 0.10 | | | | OpenROAD flow |
+| router violations, worst setup and hold slack at slow and fast, ns (R28) | 0, 0, 0 | 0, 47.4, 0.10 | | | | OpenROAD flow |
 
-The drawn integrator, ladder and comparator each pass DRC, LVS and their own rows in R23 (SIGNOFF PASS
-for `signoff/integrator.toml`, `signoff/ladder.toml` and `signoff/comparator.toml`). They measure 293 x 398,
-161 x 112 and 90 x 220 um. The model's code at slow_hot misses its limit by one LSB. R23 ended in SIGNOFF
-FAIL for the whole circuit because that row was not yet listed in `signoff/pending`, where it now stands.
-The lowest phase margin is the ladder's centre-tap servo with the comparator's 1 pF input capacitors on
-its taps. Noise comes from `.noise` at the held code with the clocked parts idle after lock, since ngspice
-has no periodic noise analysis, so it is an estimate. Mismatch samples are drawn at tt with fixed seeds.
+The drawn integrator, ladder and comparator each pass DRC, LVS and their own rows in R27, and every
+configuration ends in SIGNOFF PASS (`signoff/cobtune.toml`, `signoff/integrator.toml`, `signoff/ladder.toml`
+and `signoff/comparator.toml`). The blocks measure 293 x 398, 161 x 112 and 90 x 220 um. In R27 the
+sequencer's flow took 900 s, because its detailed router needed 30 iterations in a crowded core. The
+flow now runs at 20% core utilisation, and run R28, the flow alone on commit aba4110, routes in 24 s with
+the slack in the table. The lowest phase margin is the gate-line driver's at fast, and the ladder's
+centre-tap servo, with the comparator's 1 pF input capacitors on its taps, has 61.8 to 63.2 degrees.
+Noise comes from `.noise` at the held code with the clocked parts idle after lock, since ngspice has no
+periodic noise analysis, so it is an estimate. Mismatch samples are drawn at tt with fixed seeds.
 
-Outside CI:
+Outside CI, on commit 22a8617 (run R26, the same circuit as R27):
 
-- `make crossings`, its `calibrated` bench (run R16, commit 561fc6f, with the integrator, ladder and
-  comparator all drawn, before the far-plate and timing changes): ff at -40 C locks at code 6 (250.5 kHz), ff at 85 C and 1.62 V at 24 (247.3 kHz),
-  tt with high passives at 35 (248.5 kHz), and tt with low passives at 15 (239.9 kHz, 4.1% low, outside
-  the 2% band and listed in `signoff/pending`). The block benches of `make crossings` were not run on this
-  circuit.
-- `make mismatch` (30 samples at tt) was last run as R6 on commit e4a459c (245.8 to 251.9 kHz) and was not
-  run on this circuit.
+- `make crossings`, its `calibrated` bench: ff at -40 C locks at code 6 (250.45 kHz), ff at 85 C and 1.62 V
+  at 25 (250.02 kHz), tt with high passives at 35 (248.46 kHz) and tt with low passives at 18
+  (249.86 kHz), all within 2%. The block benches of `make crossings` ran at the four crossings on the
+  previous ladder (R25), where the servo had 43.6 and 44.1 degrees at ff and -40 C and at tt with low
+  passives. With the larger Miller capacitor R26 gives 61.1 and 61.4 degrees there, and the other block
+  benches were not run again.
+- `make mismatch`, 30 samples at tt: 246.0 to 253.4 kHz, mean 250.6 kHz, sigma 1.72 kHz, all within 2%.
 - The trial-noise estimate (`trial_noise`, run R11) is 0.55 mV rms a trial at tt, and the model's record of
-  200 wake-ups with it (`noise_record`, seed 1) gives f0 a sigma of 0.9%, 2.85% at 3 sigma, which misses the
+  200 wake-ups with it (`noise_record`, seed 1) gives f0 a sigma of 1.0%, 3.1% at 3 sigma, which misses the
   2% band (`signoff/pending`).
+- `make calibrated CORNER=tt` in a fresh clone with an empty HOME builds the drawn blocks and meets every
+  row of its bench.
 
 ## Using it
 
