@@ -1,5 +1,7 @@
 """Figures of the real-number model's command bench."""
 
+import math
+
 import pytest
 
 from measure import model
@@ -55,3 +57,24 @@ def test_model_lock_needs_both_lines():
     assert model.model_lock("model_code 25\nmodel_f0 2.5e+05\n") == (25, 250e3)
     with pytest.raises(MeasureError):
         model.model_lock("model_code 25\n")
+
+
+def test_ramp_capacitance_inverts_the_ramp():
+    print("Recovering the nodes' capacitance from a charge ramp with a leak")
+    capacitance, g, amps, seconds = 8.4e-12, 1e-7, 0.3e-6, 1e-6
+    volts = 2 * amps / g * (1 - math.exp(-g * seconds / capacitance))
+    found = {("ramp_v", 0): volts, ("ramp_i", 0): amps, ("ramp_t", 0): seconds, ("g_rep", model.NODE_CODE): g}
+    assert model.ramp_capacitance(found) == pytest.approx(capacitance, rel=1e-9)
+
+
+def test_ramp_beyond_its_leak_fails():
+    print("Refusing a ramp that no capacitance gives")
+    found = {("ramp_v", 0): 7.0, ("ramp_i", 0): 0.3e-6, ("ramp_t", 0): 1e-6, ("g_rep", model.NODE_CODE): 1e-7}
+    with pytest.raises(MeasureError, match="not a charge ramp"):
+        model.ramp_capacitance(found)
+
+
+def test_missing_ramp_figure_fails():
+    print("Refusing a charge deck that printed no ramp")
+    with pytest.raises(MeasureError, match="ramp_v"):
+        model.ramp_capacitance({("g_rep", model.NODE_CODE): 1e-7})
