@@ -40,7 +40,8 @@ model's charge deck, on commit 5dff769. R26 is ``calibrated`` at the four corner
 crossings, and ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME, all with the ladder's
 larger Miller capacitor on commit 22a8617. R27 is ``bash .ci/run`` in a clean clone on commit 00f3393,
 which ended in SIGNOFF PASS for all four configurations in 1777 s, and R28 is ``flow/run.sh`` alone on
-commit aba4110.
+commit aba4110. R29 is ``bash .ci/run`` in a clean clone on commit 932da91, again SIGNOFF PASS for all
+four configurations.
 Bench names refer to ``signoff/cobtune.toml`` and
 ``benches/design.toml``. Figures are given as tt / slow / fast / slow_hot unless a corner is named.
 
@@ -125,7 +126,8 @@ Bench names refer to ``signoff/cobtune.toml`` and
      - Each bit is one device of k fingers.
      - ``make test`` prints the whole run time and the longest run. R4: 442 s in all, 27.8 CPU minutes,
        the longest run THD at 266 s. R24, with three drawn blocks and four configurations: 1029 s,
-       73.3 CPU minutes, THD the longest at 335 s. Met.
+       73.3 CPU minutes, THD the longest at 335 s. R29: 992 s, 67.5 CPU minutes, THD the longest at 309 s.
+       Met.
    * - SR1
      - pd cycled with en high leaves lock high with a stale code, and en before pd runs the trials unpowered.
      - high
@@ -360,7 +362,8 @@ Bench names refer to ``signoff/cobtune.toml`` and
      - medium
      - The flow runs at 20% core utilisation (``doc/design_notes.rst``, "Sequencer's detailed routing
        took 14 minutes").
-     - R28: routed in 24 s, no violations, slack 47.4 ns for setup and 0.10 ns for hold. Fixed.
+     - R28: routed in 24 s, no violations, slack 47.4 ns for setup and 0.10 ns for hold. R29: the whole
+       ``make test`` in 992 s. Fixed.
    * - DR17
      - Sleep of the calibrator switches mirror units on the filter's gate line.
      - high

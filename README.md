@@ -74,7 +74,8 @@ configuration ends in SIGNOFF PASS (`signoff/cobtune.toml`, `signoff/integrator.
 and `signoff/comparator.toml`). The blocks measure 293 x 398, 161 x 112 and 90 x 220 um. In R27 the
 sequencer's flow took 900 s, because its detailed router needed 30 iterations in a crowded core. The
 flow now runs at 20% core utilisation, and run R28, the flow alone on commit aba4110, routes in 24 s with
-the slack in the table. The lowest phase margin is the gate-line driver's at fast, and the ladder's
+the slack in the table. Run R29, `bash .ci/run` in a clean clone on commit 932da91, ended in SIGNOFF PASS
+for all four configurations in 992 s, with THD the longest run at 309 s. The lowest phase margin is the gate-line driver's at fast, and the ladder's
 centre-tap servo, with the comparator's 1 pF input capacitors on its taps, has 61.8 to 63.2 degrees.
 Noise comes from `.noise` at the held code with the clocked parts idle after lock, since ngspice has no
 periodic noise analysis, so it is an estimate. Mismatch samples are drawn at tt with fixed seeds.
