@@ -30,14 +30,14 @@ rinp sp inp 1k
 rinn sn inn 1k
 
 * device under test, ADC sampling capacitors as load
-xdut inp inn outp outn vcm iref clk en pd code0 code1 code2 code3 code4 code5 lock vdda 0 vccd 0 cobtune
+xdut inp inn outp outn vcm iref clk en pd code0 code1 code2 code3 code4 code5 lock limit vdda 0 vccd 0 cobtune
 xadcp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 .control
-save v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.rst) v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn) v(vccd)
+save v(lock) v(limit) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.rst) v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn) v(vccd)
 save v(xdut.xcalibrator.thp) v(xdut.xcalibrator.thn)
 save v(xdut.strobe) v(xdut.xcalibrator.sp) v(xdut.xcalibrator.sn) v(xdut.rep0) v(xdut.rep1) v(xdut.rep2) v(xdut.rep3) v(xdut.rep4) v(xdut.rep5)
 tran 1n 13.5u 0 4n
@@ -57,6 +57,9 @@ end
 let weight = 2*weight
 end
 echo "code = $&code"
+meas tran limitv find v(limit) at=13.4u
+let limit = limitv gt half[0]
+echo "limit = $&limit"
 
 * largest replica difference left by the reset short at a release
 let rdiff = (v(xdut.xcalibrator.cp) - v(xdut.xcalibrator.cn))*1e3

@@ -9,13 +9,13 @@ vssd vssd 0 0
 * Drive clk, en and pd
 vclk clk_source 0 pulse(0 {vccd} 10n 1n 1n 30.25n 62.5n)
 rclk clk_source clk 1k
-ven en_source 0 pwl(0 0 1u 0 1.002u {vccd} 13u {vccd} 13.002u 0 14u 0 14.002u {vccd})
+ven en_source 0 pwl(0 0 1u 0 1.002u {vccd} 14u {vccd} 14.002u 0 15u 0 15.002u {vccd})
 ren en_source en 1k
 vpd pd_source 0 pwl(0 {vccd} 0.5u {vccd} 0.502u 0)
 rpd pd_source pd 1k
 
 * Step the target code
-vtarget target 0 pwl(0 19 13.5u 19 13.501u 44)
+vtarget target 0 pwl(0 19 14.5u 19 14.501u 44)
 
 * Stand in for the comparator
 * cmp is high, the replica too fast, while the trial code lies above the target.
@@ -29,7 +29,7 @@ ccmp cmp 0 50f
 xcontrol clk en pd cmp
 + code_main0 code_main1 code_main2 code_main3 code_main4 code_main5
 + code_rep0 code_rep1 code_rep2 code_rep3 code_rep4 code_rep5
-+ az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe lock pda pdab
++ az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe lock limit pda pdab
 + vccd vssd control
 
 * Load the outputs
@@ -58,7 +58,7 @@ cllock lock 0 20f
 
 .control
 save v(en) v(pd) v(lock) v(vccd) v(xcontrol.a_lock) v(hold) v(rst) v(strobe) v(code_main0) v(code_main1) v(code_main2) v(code_main3) v(code_main4) v(code_main5)
-tran 5n 26u
+tran 5n 30u
 
 * Measure lock from en
 let vth = 0.5*v(vccd)[0]
@@ -78,18 +78,18 @@ meas tran tstrobe when v(strobe)=$&vth rise=1 td=1u
 meas tran bridge_high max v(xcontrol.a_lock)
 
 * Read the locked codes
-meas tran m0 find v(code_main0) at=12.9u
-meas tran m1 find v(code_main1) at=12.9u
-meas tran m2 find v(code_main2) at=12.9u
-meas tran m3 find v(code_main3) at=12.9u
-meas tran m4 find v(code_main4) at=12.9u
-meas tran m5 find v(code_main5) at=12.9u
-meas tran n0 find v(code_main0) at=25.9u
-meas tran n1 find v(code_main1) at=25.9u
-meas tran n2 find v(code_main2) at=25.9u
-meas tran n3 find v(code_main3) at=25.9u
-meas tran n4 find v(code_main4) at=25.9u
-meas tran n5 find v(code_main5) at=25.9u
+meas tran m0 find v(code_main0) at=13.9u
+meas tran m1 find v(code_main1) at=13.9u
+meas tran m2 find v(code_main2) at=13.9u
+meas tran m3 find v(code_main3) at=13.9u
+meas tran m4 find v(code_main4) at=13.9u
+meas tran m5 find v(code_main5) at=13.9u
+meas tran n0 find v(code_main0) at=29.9u
+meas tran n1 find v(code_main1) at=29.9u
+meas tran n2 find v(code_main2) at=29.9u
+meas tran n3 find v(code_main3) at=29.9u
+meas tran n4 find v(code_main4) at=29.9u
+meas tran n5 find v(code_main5) at=29.9u
 
 let lock_us = (tlock - ten)*1e6
 let relock_us = (tlock2 - ten2)*1e6

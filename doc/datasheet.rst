@@ -48,6 +48,9 @@ Ports
    * - lock
      - out
      - High once the calibration has finished.
+   * - limit
+     - out
+     - High with lock when f0 could not be brought to the target, because it lies outside the range.
    * - vdda, vssa
      - supply
      - Analog supply, 1.62 to 1.98 V.
@@ -71,6 +74,18 @@ about 1%.
 To recalibrate, lower en and raise it again. To save power between bursts, raise pd. You may leave iref
 running while pd is high: the iref pin is then disconnected and draws nothing. A clock that stops while
 en is low leaves lock low, and a new calibration starts when the clock runs again.
+
+Range flag
+----------
+
+The codes span about 2:1 in f0 at each corner, and the target is the clock frequency over 64. When the
+target lies outside what the codes reach, the search ends at an end code and limit rises with lock.
+At code 63 limit means that even the fastest code is slower than the target, so f0 is low. The sequencer
+raises it at every search that ends at 63, because such a search cannot tell a right answer from a target
+above the range. When a search ends at code 0, the sequencer first runs one more trial at code 0 itself,
+which makes that calibration 226 cycles long instead of 201. If that trial is still fast, limit rises,
+and f0 is high. limit holds with the code while en is low, falls as the next search starts, and pd
+clears it. Check your clock if you see it.
 
 Electrical characteristics
 --------------------------

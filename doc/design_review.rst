@@ -41,7 +41,8 @@ crossings, and ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME
 larger Miller capacitor on commit 22a8617. R27 is ``bash .ci/run`` in a clean clone on commit 00f3393,
 which ended in SIGNOFF PASS for all four configurations in 1777 s, and R28 is ``flow/run.sh`` alone on
 commit aba4110. R29 is ``bash .ci/run`` in a clean clone on commit 932da91, again SIGNOFF PASS for all
-four configurations.
+four configurations. R30 is ``logic``, ``calibrated``, ``range_low`` and ``range_high`` at tt and the
+design benches ``control`` and ``control_sequences``, with the range flag, on the commit that adds it.
 Bench names refer to ``signoff/cobtune.toml`` and
 ``benches/design.toml``. Figures are given as tt / slow / fast / slow_hot unless a corner is named.
 
@@ -399,8 +400,14 @@ Bench names refer to ``signoff/cobtune.toml`` and
    * - DR22
      - A range flag raised on every end code says nothing at 63 and misses the case at 0.
      - medium
-     - Belongs to the modes (next step).
-     - Not run.
+     - The sequencer's output limit rises when a search ends at code 63, and at code 0 only after a
+       seventh trial at code 0 itself is still fast (226 cycles in that case). It holds with the code
+       while en is low, falls as the next search starts, and pd clears it. Its update at an end of a
+       retune belongs to the modes (next step).
+     - ``logic`` (R30): 1395 checks, no failures, limit checked at every code, below code 0 and above
+       code 63, held with en low, cleared by the next search and by pd. R30 at tt: ``range_low`` (8 MHz
+       clock) code 0, limit high, lock after 28.27 us; ``range_high`` (24 MHz) code 63, limit high,
+       lock after 8.40 us; ``calibrated`` code 26, limit low. Fixed, except at a retune's end.
    * - DR3b
      - With the comparator's early call gone, the replica's 1.5% of extra node capacitance put f0 0.9% high
        at tt (252.3 kHz).

@@ -116,7 +116,7 @@ def main(argv=None):
 
         # Calibrate
         text = simulate(compose(args.transient, header, netlist, folder, root), folder, "transient")
-        locked = figures(text, ["lock_us", "code", "release_mv", "replica_f0_khz", "replica_code"])
+        locked = figures(text, ["lock_us", "code", "limit", "release_mv", "replica_f0_khz", "replica_code"])
         code = locked["code"]
         if code != int(code) or not 0 <= code <= 63:
             raise MeasureError(f"the locked code {code} is not a 6-bit code")

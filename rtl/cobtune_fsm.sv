@@ -16,7 +16,8 @@ module cobtune_fsm (
   output logic       inb,
   output logic       chop,
   output logic       strobe,
-  output logic       lock
+  output logic       lock,
+  output logic       limit
 );
 
   localparam logic [5:0] MID_CODE = 6'd32;
@@ -31,7 +32,8 @@ module cobtune_fsm (
   // Replica parked: mid code, preamp auto-zeroed, short closed, inputs on the centre tap, chopper straight
   localparam logic [12:0] PARKED = {MID_CODE, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0};
 
-  typedef enum logic [1:0] {WAKE, TRIAL, DONE} phase_t;
+  // FLOOR is a seventh trial at code 0, run only when the search ends there
+  typedef enum logic [1:0] {WAKE, TRIAL, FLOOR, DONE} phase_t;
 
   logic       run;
   logic [1:0] wake_sync;
@@ -42,6 +44,7 @@ module cobtune_fsm (
   logic [2:0] bit_index, bit_index_next;
   logic [5:0] result, result_next;
   logic [5:0] trial_next;
+  logic       beyond, beyond_next;
 
   // Synchronise the release of en and pd
   assign run = en & ~pd;
@@ -59,6 +62,7 @@ module cobtune_fsm (
     count_next = count + 6'd1;
     bit_index_next = bit_index;
     result_next = result;
+    beyond_next = beyond;
 
     case (phase)
       WAKE: begin
@@ -75,6 +79,20 @@ module cobtune_fsm (
           if (bit_index == 3'd0) phase_next = DONE;
           else bit_index_next = bit_index - 3'd1;
         end
+
+        // Flag code 63, and try code 0 itself before flagging it
+        if (phase_next == DONE) begin
+          beyond_next = result_next == 6'd63;
+          if (result_next == 6'd0) phase_next = FLOOR;
+        end
+      end
+
+      FLOOR: begin
+        if (count == 6'(TRIAL_CYCLES - 1)) begin
+          count_next = '0;
+          beyond_next = cmp;
+          phase_next = DONE;
+        end
       end
 
       default: count_next = count;
@@ -89,11 +107,13 @@ module cobtune_fsm (
       count <= '0;
       bit_index <= 3'd5;
       result <= '0;
+      beyond <= 1'b0;
     end else begin
       phase <= phase_next;
       count <= count_next;
       bit_index <= bit_index_next;
       result <= result_next;
+      beyond <= beyond_next;
     end
   end
 
@@ -101,7 +121,7 @@ module cobtune_fsm (
   always_ff @(posedge clk or negedge ready) begin
     if (!ready) begin
       {code_rep, az, rst, hold, ina, inb, chop, strobe} <= PARKED;
-    end else if (phase_next == TRIAL) begin
+    end else if (phase_next == TRIAL || phase_next == FLOOR) begin
       // Park the inputs for one cycle between the halves, and swap the outputs as it ends.
       // The pair's channel charge then lands half on each connection and cancels, and the window holds 16 signal cycles.
       // Auto-zero for four cycles: as it starts, the taps' common mode is kicked and the ladder's centre-tap
@@ -110,7 +130,7 @@ module cobtune_fsm (
       // The comparator's far plates then move onto the shorted replica, which takes most of a cycle
       // on the drawn comparator at the slow corner, and the step taps' kick as the inputs move
       // comes after the preamp has stored its offset.
-      code_rep <= trial_next;
+      code_rep <= phase_next == FLOOR ? 6'd0 : trial_next;
       az <= count_next < 6'(AZ_END);
       rst <= count_next < 6'(PHASE_A_START);
       hold <= count_next < 6'(PHASE_A_START) || count_next == 6'(PARK_CYCLE) || count_next >= 6'(HOLD_START);
@@ -130,10 +150,15 @@ module cobtune_fsm (
   end
 
   // Load the main code
-  // Only pd resets the main code, so that en low leaves the filter at its calibrated code.
+  // Only pd resets the main code and its flag, so that en low leaves the filter at its calibrated code.
   always_ff @(posedge clk or posedge pd) begin
-    if (pd)         code_main <= MID_CODE;
-    else if (ready) code_main <= phase == DONE ? result : MID_CODE;
+    if (pd) begin
+      code_main <= MID_CODE;
+      limit <= 1'b0;
+    end else if (ready) begin
+      code_main <= phase == DONE ? result : MID_CODE;
+      limit <= phase == DONE && beyond;
+    end
   end
 
 endmodule

@@ -6,6 +6,7 @@ module logic_tb;
 
   localparam real HALF_PERIOD = 31.25;
   localparam int LOCK_CYCLES = 201;
+  localparam int FLOOR_CYCLES = 25;
   localparam int LOCK_LIMIT = 400;
   localparam real CAP = 7.8e-12;
   localparam real STEP = 0.04;
@@ -18,7 +19,7 @@ module logic_tb;
   logic       pd = 1'b1;
   logic       cmp;
   logic [5:0] code_main, code_rep;
-  logic       az, rst, hold, ina, inb, chop, strobe, lock;
+  logic       az, rst, hold, ina, inb, chop, strobe, lock, limit;
 
   real fractions[3] = '{-0.3, 0.0, 0.3};
   int passed = 0;
@@ -132,16 +133,25 @@ module logic_tb;
   endtask
 
   // Calibrate from en rising between edges, with the balance a fraction of a unit from the target
+  // A search that ends at code 0 tries code 0 itself in one more trial.
   task automatic calibrate(input int target_code, input real fraction, input string name);
     int cycles;
+    int nearest;
 
     load_table(21.0 + target_code + fraction);
+    nearest = nearest_code();
     @(negedge clk);
     en = 1'b1;
     wait_lock(edges + 1, cycles);
-    check(cycles == LOCK_CYCLES, $sformatf("%s lock after %0d cycles", name, cycles));
-    check(code_main == 6'(nearest_code()), $sformatf("%s code %0d, model's nearest %0d", name, code_main, nearest_code()));
+    check(cycles == LOCK_CYCLES + (nearest == 0 ? FLOOR_CYCLES : 0), $sformatf("%s lock after %0d cycles", name, cycles));
+    check(code_main == 6'(nearest), $sformatf("%s code %0d, model's nearest %0d", name, code_main, nearest));
+    check(limit == (nearest == 63 || (nearest == 0 && code_zero_fast())), $sformatf("%s limit %b", name, limit));
   endtask
+
+  // Tell whether code 0's own trial passes the threshold
+  function automatic bit code_zero_fast();
+    return model.gm_rep[0] * WINDOW / CAP > 22.0 / 14.0;
+  endfunction
 
   // Drop en between edges
   task automatic stop_calibration(input string name);
@@ -155,6 +165,7 @@ module logic_tb;
     repeat (3) @(posedge clk);
     #1;
     check(!lock && code_main == held, $sformatf("%s code held", name));
+    check(limit == (held == 6'd63 || (held == 6'd0 && code_zero_fast())), $sformatf("%s limit held with the code", name));
     check(az && rst && hold && !ina && !inb && !chop && !strobe && code_rep == 6'd32, $sformatf("%s replica parked", name));
   endtask
 
@@ -182,11 +193,32 @@ module logic_tb;
     // Calibrate beyond both ends of the range
     $display("balance below code 0 and above code 63");
     calibrate(-6, 0.0, "six units below code 0");
-    check(code_main == 6'd0, $sformatf("code %0d below the range, expected 0", code_main));
+    check(code_main == 6'd0 && limit, $sformatf("code %0d and limit %b below the range, expected 0 and 1", code_main, limit));
     stop_calibration("after below the range");
     calibrate(70, 0.0, "seven units above code 63");
-    check(code_main == 6'd63, $sformatf("code %0d above the range, expected 63", code_main));
+    check(code_main == 6'd63 && limit, $sformatf("code %0d and limit %b above the range, expected 63 and 1", code_main, limit));
     stop_calibration("after above the range");
+
+    // Clear the flag at the next search
+    $display("limit falls at the next search");
+    load_table(40.0);
+    @(negedge clk);
+    en = 1'b1;
+    repeat (4) @(posedge clk);
+    #1;
+    check(!limit && code_main == 6'd32, "limit low and code 32 as the next search wakes");
+    wait (lock);
+    @(posedge clk);
+    stop_calibration("after the search that cleared limit");
+    calibrate(70, 0.0, "above the range again");
+    @(negedge clk);
+    pd = 1'b1;
+    #1;
+    check(!limit && code_main == 6'd32, "pd clears limit at once");
+    @(negedge clk);
+    pd = 1'b0;
+    en = 1'b0;
+    repeat (2) @(posedge clk);
 
     // Restart midway through a calibration
     $display("en dropped during calibration");

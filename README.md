@@ -21,7 +21,7 @@ mismatch. The code is locked 12.6 us after enable.
                       | step --> input chopper --> replica gm --> output chopper -->      |
                       | 4 pF + 2 pF, 12 dummy fingers --> auto-zeroed preamp --> StrongARM --> cmp
                       +-------------------------------------------------------------------+
- clk, en, pd --> cobtune_fsm (SystemVerilog) --> kit buffers --> trial code, reset, chop, strobe, code, lock
+ clk, en, pd --> cobtune_fsm (SystemVerilog) --> kit buffers --> trial code, reset, chop, strobe, code, lock, limit
 ```
 
 Each transconductor is an nfet_01v8_lvt pair with cascoded PMOS loads. Its tail is a binary DAC of
@@ -66,7 +66,8 @@ fast is ff at 1.98 V and 85 C with low passives, and slow_hot is ss at 1.62 V an
 | model code against the transistors, LSB | 1 at most | 0 | 1 | 0 | 1 | model |
 | model f0 against the transistors, % | 2 at most | 0.02 | 1.14 | 0.06 | 0.04 | model |
 | model f0 reversals over 64 codes | 0 | 0 | 0 | 0 | 0 | model |
-| logic bench failures of 995 checks, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
+| logic bench failures of 1395 checks (R30), unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
+| limit after a calibration at 16 MHz, 8 MHz and 24 MHz (R30, own rows) | 0, 1, 1 | 0, 1, 1 | | | | drawn blocks |
 | router violations, worst setup and hold slack at slow and fast, ns (R28) | 0, 0, 0 | 0, 47.4, 0.10 | | | | OpenROAD flow |
 
 The drawn integrator, ladder and comparator each pass DRC, LVS and their own rows in R27, and every
@@ -133,6 +134,7 @@ which CI does not run.
 | pd | in | high cuts every analog current, clamps the integrating nodes to vcm and counts as en low |
 | code[5:0] | out | code of the filter, 32 during wake-up, the locked code after |
 | lock | out | calibration finished |
+| limit | out | the target lies outside the range: high after a search that ends at code 63, or at code 0 with code 0's own trial still fast. It falls as the next search starts, and pd clears it |
 | vdda, vssa | supply | analog, 1.62 to 1.98 V |
 | vccd, vssd | supply | logic, same range |
 
