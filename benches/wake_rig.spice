@@ -41,7 +41,7 @@ xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 .control
 save v(lock) v(outp) v(outn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vccd) v(en) v(pd) v(xdut.strobe) i(vdda) i(viref)
-save v(xdut.xfilter.n1p) v(xdut.xfilter.n1n) v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn)
+save v(xdut.xfilter.n1p) v(xdut.xfilter.n1n) v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn) i(vcm)
 save @m.xdut.xfilter.xgmfb.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xfilter.xgmfb.xpair2.msky130_fd_pr__nfet_01v8_lvt[id]
 run
 
@@ -76,6 +76,11 @@ let ipd_ua = -ipd_avg*1e6
 let iactive_ua = -iact_avg*1e6
 echo "ipd_ua = $&ipd_ua"
 echo "iactive_ua = $&iactive_ua"
+
+* current drawn from the vcm pin after lock, with the calibrator asleep
+meas tran ivcm_avg avg i(vcm) from=tlate to=tend
+let ivcm_na = -ivcm_avg*1e9
+echo "ivcm_na = $&ivcm_na"
 
 * lock, code and settling of the output
 meas tran tlock when v(lock)=0.9 rise=1

@@ -45,3 +45,25 @@ Xclampc vcasp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 Cw_gate vgate vssa 2p
 
 .ends bias
+
+* Calibrator's gate line
+* A copy of the filter's line feeds it and runs at all times, so that sleep and wake never switch a unit
+* on the filter's line, and so that the mirror's gate stays at its level and the line wakes at full current.
+.subckt calibrator_bias vgate vcal sleep vdda vssa
+* copy, 16 units of the filter's line, about 1 uA
+Xcopy mirror vgate vssa vssa sky130_fd_pr__nfet_01v8 w=20.8 l=4 nf=16 ad=6.032 as=6.032 pd=54.08 ps=54.08
+
+* mirror of eight, its output cut while asleep
+Xdiode mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+Xsource vcal mirror top vdda sky130_fd_pr__pfet_01v8 w=32 l=4 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
+Xawake top sleep vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+
+* line diode, 124 DAC units at four times the filter's reference, so the line charges within a microsecond
+Xline vcal vcal vssa vssa sky130_fd_pr__nfet_01v8 w=161.2 l=4 nf=124 ad=46.75 as=46.75 pd=394.4 ps=394.4
+
+* clamp the line while asleep
+Xclampl vcal sleep vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimate, the line runs to the ladder, the comparator and the dummy pair
+Cw_cal vcal vssa 1p
+.ends calibrator_bias

@@ -5,10 +5,21 @@
 .include comparator.spice
 .include tgate.spice
 
-.subckt calibrator vcm vgate vcasp r0 r1 r2 r3 r4 r5 az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe cmp pda pdab vdda vssa
+.subckt calibrator vcm vgate vcasp r0 r1 r2 r3 r4 r5 az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe cmp sleep sleepb vdda vssa
+
+* own gate line for the ladder, the comparator and the dummy pair
+Xbias vgate vcal sleep vdda vssa calibrator_bias
 
 * step and threshold taps
-Xladder sp sn sc thp thn vcm vgate vdda vssa ladder
+Xladder sp sn sc thp thn vcm vcal vddl vssa ladder
+
+* cut the ladder's supply while it sleeps
+* Its servo's gate node floats once the line is down, and the string's top source would go on feeding the
+* centre tap's clamp, and vcm behind it.
+Xladderon vddl sleep vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+* hold the centre tap at vcm while the ladder sleeps, so that the parked inputs stay defined
+Xparksc sc vcm sleep sleepb vdda vssa tgate
 
 * input chopper
 Xinap sp rip ina inab vdda vssa tgate
@@ -35,18 +46,18 @@ Xbalp1 cp vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 Xbalp2 cp vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=19.2
 Xbaln1 cn vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 Xbaln2 cn vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=19.2
-Xdummy cp cn vgate vdda vssa dummy_pair fingers=12
+Xdummy cp cn vcal vdda vssa dummy_pair fingers=12
 
 * reset short
 * four times the unit switch, so two reset cycles are ten time constants at the slow corner
 Xshort cp cn rst rstb vdda vssa tgate size=4
 
-* power-down clamps to vcm
-Xclampp cp vcm pda pdab vdda vssa tgate
-Xclampn cn vcm pda pdab vdda vssa tgate
+* clamps to vcm while asleep, in power-down too
+Xclampp cp vcm sleep sleepb vdda vssa tgate
+Xclampn cn vcm sleep sleepb vdda vssa tgate
 
 * comparator against the threshold taps
-Xcomparator cp cn thp thn az azb strobe cmp vgate vdda vssa comparator
+Xcomparator cp cn thp thn az azb strobe cmp vcal vdda vssa comparator
 
 * wire estimates
 Cw_cp cp vssa 30f

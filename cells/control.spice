@@ -25,14 +25,14 @@ xbstrobeb b_strobe vssd vssd vccd vccd strobe sky130_fd_sc_hd__buf_2
 .subckt control clk en pd cmp
 + code_main0 code_main1 code_main2 code_main3 code_main4 code_main5
 + code_rep0 code_rep1 code_rep2 code_rep3 code_rep4 code_rep5
-+ az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe lock limit pda pdab
++ az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe lock limit pda pdab sleep sleepb
 + vccd vssd
 
 * Sequencer and its bridges
 Xlogic clk en pd cmp
 + a_main0 a_main1 a_main2 a_main3 a_main4 a_main5
 + a_rep0 a_rep1 a_rep2 a_rep3 a_rep4 a_rep5
-+ a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock a_limit
++ a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock a_limit a_sleep
 + vccd vssd control_logic
 
 * Buffer the codes
@@ -90,5 +90,10 @@ xblimitb b_limit vssd vssd vccd vccd limit sky130_fd_sc_hd__buf_2
 xbpda pd vssd vssd vccd vccd b_pd sky130_fd_sc_hd__buf_2
 xbpdb b_pd vssd vssd vccd vccd pda sky130_fd_sc_hd__buf_2
 xipd b_pd vssd vssd vccd vccd pdab sky130_fd_sc_hd__inv_2
+
+* Buffer sleep for the calibrator
+xbsleepa a_sleep vssd vssd vccd vccd b_sleep sky130_fd_sc_hd__buf_2
+xbsleepb b_sleep vssd vssd vccd vccd sleep sky130_fd_sc_hd__buf_2
+xisleep b_sleep vssd vssd vccd vccd sleepb sky130_fd_sc_hd__inv_2
 
 .ends control

@@ -5,7 +5,7 @@
 .subckt control_logic clk en pd cmp
 + a_main0 a_main1 a_main2 a_main3 a_main4 a_main5
 + a_rep0 a_rep1 a_rep2 a_rep3 a_rep4 a_rep5
-+ a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock a_limit
++ a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock a_limit a_sleep
 + vccd vssd
 
 * Hold the code at the buffer inputs
@@ -31,5 +31,6 @@ va_chop a_chop vssd 0
 va_strobe a_strobe vssd 0
 va_lock a_lock vssd {vccd}
 va_limit a_limit vssd 0
+va_sleep a_sleep vssd {vccd}
 
 .ends control_logic

@@ -3,7 +3,7 @@
 .subckt control_logic clk en pd cmp
 + a_main0 a_main1 a_main2 a_main3 a_main4 a_main5
 + a_rep0 a_rep1 a_rep2 a_rep3 a_rep4 a_rep5
-+ a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock a_limit
++ a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock a_limit a_sleep
 + vccd vssd
 
 * Sample the inputs
@@ -15,16 +15,16 @@ ain [clk en pd cmp] [d_clk d_en d_pd d_cmp] control_in
 afsm [d_clk d_en d_pd d_cmp]
 + [d_main5 d_main4 d_main3 d_main2 d_main1 d_main0
 + d_rep5 d_rep4 d_rep3 d_rep2 d_rep1 d_rep0
-+ d_az d_rst d_hold d_ina d_inb d_chop d_strobe d_lock d_limit] control_fsm
++ d_az d_rst d_hold d_ina d_inb d_chop d_strobe d_lock d_limit d_sleep] control_fsm
 .model control_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cobtune_fsm.vvp"] delay=300p
 
 * Drive the buffer inputs
 aout [d_main0 d_main1 d_main2 d_main3 d_main4 d_main5
 + d_rep0 d_rep1 d_rep2 d_rep3 d_rep4 d_rep5
-+ d_az d_rst d_hold d_ina d_inb d_chop d_strobe d_lock d_limit]
++ d_az d_rst d_hold d_ina d_inb d_chop d_strobe d_lock d_limit d_sleep]
 + [a_main0 a_main1 a_main2 a_main3 a_main4 a_main5
 + a_rep0 a_rep1 a_rep2 a_rep3 a_rep4 a_rep5
-+ a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock a_limit] control_out
++ a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock a_limit a_sleep] control_out
 .model control_out dac_bridge out_low=0 out_high={vccd} out_undef={0.5*vccd} t_rise=200p t_fall=200p
 
 .ends control_logic

@@ -266,6 +266,26 @@ violations that stayed through 30 iterations, in a core that the repairs had fil
 that the configuration asked for. At 20% the router ends in 24 s with no violations, and the slack is
 47.4 ns for setup and 0.10 ns for hold (run R28).
 
+Calibrator's line in sleep
+--------------------------
+The first cut of the calibrator's sleep gave the ladder, the comparator and the dummy pair a copy of the
+filter's driver, fed by a PMOS mirror from a four-unit copy of the filter's line. It clamped that line to
+ground and the ladder's centre tap to vcm in sleep. The ``wake`` bench at tt still drew 83.2 uA after lock,
+against 80 uA. With its line down, the ladder servo's gate node floated, and the string's top source went
+on feeding about 6 uA through the string into the centre tap's clamp, so into the vcm pin. The drawn ladder
+has no port on that node, so the calibrator now feeds the ladder's supply through an lvt PMOS switch that
+opens in sleep, and the bench drew 77.3 uA.
+
+The slow corner then locked at code 24 and 257.0 kHz, 2.8% high, because the comparator called a trial
+1.3% over the threshold slow. The driver's reference node sits within 0.15 V of the supply at the slow
+corner, which the PMOS mirror could not reach, so the new line ran short. A plain 31-unit diode took the
+driver's place, and slow_hot then locked at code 31 (205.7 kHz). Its line took 2 us to start, because the
+0.26 uA copy had to slew the mirror's gate down from the supply, and the ladder was still 80 mV short at
+the first trial. The copy is now 16 units (1 uA) and runs through the mirror's diode at all times, a switch
+cuts only the mirror's output, and the line is a 124-unit diode at four times the filter's reference. The
+line settles within 2 us of the wake and the ladder within 4 us, slow_hot locks at code 60 in the ``wake``
+bench, slow at 23 (253.5 kHz), and tt draws 78.1 uA after lock (run R32).
+
 Preamp noise at the decision
 ----------------------------
 The plan's noise estimate for a trial counted only kT/C of the input capacitors. The ``trial_noise`` bench

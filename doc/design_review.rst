@@ -42,7 +42,9 @@ larger Miller capacitor on commit 22a8617. R27 is ``bash .ci/run`` in a clean cl
 which ended in SIGNOFF PASS for all four configurations in 1777 s, and R28 is ``flow/run.sh`` alone on
 commit aba4110. R29 is ``bash .ci/run`` in a clean clone on commit 932da91, again SIGNOFF PASS for all
 four configurations. R30 is ``logic``, ``calibrated``, ``range_low`` and ``range_high`` at tt and the
-design benches ``control`` and ``control_sequences``, with the range flag, on the commit that adds it.
+design benches ``control`` and ``control_sequences``, with the range flag, on the commit that adds it. R32
+is ``wake`` at tt and slow_hot and ``calibrated`` at slow with the calibrator asleep after lock, on the
+commit that adds the sleep.
 Bench names refer to ``signoff/cobtune.toml`` and
 ``benches/design.toml``. Figures are given as tt / slow / fast / slow_hot unless a corner is named.
 
@@ -368,8 +370,17 @@ Bench names refer to ``signoff/cobtune.toml`` and
    * - DR17
      - Sleep of the calibrator switches mirror units on the filter's gate line.
      - high
-     - Belongs to the modes (next step).
-     - Not run.
+     - The ladder, the comparator and the dummy pair take a line of their own, a 124-unit diode fed at
+       four times the filter's reference by a PMOS mirror from a 16-unit copy of the filter's line. The
+       copy runs at all times, and a switch cuts only the mirror's output while the sequencer's output
+       sleep is high (after lock, with en low and in power-down), so the filter's line carries the same
+       load throughout. Asleep, the line is clamped, the ladder's supply is cut, the centre tap and the
+       replica's nodes are clamped to vcm, and the replica stays biased on the filter's line with its code
+       parked (``doc/design_notes.rst``, "Calibrator's line in sleep"). The retune slot's wake belongs to
+       the modes (next step).
+     - R32: ``wake`` after lock 78.1 uA at tt (own row active_current_asleep, 80 uA), about 20 nA at the
+       vcm pin, code 60 at slow_hot; ``calibrated`` code 23 at slow. ``logic``: the calibrator never sleeps
+       in a trial or within 48 cycles of its wake. Fixed for sleep after lock.
    * - DR18
      - A retune slot cannot hold two trials and the calibrator's wake.
      - high

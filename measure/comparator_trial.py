@@ -54,9 +54,9 @@ def logic(timing, trials=2):
     lines = [".subckt control_logic clk en pd cmp",
              "+ a_main0 a_main1 a_main2 a_main3 a_main4 a_main5",
              "+ a_rep0 a_rep1 a_rep2 a_rep3 a_rep4 a_rep5",
-             "+ a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock a_limit",
+             "+ a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock a_limit a_sleep",
              "+ vccd vssd"]
-    for name in [f"a_main{bit}" for bit in range(6)] + [f"a_rep{bit}" for bit in range(5)] + ["a_lock", "a_limit"]:
+    for name in [f"a_main{bit}" for bit in range(6)] + [f"a_rep{bit}" for bit in range(5)] + ["a_lock", "a_limit", "a_sleep"]:
         lines.append(f"v{name} {name} vssd 0")
     lines.append("va_rep5 a_rep5 vssd {vccd}")
     for name in PARKED:

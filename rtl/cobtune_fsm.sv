@@ -17,7 +17,8 @@ module cobtune_fsm (
   output logic       chop,
   output logic       strobe,
   output logic       lock,
-  output logic       limit
+  output logic       limit,
+  output logic       sleep
 );
 
   localparam logic [5:0] MID_CODE = 6'd32;
@@ -121,6 +122,7 @@ module cobtune_fsm (
   always_ff @(posedge clk or negedge ready) begin
     if (!ready) begin
       {code_rep, az, rst, hold, ina, inb, chop, strobe} <= PARKED;
+      sleep <= 1'b1;
     end else if (phase_next == TRIAL || phase_next == FLOOR) begin
       // Park the inputs for one cycle between the halves, and swap the outputs as it ends.
       // The pair's channel charge then lands half on each connection and cancels, and the window holds 16 signal cycles.
@@ -138,8 +140,11 @@ module cobtune_fsm (
       inb <= count_next >= 6'(PHASE_B_START) && count_next < 6'(HOLD_START);
       chop <= count_next >= 6'(PHASE_B_START);
       strobe <= count_next == 6'(TRIAL_CYCLES - 1);
+      sleep <= 1'b0;
     end else begin
+      // Wake the calibrator with the wake phase, and let it sleep once the search is done
       {code_rep, az, rst, hold, ina, inb, chop, strobe} <= PARKED;
+      sleep <= phase_next != WAKE;
     end
   end
 

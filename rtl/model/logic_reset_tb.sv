@@ -11,7 +11,7 @@ module logic_reset_tb;
   logic       pd = 1'b1;
   logic       cmp = 1'b0;
   logic [5:0] code_main, code_rep;
-  logic       az, rst, hold, ina, inb, chop, strobe, lock, limit;
+  logic       az, rst, hold, ina, inb, chop, strobe, lock, limit, sleep;
 
   int unknown = 0;
   int samples = 0;
@@ -23,10 +23,10 @@ module logic_reset_tb;
   // Count output bits that are unknown at a sample
   // Icarus 13 gives $isunknown of a concatenation as 1, so each bit is tested on its own.
   task automatic sample(input string phase);
-    logic [20:0] outputs;
+    logic [21:0] outputs;
     int found = 0;
 
-    outputs = {code_main, code_rep, az, rst, hold, ina, inb, chop, strobe, lock, limit};
+    outputs = {code_main, code_rep, az, rst, hold, ina, inb, chop, strobe, lock, limit, sleep};
     for (int k = 0; k < $bits(outputs); k++)
       if (outputs[k] === 1'bx || outputs[k] === 1'bz) found++;
     if (found > 0) $display("%0d unknown output bits %s (t = %0t)", found, phase, $time);

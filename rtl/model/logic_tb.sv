@@ -19,7 +19,7 @@ module logic_tb;
   logic       pd = 1'b1;
   logic       cmp;
   logic [5:0] code_main, code_rep;
-  logic       az, rst, hold, ina, inb, chop, strobe, lock, limit;
+  logic       az, rst, hold, ina, inb, chop, strobe, lock, limit, sleep;
 
   real fractions[3] = '{-0.3, 0.0, 0.3};
   int passed = 0;
@@ -31,6 +31,8 @@ module logic_tb;
   int parks = 0;
   int window_faults = 0;
   int overlaps = 0;
+  int awake_cycles = 0;
+  int sleep_faults = 0;
 
   cobtune_fsm dut (.*);
   cobtune_model model (.code_rep, .rst, .hold, .ina, .inb, .chop, .strobe, .cmp);
@@ -92,6 +94,13 @@ module logic_tb;
   // Watch the switch controls
   always @* if (ina === 1'b1 && inb === 1'b1) overlaps = overlaps + 1;
 
+  // Count the calibrator's awake cycles, and flag a trial that it sleeps through or starts within the wake
+  always @(posedge clk) begin
+    if (sleep && (!az || ina || inb || strobe)) sleep_faults = sleep_faults + 1;
+    if (!az && awake_cycles < 48) sleep_faults = sleep_faults + 1;
+    awake_cycles = sleep ? 0 : awake_cycles + 1;
+  end
+
   always @(posedge clk) begin : window
     logic az_was, rst_was, hold_was, ina_was, inb_was;
 
@@ -146,6 +155,7 @@ module logic_tb;
     check(cycles == LOCK_CYCLES + (nearest == 0 ? FLOOR_CYCLES : 0), $sformatf("%s lock after %0d cycles", name, cycles));
     check(code_main == 6'(nearest), $sformatf("%s code %0d, model's nearest %0d", name, code_main, nearest));
     check(limit == (nearest == 63 || (nearest == 0 && code_zero_fast())), $sformatf("%s limit %b", name, limit));
+    check(sleep, $sformatf("%s calibrator asleep at lock", name));
   endtask
 
   // Tell whether code 0's own trial passes the threshold
@@ -167,6 +177,7 @@ module logic_tb;
     check(!lock && code_main == held, $sformatf("%s code held", name));
     check(limit == (held == 6'd63 || (held == 6'd0 && code_zero_fast())), $sformatf("%s limit held with the code", name));
     check(az && rst && hold && !ina && !inb && !chop && !strobe && code_rep == 6'd32, $sformatf("%s replica parked", name));
+    check(sleep, $sformatf("%s calibrator asleep with en low", name));
   endtask
 
   initial begin
@@ -237,7 +248,7 @@ module logic_tb;
     check(!lock && code_main == 6'd32, "pd clears lock and sets code 32 at once");
     repeat (5) @(posedge clk);
     #1;
-    check(!lock && rst && hold && !ina && !inb && code_rep == 6'd32, "pd holds the sequencer idle");
+    check(!lock && rst && hold && !ina && !inb && code_rep == 6'd32 && sleep, "pd holds the sequencer idle, calibrator asleep");
     load_table(40.1);
     @(negedge clk);
     pd = 1'b0;
@@ -277,6 +288,7 @@ module logic_tb;
     // Check the switch controls
     $display("switch control timing");
     check(overlaps == 0, $sformatf("ina and inb high together %0d times", overlaps));
+    check(sleep_faults == 0, $sformatf("%0d cycles of a trial with the calibrator asleep or within its 48-cycle wake", sleep_faults));
     check(windows > 0 && parks >= windows && window_faults == 0,
           $sformatf("%0d faults in %0d windows with %0d parks: auto-zero ending two cycles before the short, halves of 8 cycles, one parked cycle, shared edges", window_faults, windows, parks));
 

@@ -12,7 +12,7 @@ module model_noise_tb;
   logic       pd = 1'b1;
   logic       cmp;
   logic [5:0] code_main, code_rep;
-  logic       az, rst, hold, ina, inb, chop, strobe, lock, limit;
+  logic       az, rst, hold, ina, inb, chop, strobe, lock, limit, sleep;
   string      path;
   real        sigma_uv;
   int         seed, wakes;
