@@ -43,7 +43,7 @@ vchob chob 0 pwl(0 0 {t0+tw+tp+2*tr} 0 {t0+tw+tp+3*tr} {vdd})
 vchobb chobb 0 pwl(0 {vdd} {t0+tw+tp+2*tr} {vdd} {t0+tw+tp+3*tr} 0)
 vlow low 0 0
 vhigh high 0 {vdd}
-xcal vcm vgate vcasp b0 b1 b2 b3 b4 b5 low high rst rstb hold holdb ina inab inb inbb choa choab chob chobb low cmp pd pdb vdda 0 calibrator
+xcal vcm vgate vcasp b0 b1 b2 b3 b4 b5 low high rst rstb hold holdb ina inab inb inbb choa choab chob chobb low cmp pd pdb pd pdb vdda 0 calibrator
 
 * 0.3 uA for 1 us takes the nodes through about 70 mV, the trial's range
 iq xcal.cn xcal.cp pwl(0 0 {t2} 0 {t2+tr} {iq} {t2+tq} {iq} {t2+tq+tr} 0)

@@ -20,11 +20,6 @@ vb3 b3 0 0
 vb4 b4 0 0
 vb5 b5 0 {vdd}
 
-* ladder for the step
-xladder sp sn sc thp thn vcm vgate vdda 0 ladder
-xspload sp 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xsnload sn 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
 * filter driven at its input, and the replica, at code 32
 vfinp finp 0 dc 0.9 ac 0
 vfinn finn 0 dc 0.9 ac 0
@@ -35,16 +30,16 @@ xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 vlow low 0 0
 vhigh high 0 {vdd}
-xcal vcm vgate vcasp b0 b1 b2 b3 b4 b5 low high low high high low low high low high choa choab low high low cmp pd pdb vdda 0 calibrator
+xcal vcm vgate vcasp b0 b1 b2 b3 b4 b5 low high low high high low low high low high choa choab low high low cmp pd pdb pd pdb vdda 0 calibrator
 i3 xcal.cn xcal.cp dc 0 ac 0
 i4 xcal.ron xcal.rop dc 0 ac 0
 vchoa choa 0 {vdd}
 vchoab choab 0 0
 
 .control
-* Measure the step
+* Measure the step at the calibrator's own ladder, which runs on the calibrator's line
 op
-let step = v(sp) - v(sn)
+let step = v(xcal.sp) - v(xcal.sn)
 set v_step = "$&step"
 echo "figure v_step 0 $v_step"
 let supply = v(high)

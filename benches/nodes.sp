@@ -29,7 +29,7 @@ xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * replica held in its phase-A integrate state, inputs parked so that its operating point is defined
 vlow low 0 0
 vhigh high 0 {vdd}
-xcal vcm vgate vcasp b0 b1 b2 b3 b4 b5 low high low high high low low high low high high low low high low cmp pd pdb vdda 0 calibrator
+xcal vcm vgate vcasp b0 b1 b2 b3 b4 b5 low high low high high low low high low high high low low high low cmp pd pdb pd pdb vdda 0 calibrator
 
 * differential current injection into each pair of nodes in turn
 i1 xfilter.n1n xfilter.n1p dc 0 ac 0

@@ -5,7 +5,7 @@
 .include comparator.spice
 .include tgate.spice
 
-.subckt calibrator vcm vgate vcasp r0 r1 r2 r3 r4 r5 az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe cmp sleep sleepb vdda vssa
+.subckt calibrator vcm vgate vcasp r0 r1 r2 r3 r4 r5 az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe cmp pda pdab sleep sleepb vdda vssa
 
 * own gate line for the ladder, the comparator and the dummy pair
 Xbias vgate vcal sleep vdda vssa calibrator_bias
@@ -15,8 +15,9 @@ Xladder sp sn sc thp thn vcm vcal vddl vssa ladder
 
 * cut the ladder's supply while it sleeps
 * Its servo's gate node floats once the line is down, and the string's top source would go on feeding the
-* centre tap's clamp, and vcm behind it.
-Xladderon vddl sleep vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* centre tap's clamp, and vcm behind it. A standard-threshold switch, because an lvt one leaks about
+* 0.3 uA in power-down at the fast corner.
+Xladderon vddl sleep vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=73.28 ps=73.28
 
 * hold the centre tap at vcm while the ladder sleeps, so that the parked inputs stay defined
 Xparksc sc vcm sleep sleepb vdda vssa tgate
@@ -52,9 +53,11 @@ Xdummy cp cn vcal vdda vssa dummy_pair fingers=12
 * four times the unit switch, so two reset cycles are ten time constants at the slow corner
 Xshort cp cn rst rstb vdda vssa tgate size=4
 
-* clamps to vcm while asleep, in power-down too
-Xclampp cp vcm sleep sleepb vdda vssa tgate
-Xclampn cn vcm sleep sleepb vdda vssa tgate
+* power-down clamps to vcm
+* Only in power-down, because while the replica is biased its own CMFB holds the shorted nodes near vcm,
+* and a clamp would trade its residue for current through the vcm pin.
+Xclampp cp vcm pda pdab vdda vssa tgate
+Xclampn cn vcm pda pdab vdda vssa tgate
 
 * comparator against the threshold taps
 Xcomparator cp cn thp thn az azb strobe cmp vcal vdda vssa comparator

@@ -17,6 +17,6 @@ Xbias iref vgate vcasp vcm pda pdab vdda vssa bias
 Xfilter inp inn outp outn vcm vgate vcasp pda pdab code0 code1 code2 code3 code4 code5 vdda vssa biquad
 
 * replica and comparator
-Xcalibrator vcm vgate vcasp rep0 rep1 rep2 rep3 rep4 rep5 az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe cmp sleep sleepb vdda vssa calibrator
+Xcalibrator vcm vgate vcasp rep0 rep1 rep2 rep3 rep4 rep5 az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe cmp pda pdab sleep sleepb vdda vssa calibrator
 
 .ends cobtune

@@ -71,7 +71,7 @@ the replica and loads the locked code into the filter. The DC gain and the DC st
 code, so the output has been settling since the wake phase, and the code change at lock disturbs it by
 about 1%. Once the code is locked, and whenever en is low, the calibrator's ladder, comparator and dummy
 load sleep on a gate line of their own, which a copy of the filter's line feeds, and the replica stays
-biased with its nodes clamped to vcm. The filter's own line never sees them switch.
+biased with its nodes shorted. The filter's own line never sees them switch.
 
 To recalibrate, lower en and raise it again. To save power between bursts, raise pd. You may leave iref
 running while pd is high: the iref pin is then disconnected and draws nothing. A clock that stops while

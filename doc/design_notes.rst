@@ -286,6 +286,16 @@ cuts only the mirror's output, and the line is a 124-unit diode at four times th
 line settles within 2 us of the wake and the ladder within 4 us, slow_hot locks at code 60 in the ``wake``
 bench, slow at 23 (253.5 kHz), and tt draws 78.1 uA after lock (run R32).
 
+The replica's nodes were also clamped to vcm in sleep, as in power-down. Its own CMFB holds them some
+6 mV from vcm, so the clamps passed 87 nA through the vcm pin at the fast corner and 76 nA at the slow
+one. Asleep, the nodes now stay shorted on the CMFB, as between trials, and the clamps act only in
+power-down. The ladder's supply switch was lvt at first, and leaked about 0.3 uA into the string at the
+fast corner, so it is a standard-threshold PMOS. The power-down current with iref left on still reads
+1.57 uA at the fast corner, against 0.96 uA before the sleep, under its own limit of 2 uA. It is measured
+from 0.2 to 0.7 us into the record, and it decays (2.46 uA before 0.2 us, 0.54 uA after 1 us), so it
+looks like the floating nodes of the sleeping calibrator settling from the record's first operating
+point. Its source was not traced.
+
 Preamp noise at the decision
 ----------------------------
 The plan's noise estimate for a trial counted only kT/C of the input capacitors. The ``trial_noise`` bench

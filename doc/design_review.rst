@@ -374,9 +374,9 @@ Bench names refer to ``signoff/cobtune.toml`` and
        four times the filter's reference by a PMOS mirror from a 16-unit copy of the filter's line. The
        copy runs at all times, and a switch cuts only the mirror's output while the sequencer's output
        sleep is high (after lock, with en low and in power-down), so the filter's line carries the same
-       load throughout. Asleep, the line is clamped, the ladder's supply is cut, the centre tap and the
-       replica's nodes are clamped to vcm, and the replica stays biased on the filter's line with its code
-       parked (``doc/design_notes.rst``, "Calibrator's line in sleep"). The retune slot's wake belongs to
+       load throughout. Asleep, the line is clamped, the ladder's supply is cut, the centre tap is clamped
+       to vcm, and the replica stays biased on the filter's line with its code parked and its nodes
+       shorted (``doc/design_notes.rst``, "Calibrator's line in sleep"). The retune slot's wake belongs to
        the modes (next step).
      - R32: ``wake`` after lock 78.1 uA at tt (own row active_current_asleep, 80 uA), about 20 nA at the
        vcm pin, code 60 at slow_hot; ``calibrated`` code 23 at slow. ``logic``: the calibrator never sleeps

@@ -29,7 +29,10 @@ Each transconductor is an nfet_01v8_lvt pair with cascoded PMOS loads. Its tail 
 senses the outputs through lvt source followers and res_high_po resistors, and its PMOS-input error
 amplifier steers a DAC copy of the tail, so the loads follow the code and the loop trims only the
 residue. The replica integrates the step for 16 clock periods, with its inputs parked for one period
-between the two chopped halves, and the comparator tells whether it passed pi/2 times the step.
+between the two chopped halves, and the comparator tells whether it passed pi/2 times the step. A
+search that ends at code 63, or at code 0 with code 0's own trial still fast, raises limit. After lock,
+and while en is low, the calibrator's ladder, comparator and dummy pair sleep on a gate line of their own,
+fed by a copy of the filter's line that never switches.
 
 ## Results
 
