@@ -92,7 +92,7 @@ clears it. Check your clock if you see it.
 Electrical characteristics
 --------------------------
 
-Figures come from run R27, ``make test`` in a clean clone on commit 00f3393, which runs
+Figures come from run R34, ``make test`` in a clean clone on commit c596a2e, which runs
 ``signoff run`` on every configuration in ``signoff/``. "Extracted" means that the three drawn blocks (the
 integrator in its three instances, the ladder and the comparator) are simulated as extracted from their
 layout and the other blocks as schematics. Corners: tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C with high passives,
@@ -115,8 +115,8 @@ Worst is the worst of the corners that the limit names.
      - extracted
    * - f0, 8 mismatch samples at tt, kHz
      - 237.5 to 262.5
-     - 247.6 to 253.3
-     - 253.3
+     - 249.4 to 250.8
+     - 250.8
      - extracted
    * - Locked code
      -
@@ -154,19 +154,19 @@ Worst is the worst of the corners that the limit names.
      -
      - extracted, .noise estimate
    * - Analog supply current after lock, uA
-     - 150 at most (tt)
-     - 97.6
+     - 150 at most, 80 own row (tt)
+     - 78.1
      -
      - extracted
    * - Analog power-down current, uA
      - 2 at most (fast)
-     - 0.00
-     - 0.52 (fast)
+     - 0.03
+     - 0.54 (fast)
      - extracted
    * - Power-down current with iref left on, uA
      - 2 at most (fast)
      -
-     - 0.96 (fast)
+     - 1.57 (fast)
      - extracted
    * - gm at code 63 over code 0
      - 1.8 at least
@@ -206,8 +206,8 @@ Worst is the worst of the corners that the limit names.
    * - Router violations, setup and hold slack, ns
      - 0, 0, 0
      -
-     - 0, 47.4, 0.10
-     - OpenROAD flow, slow and fast (run R28)
+     - 0, 44.4, 0.10
+     - OpenROAD flow, slow and fast
 
 The noise figure comes from ``.noise`` at the held code with the clocked parts idle, since ngspice has no
 periodic noise analysis.

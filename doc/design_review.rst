@@ -43,8 +43,10 @@ which ended in SIGNOFF PASS for all four configurations in 1777 s, and R28 is ``
 commit aba4110. R29 is ``bash .ci/run`` in a clean clone on commit 932da91, again SIGNOFF PASS for all
 four configurations. R30 is ``logic``, ``calibrated``, ``range_low`` and ``range_high`` at tt and the
 design benches ``control`` and ``control_sequences``, with the range flag, on the commit that adds it. R32
-is ``wake`` at tt and slow_hot and ``calibrated`` at slow with the calibrator asleep after lock, on the
-commit that adds the sleep.
+is ``wake`` at tt and slow_hot and ``calibrated`` at slow with the calibrator asleep after lock, on
+commit 4162497, and R33 is ``bash .ci/run`` in a clean clone on it, where the model's rows failed because
+its step was read at a ladder on the filter's line. R34 is ``bash .ci/run`` in a clean clone on commit
+c596a2e.
 Bench names refer to ``signoff/cobtune.toml`` and
 ``benches/design.toml``. Figures are given as tt / slow / fast / slow_hot unless a corner is named.
 
@@ -129,7 +131,8 @@ Bench names refer to ``signoff/cobtune.toml`` and
      - Each bit is one device of k fingers.
      - ``make test`` prints the whole run time and the longest run. R4: 442 s in all, 27.8 CPU minutes,
        the longest run THD at 266 s. R24, with three drawn blocks and four configurations: 1029 s,
-       73.3 CPU minutes, THD the longest at 335 s. R29: 992 s, 67.5 CPU minutes, THD the longest at 309 s.
+       73.3 CPU minutes, THD the longest at 335 s. R29: 992 s, 67.5 CPU minutes, THD the longest at 309 s. R34: 919 s, 68.8 CPU minutes, THD the
+       longest at 318 s.
        Met.
    * - SR1
      - pd cycled with en high leaves lock high with a stale code, and en before pd runs the trials unpowered.
@@ -378,8 +381,9 @@ Bench names refer to ``signoff/cobtune.toml`` and
        to vcm, and the replica stays biased on the filter's line with its code parked and its nodes
        shorted (``doc/design_notes.rst``, "Calibrator's line in sleep"). The retune slot's wake belongs to
        the modes (next step).
-     - R32: ``wake`` after lock 78.1 uA at tt (own row active_current_asleep, 80 uA), about 20 nA at the
-       vcm pin, code 60 at slow_hot; ``calibrated`` code 23 at slow. ``logic``: the calibrator never sleeps
+     - R32: ``wake`` after lock 78.1 uA at tt, code 60 at slow_hot; ``calibrated`` code 23 at slow. R34:
+       78.1 / 74.6 / 77.0 / 108.5 uA after lock (own row active_current_asleep, 80 uA at tt), under
+       1 nA at the vcm pin, the model's code 0 / 1 / 0 / 1 LSB. ``logic``: the calibrator never sleeps
        in a trial or within 48 cycles of its wake. Fixed for sleep after lock.
    * - DR18
      - A retune slot cannot hold two trials and the calibrator's wake.

@@ -36,7 +36,7 @@ fed by a copy of the filter's line that never switches.
 
 ## Results
 
-The whole-circuit figures are from run R27, `bash .ci/run` (`make test`) in a clean clone on commit 00f3393,
+The whole-circuit figures are from run R34, `bash .ci/run` (`make test`) in a clean clone on commit c596a2e,
 which runs `signoff run` on every configuration in `signoff/`. Every whole-circuit bench simulates the three
 drawn blocks as extracted by Magic with each device's fingers merged: the integrator (three instances, the
 filter's two and the replica), the ladder and the comparator. The other blocks are schematics with junction
@@ -46,45 +46,47 @@ fast is ff at 1.98 V and 85 C with low passives, and slow_hot is ss at 1.62 V an
 | Figure | Limit | tt | slow | fast | slow_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
 | f0 after calibration, kHz | 237.5 to 262.5 | 249.7 | 253.5 | 250.7 | 249.9 | drawn blocks |
-| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 247.6 to 253.3 | | | | drawn blocks |
+| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 249.4 to 250.8 | | | | drawn blocks |
 | locked code | | 26 | 23 | 25 | 60 | drawn blocks |
 | gain at f0, dB | -4 to -2 | -2.95 | -3.04 | -2.85 | -3.00 | drawn blocks |
 | peaking, dB | 0.5 at most | 0 | 0 | 0 | 0 | drawn blocks |
-| wake time from enable, 100 mV in, us | 15 at most | 13.53 | 13.47 | 13.56 | 13.82 | drawn blocks |
-| output common-mode error after wake-up, mV | 50 at most | 2.2 | 7.3 | 5.6 | 11.5 | drawn blocks |
+| wake time from enable, 100 mV in, us | 15 at most | 13.53 | 13.41 | 13.56 | 13.80 | drawn blocks |
+| output common-mode error after wake-up, mV | 50 at most | 2.2 | 7.4 | 5.6 | 11.5 | drawn blocks |
 | THD at 100 mVpp and 50 kHz, dBc | -40 at most (tt) | -53.7 | | | | drawn blocks |
 | input-referred noise, 1 Hz to 250 kHz, uVrms | 200 at most (tt) | 70.1 | | | | drawn blocks, .noise |
-| analog supply current after lock, uA | 150 at most (tt) | 97.6 | 93.1 | 96.7 | 127.6 | drawn blocks |
-| analog power-down current, uA | 2 at most (fast) | 0.00 | -0.02 | 0.52 | 0.00 | drawn blocks |
-| power-down current with iref left on, uA (own row) | 2 at most (fast) | | | 0.96 | | drawn blocks |
+| analog supply current after lock, calibrator asleep, uA | 150 at most, own row 80 (tt) | 78.1 | 74.6 | 77.0 | 108.5 | drawn blocks |
+| analog power-down current, uA | 2 at most (fast) | 0.03 | 0.27 | 0.54 | 0.04 | drawn blocks |
+| power-down current with iref left on, uA (own row) | 2 at most (fast) | | | 1.57 | | drawn blocks |
 | gm at code 63 over code 0 | 1.8 at least | 2.04 | 2.09 | 2.00 | 1.96 | schematic transconductor |
 | lowest phase margin of the feedback loops, deg | 45 at least | 62.0 | 61.8 | 56.1 | 63.2 | schematic blocks, drawn ladder |
 | CMFB margin of the drawn integrator, deg | 45 at least | 81.2 | 79.6 | 84.1 | | extracted integrator |
 | comparator trip point after a trial 15% over or under, % (comparator) | 0.5 at most | -0.07 | 0.12 | -0.22 | | drawn comparator |
 | ladder ratio error, % (ladder) | 0.5 at most | 0.28 | 0.32 | 0.24 | | drawn ladder |
 | output common mode at code 0 and 63, mV (own row) | +/-50 | 1.7, -5.1 | -3.5, -14.6 | 9.3, 2.9 | 0.9, -11.5 | schematic transconductor |
-| replica residue at release, mV (own row) | +/-0.1 | -0.003 | 0.004 | -0.003 | -0.001 | drawn blocks |
-| nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.51 | 1.83 | 0.45 | 1.39 | drawn blocks |
+| replica residue at release, mV (own row) | +/-0.1 | -0.003 | 0.003 | -0.003 | -0.001 | drawn blocks |
+| nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.66 | 0.91 | 0.60 | 1.34 | drawn blocks |
 | comparator trip point over replica CM +/-10 mV, % (own row) | 0.3 at most | 0.025 | 0.045 | 0.028 | 0.021 | drawn comparator |
 | model code against the transistors, LSB | 1 at most | 0 | 1 | 0 | 1 | model |
 | model f0 against the transistors, % | 2 at most | 0.02 | 1.14 | 0.06 | 0.04 | model |
 | model f0 reversals over 64 codes | 0 | 0 | 0 | 0 | 0 | model |
-| logic bench failures of 1395 checks (R30), unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
-| limit after a calibration at 16 MHz, 8 MHz and 24 MHz (R30, own rows) | 0, 1, 1 | 0, 1, 1 | | | | drawn blocks |
-| router violations, worst setup and hold slack at slow and fast, ns (R28) | 0, 0, 0 | 0, 47.4, 0.10 | | | | OpenROAD flow |
+| logic bench failures of 1789 checks, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
+| limit after a calibration at 16 MHz, 8 MHz and 24 MHz (own rows) | 0, 1, 1 | 0, 1, 1 | | | | drawn blocks |
+| router violations, worst setup and hold slack at slow and fast, ns | 0, 0, 0 | 0, 44.4, 0.10 | | | | OpenROAD flow |
 
-The drawn integrator, ladder and comparator each pass DRC, LVS and their own rows in R27, and every
+The drawn integrator, ladder and comparator each pass DRC, LVS and their own rows in R34, and every
 configuration ends in SIGNOFF PASS (`signoff/cobtune.toml`, `signoff/integrator.toml`, `signoff/ladder.toml`
-and `signoff/comparator.toml`). The blocks measure 293 x 398, 161 x 112 and 90 x 220 um. In R27 the
-sequencer's flow took 900 s, because its detailed router needed 30 iterations in a crowded core. The
-flow now runs at 20% core utilisation, and run R28, the flow alone on commit aba4110, routes in 24 s with
-the slack in the table. Run R29, `bash .ci/run` in a clean clone on commit 932da91, ended in SIGNOFF PASS
-for all four configurations in 992 s, with THD the longest run at 309 s. The lowest phase margin is the gate-line driver's at fast, and the ladder's
+and `signoff/comparator.toml`). The blocks measure 293 x 398, 161 x 112 and 90 x 220 um. The sequencer's
+flow runs at 20% core utilisation, because at 30% its detailed router once needed 30 iterations and 900 s
+(run R27 on commit 00f3393). The lowest phase margin is the gate-line driver's at fast, and the ladder's
 centre-tap servo, with the comparator's 1 pF input capacitors on its taps, has 61.8 to 63.2 degrees.
 Noise comes from `.noise` at the held code with the clocked parts idle after lock, since ngspice has no
-periodic noise analysis, so it is an estimate. Mismatch samples are drawn at tt with fixed seeds.
+periodic noise analysis, so it is an estimate. Mismatch samples are drawn at tt with fixed seeds. In R34
+the eight samples all lock at code 26, within 249.4 to 250.8 kHz, against 247.6 to 253.3 kHz in R27
+before the calibrator got its own line. The cause of the narrower spread was not traced, and `make
+mismatch` was not run on this circuit. The power-down current with iref left on rose from 0.96 to 1.57 uA
+at fast with the sleep (see the design notes).
 
-Outside CI, on commit 22a8617 (run R26, the same circuit as R27):
+Outside CI, on commit 22a8617 (run R26, before the range flag and the sleep):
 
 - `make crossings`, its `calibrated` bench: ff at -40 C locks at code 6 (250.45 kHz), ff at 85 C and 1.62 V
   at 25 (250.02 kHz), tt with high passives at 35 (248.46 kHz) and tt with low passives at 18
