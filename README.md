@@ -82,8 +82,9 @@ centre-tap servo, with the comparator's 1 pF input capacitors on its taps, has 6
 Noise comes from `.noise` at the held code with the clocked parts idle after lock, since ngspice has no
 periodic noise analysis, so it is an estimate. Mismatch samples are drawn at tt with fixed seeds. In R34
 the eight samples all lock at code 26, within 249.4 to 250.8 kHz, against 247.6 to 253.3 kHz in R27
-before the calibrator got its own line. The cause of the narrower spread was not traced, and `make
-mismatch` was not run on this circuit. The power-down current with iref left on rose from 0.96 to 1.57 uA
+before the calibrator got its own line, because the added devices change the draws. `make mismatch` on
+commit 3d6182f (run R35) gives the same eight as its first samples, and 247.2 to 253.1 kHz over all 30
+(mean 250.4 kHz, sigma 1.53 kHz, codes 25 to 28). The power-down current with iref left on rose from 0.96 to 1.57 uA
 at fast with the sleep (see the design notes).
 
 Outside CI, on commit 22a8617 (run R26, before the range flag and the sleep):
