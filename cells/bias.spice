@@ -54,9 +54,11 @@ Cw_gate vgate vssa 2p
 Xcopy mirror vgate vssa vssa sky130_fd_pr__nfet_01v8 w=20.8 l=4 nf=16 ad=6.032 as=6.032 pd=54.08 ps=54.08
 
 * mirror of eight, its output cut while asleep
+* The switch sits in the drain, because in the source its drop degenerated the mirror and left the line
+* 11% short at the slow corner.
 Xdiode mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
-Xsource vcal mirror top vdda sky130_fd_pr__pfet_01v8 w=32 l=4 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
-Xawake top sleep vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
+Xsource out mirror vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=4 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
+Xawake vcal sleep out vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
 
 * line diode, 124 DAC units at four times the filter's reference, so the line charges within a microsecond
 Xline vcal vcal vssa vssa sky130_fd_pr__nfet_01v8 w=161.2 l=4 nf=124 ad=46.75 as=46.75 pd=394.4 ps=394.4
