@@ -296,6 +296,11 @@ from 0.2 to 0.7 us into the record, and it decays (2.46 uA before 0.2 us, 0.54 u
 looks like the floating nodes of the sleeping calibrator settling from the record's first operating
 point. Its source was not traced.
 
+The sleep switch of the line's mirror first sat in the mirror's source. Its drop degenerated the mirror,
+and the calibrator's ladder ran 11.4% under the filter's current at the slow corner (step 37.9 against
+42.8 mV). It now sits in the drain, and the step lies within -0.5 to +6.6% of the filter's at the four
+corners, with the same locked codes, the model's codes and 78.1 uA after lock at tt (run R36).
+
 Preamp noise at the decision
 ----------------------------
 The plan's noise estimate for a trial counted only kT/C of the input capacitors. The ``trial_noise`` bench

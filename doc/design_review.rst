@@ -46,7 +46,9 @@ design benches ``control`` and ``control_sequences``, with the range flag, on th
 is ``wake`` at tt and slow_hot and ``calibrated`` at slow with the calibrator asleep after lock, on
 commit 4162497, and R33 is ``bash .ci/run`` in a clean clone on it, where the model's rows failed because
 its step was read at a ladder on the filter's line. R34 is ``bash .ci/run`` in a clean clone on commit
-c596a2e, and R35 ``make mismatch`` on commit 3d6182f: 247.2 to 253.1 kHz in 30 samples, sigma 1.53 kHz.
+c596a2e, and R35 ``make mismatch`` on commit 3d6182f: 247.2 to 253.1 kHz in 30 samples, sigma 1.53 kHz. R36 is
+``agreement`` at the four corners and ``wake`` at tt, fast and slow_hot with the calibrator line's sleep
+switch in the mirror's drain, on commit c8ed334.
 Bench names refer to ``signoff/cobtune.toml`` and
 ``benches/design.toml``. Figures are given as tt / slow / fast / slow_hot unless a corner is named.
 
