@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCHES := calibrated wake thd stability transconductor comparator sweep agreement logic flow
 DESIGN_BENCHES := bias biquad ladder control control_sequences nodes wake_early
 
-.PHONY: all rtl layout extracted layout_png test tests signoff $(BENCHES) $(DESIGN_BENCHES) crossings mismatch offset clean
+.PHONY: all rtl layout extracted layout_png test tests signoff $(BENCHES) $(DESIGN_BENCHES) crossings mismatch offset records noise_records retune_corners clean
 
 all: rtl layout extracted
 
@@ -51,10 +51,33 @@ crossings: rtl extracted
 # Long mismatch run at tt, outside CI
 mismatch: rtl extracted
 	signoff sim $(CONFIG) calibrated --corner tt --samples 30 --out build/mismatch
+	python3 -m measure.samples build/mismatch f0_khz offset_mv
 
 # Replica with a deliberate offset at its input, outside CI
 offset: rtl extracted
 	signoff sim benches/design.toml offset --corner tt --out build/offset
+
+# Background retune at slow and fast, outside CI
+# Both lock near code 24, where 8% of reference current is three codes and twelve slots cover it.
+retune_corners: rtl extracted
+	for corner in slow fast; do \
+	  signoff sim $(CONFIG) retune --corner $$corner --at step=1.08 --at slots=12 --out build/retune/$$corner || exit 1; \
+	done
+
+# Model's retune records at tt and fast, one run at a time, outside CI
+RECORDS := retune_drift_record retune_steady_record
+records: rtl extracted
+	for corner in tt fast; do for name in $(RECORDS); do \
+	  signoff sim benches/design.toml $$name --corner $$corner --out build/records/$${name}_$$corner || exit 1; \
+	done; done
+
+# Model's noise records at the four corners and the fast cold crossing, one run at a time, outside CI
+NOISE_CORNERS := tt slow fast slow_hot
+noise_records: rtl extracted
+	for corner in $(NOISE_CORNERS); do \
+	  signoff sim benches/design.toml noise_record --corner $$corner --out build/noise/$$corner || exit 1; \
+	done
+	signoff sim benches/crossings.toml noise_record --corner ff_cold --out build/noise/ff_cold
 
 # Own tests, then the whole sign-off run
 tests: rtl

@@ -31,7 +31,7 @@ rcmp cmp_source cmp 1k
 ccmp cmp 0 50f
 
 * Device under test
-xcontrol clk en pd cmp
+xcontrol clk en pd 0 cmp
 + code_main0 code_main1 code_main2 code_main3 code_main4 code_main5
 + code_rep0 code_rep1 code_rep2 code_rep3 code_rep4 code_rep5
 + az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe lock limit pda pdab sleep sleepb

@@ -28,7 +28,7 @@ einn sn ic vd 0 -0.5
 rinp sp inp 1k
 rinn sn inn 1k
 
-xdut inp inn outp outn vcm iref clk en pd code0 code1 code2 code3 code4 code5 lock limit vdda 0 vccd 0 cobtune
+xdut inp inn outp outn vcm iref clk en pd 0 code0 code1 code2 code3 code4 code5 lock limit vdda 0 vccd 0 cobtune
 xadcp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

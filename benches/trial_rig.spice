@@ -12,7 +12,7 @@ vvcm vcmsrc vssa 0.9
 rvcm vcmsrc vcm 1k
 
 * Sequencer edges through the kit's buffers
-Xlogic vssa vccd vssa cmp
+Xlogic vssa vccd vssa vssa cmp
 + main0 main1 main2 main3 main4 main5 rep0 rep1 rep2 rep3 rep4 rep5
 + a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock a_limit a_sleep
 + vccd vssa control_logic

@@ -22,14 +22,14 @@ xbstrobea a_strobe vssd vssd vccd vccd b_strobe sky130_fd_sc_hd__buf_2
 xbstrobeb b_strobe vssd vssd vccd vccd strobe sky130_fd_sc_hd__buf_2
 .ends control_window
 
-.subckt control clk en pd cmp
+.subckt control clk en pd retune cmp
 + code_main0 code_main1 code_main2 code_main3 code_main4 code_main5
 + code_rep0 code_rep1 code_rep2 code_rep3 code_rep4 code_rep5
 + az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe lock limit pda pdab sleep sleepb
 + vccd vssd
 
 * Sequencer and its bridges
-Xlogic clk en pd cmp
+Xlogic clk en pd retune cmp
 + a_main0 a_main1 a_main2 a_main3 a_main4 a_main5
 + a_rep0 a_rep1 a_rep2 a_rep3 a_rep4 a_rep5
 + a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock a_limit a_sleep

@@ -2,7 +2,7 @@
 
 * A deck includes this file in place of control_logic.spice for .op, .ac and .noise at a held code,
 * because the co-simulated sequencer cannot be started twice in one ngspice session.
-.subckt control_logic clk en pd cmp
+.subckt control_logic clk en pd retune cmp
 + a_main0 a_main1 a_main2 a_main3 a_main4 a_main5
 + a_rep0 a_rep1 a_rep2 a_rep3 a_rep4 a_rep5
 + a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock a_limit a_sleep

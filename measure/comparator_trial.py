@@ -51,7 +51,7 @@ def logic(timing, trials=2):
     """control_logic with the replica's controls as PWL sources for a wake and some trials."""
     length = timing["TRIAL_CYCLES"]
     states = [PARKED] + [levels(timing, cycle) for _ in range(trials) for cycle in range(length)] + [PARKED]
-    lines = [".subckt control_logic clk en pd cmp",
+    lines = [".subckt control_logic clk en pd retune cmp",
              "+ a_main0 a_main1 a_main2 a_main3 a_main4 a_main5",
              "+ a_rep0 a_rep1 a_rep2 a_rep3 a_rep4 a_rep5",
              "+ a_az a_rst a_hold a_ina a_inb a_chop a_strobe a_lock a_limit a_sleep",
@@ -71,7 +71,7 @@ def logic(timing, trials=2):
     return lines
 
 
-def run(deck, header, netlist, folder, root, timing, second, vth, name):
+def run(deck, header, netlist, folder, root, timing, second, vth, name, check_first=True):
     length = timing["TRIAL_CYCLES"]
     trial = length * CYCLE
     extra = logic(timing) + [
@@ -84,7 +84,7 @@ def run(deck, header, netlist, folder, root, timing, second, vth, name):
               ("replica_mv", "threshold_mv", "first_fast", "second_fast")]
     values = figures(text, wanted)
     for case, ratio in CASES.items():
-        if bool(values[f"{case}_first_fast"]) != (ratio > 1):
+        if check_first and bool(values[f"{case}_first_fast"]) != (ratio > 1):
             raise MeasureError(f"the trial {round(100 * (ratio - 1)):+d}% from the threshold was called the wrong way")
     return {case: (values[f"{case}_replica_mv"] / values[f"{case}_threshold_mv"],
                    bool(values[f"{case}_second_fast"]), values[f"{case}_threshold_mv"]) for case in CASES}
@@ -109,8 +109,10 @@ def main(argv=None):
               flush=True)
 
         # Read the threshold with a ramp of the usual size
+        # The first trials run from the guess, which lies up to 15% from the threshold at the corners, so their
+        # calls are checked only in the runs that follow.
         first = run(args.deck, header, netlist, folder, root, timing, dict.fromkeys(CASES, 1.0),
-                    args.threshold * 1e-3, "threshold")
+                    args.threshold * 1e-3, "threshold", check_first=False)
         vth = first["over"][2] * 1e-3
         print(f"Threshold {vth * 1e3:.3f} mV", flush=True)
 

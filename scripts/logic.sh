@@ -18,8 +18,18 @@ if [[ ! "$summary" =~ ^([0-9]+)\ passed,\ ([0-9]+)\ failed$ ]]; then
   echo "logic_tb printed no summary line"
   exit 1
 fi
-echo "checks = $(( BASH_REMATCH[1] + BASH_REMATCH[2] ))"
-echo "failures = ${BASH_REMATCH[2]}"
+checks=$(( BASH_REMATCH[1] + BASH_REMATCH[2] ))
+failures=${BASH_REMATCH[2]}
+
+# Report the shortest retune slot
+slot="$(grep -E "^slot_(min|move)_cycles = -?[0-9]+$" "$folder/logic_tb.log")"
+if [[ $(wc -l <<< "$slot") -ne 2 ]]; then
+  echo "logic_tb printed no shortest slot"
+  exit 1
+fi
+echo "$slot"
+echo "checks = $checks"
+echo "failures = $failures"
 
 # Run the reset test
 echo "running logic_reset_tb"

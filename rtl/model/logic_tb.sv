@@ -12,16 +12,25 @@ module logic_tb;
   localparam real STEP = 0.04;
   localparam real WINDOW = 1e-6;
   localparam real PI = 3.141592653589793;
+  localparam int SLOT_CYCLES = 48;
+  localparam int GAP_CYCLES = 4;
+  localparam int DRIFT_SLOTS = 400;
 
   logic       clk = 1'b0;
   logic       clock_running = 1'b1;
   logic       en = 1'b0;
   logic       pd = 1'b1;
+  logic       retune = 1'b0;
   logic       cmp;
   logic [5:0] code_main, code_rep;
   logic       az, rst, hold, ina, inb, chop, strobe, lock, limit, sleep;
 
   real fractions[3] = '{-0.3, 0.0, 0.3};
+  int short_cycles[8];
+  int shortest;
+  int worst_lsb;
+  int peak_code;
+  real scale;
   int passed = 0;
   int failed = 0;
   int edges = 0;
@@ -33,6 +42,16 @@ module logic_tb;
   int overlaps = 0;
   int awake_cycles = 0;
   int sleep_faults = 0;
+  int slot_faults = 0;
+  int park_faults = 0;
+  int wake_edge = 0;
+  bit slot_open = 1'b0;
+  logic [3:0] retune_seen = '0;
+  int rise_edge = 0;
+  int move_edge = 0;
+  logic [5:0] code_seen = 6'd32;
+  int moves = 0;
+  int slot_codes[$];
 
   cobtune_fsm dut (.*);
   cobtune_model model (.code_rep, .rst, .hold, .ina, .inb, .chop, .strobe, .cmp);
@@ -86,8 +105,16 @@ module logic_tb;
   // Find the model's nearest code from its own f0 at every code
   function automatic int nearest_code();
     int best = 0;
-    for (int code = 1; code < 64; code++)
-      if ($abs(model.f0_hz(code) - 250e3) < $abs(model.f0_hz(best) - 250e3)) best = code;
+    real best_error = $abs(model.f0_hz(0) - 250e3);
+
+    for (int code = 1; code < 64; code++) begin
+      real error = $abs(model.f0_hz(code) - 250e3);
+
+      if (error < best_error) begin
+        best = code;
+        best_error = error;
+      end
+    end
     return best;
   endfunction
 
@@ -95,10 +122,66 @@ module logic_tb;
   always @* if (ina === 1'b1 && inb === 1'b1) overlaps = overlaps + 1;
 
   // Count the calibrator's awake cycles, and flag a trial that it sleeps through or starts within the wake
+  // A search's trial waits for the 48-cycle wake, a slot's for SETTLE_CYCLES.
   always @(posedge clk) begin
     if (sleep && (!az || ina || inb || strobe)) sleep_faults = sleep_faults + 1;
-    if (!az && awake_cycles < 48) sleep_faults = sleep_faults + 1;
+    if (!az && awake_cycles < (lock ? dut.SETTLE_CYCLES : 48)) sleep_faults = sleep_faults + 1;
     awake_cycles = sleep ? 0 : awake_cycles + 1;
+  end
+
+  // Check that the calibrator wakes after lock only in a slot
+  // retune_seen holds retune at this edge and the three before. A slot wakes the calibrator two edges after
+  // the first edge that sees retune high, and puts it back to sleep two edges after the first edge that sees
+  // retune low, or SETTLE_CYCLES and one trial after it woke.
+  always @(posedge clk) begin : slot_watch
+    logic lock_was, sleep_was;
+
+    lock_was = lock;
+    sleep_was = sleep;
+    retune_seen = {retune_seen[2:0], retune};
+    #1;
+    if (lock_was && lock) begin
+      if (sleep_was && !sleep) begin
+        wake_edge = edges;
+        slot_open = 1'b1;
+        if (!retune_seen[2] || retune_seen[3]) slot_faults = slot_faults + 1;
+      end
+      if (!sleep && (!slot_open || !retune_seen[2] || edges - wake_edge >= dut.SETTLE_CYCLES + dut.TRIAL_CYCLES))
+        slot_faults = slot_faults + 1;
+      if (!sleep_was && sleep && retune_seen[2] && edges - wake_edge != dut.SETTLE_CYCLES + dut.TRIAL_CYCLES)
+        slot_faults = slot_faults + 1;
+    end
+    if (sleep || !lock) slot_open = 1'b0;
+  end
+
+  // Check the replica parked at the held code after lock
+  // The replica's code leads the filter's by one cycle, as both come from the same decision.
+  always @(posedge clk) begin : park_watch
+    logic sleep_was;
+    logic [5:0] replica_was;
+
+    sleep_was = sleep;
+    replica_was = code_rep;
+    #1;
+    if (lock && sleep_was && replica_was != code_main) park_faults = park_faults + 1;
+  end
+
+  // Record the held code's moves and the trial codes after lock
+  always @(posedge clk) begin : move_watch
+    logic lock_was;
+
+    lock_was = lock;
+    #1;
+    if (lock_was && lock && code_main != code_seen) begin
+      move_edge = edges;
+      moves = moves + 1;
+    end
+    code_seen = code_main;
+  end
+
+  always @(posedge strobe) begin
+    #1;
+    if (lock) slot_codes.push_back(code_rep);
   end
 
   always @(posedge clk) begin : window
@@ -178,6 +261,112 @@ module logic_tb;
     check(limit == (held == 6'd63 || (held == 6'd0 && code_zero_fast())), $sformatf("%s limit held with the code", name));
     check(az && rst && hold && !ina && !inb && !chop && !strobe && code_rep == 6'd32, $sformatf("%s replica parked", name));
     check(sleep, $sformatf("%s calibrator asleep with en low", name));
+  endtask
+
+  // Hold retune high for a number of cycles from between two edges, then low for GAP_CYCLES
+  // The gap arms the next rise, and covers a move that lands after retune falls, as the synchroniser sees
+  // the fall two cycles late and the filter's code follows the decision by a cycle.
+  task automatic run_slot(input int cycles);
+    @(negedge clk);
+    retune = 1'b1;
+    rise_edge = edges;
+    repeat (cycles) @(negedge clk);
+    retune = 1'b0;
+    repeat (GAP_CYCLES) @(negedge clk);
+  endtask
+
+  // Expected trial code of the n-th trial of a run, counted from 0
+  function automatic int trial_code(input int held, input int n);
+    return n % 2 == 1 && held < 63 ? held + 1 : held;
+  endfunction
+
+  // Check the trial codes of a run of slots
+  task automatic check_trials(input int held, input int count, input string name);
+    bit alternating;
+
+    alternating = slot_codes.size() == count;
+    foreach (slot_codes[n]) if (slot_codes[n] != trial_code(held, n)) alternating = 1'b0;
+    check(alternating, $sformatf("%s: %0d trials at codes %s, expected %0d alternating from %0d", name,
+                                 slot_codes.size(), trial_list(), count, held));
+  endtask
+
+  // List the recorded trial codes
+  function automatic string trial_list();
+    string text = "";
+    foreach (slot_codes[n]) text = {text, n == 0 ? "" : " ", $sformatf("%0d", slot_codes[n])};
+    return text;
+  endfunction
+
+  // Tell whether there were trials and all ran at one code
+  function automatic bit all_trials_at(input int code);
+    if (slot_codes.size() == 0) return 1'b0;
+    foreach (slot_codes[n]) if (slot_codes[n] != code) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  // Run full slots, and check that the code moves one step only at the last and that limit is clear
+  // A move away from an end starts with a trial at the end code that calls toward the range, which clears the
+  // flag after the first slot.
+  task automatic expect_move(input int held, input int step, input int count, input string name);
+    logic flag;
+
+    flag = limit && held != 0 && held != 63;
+    slot_codes.delete();
+    for (int slot = 1; slot <= count; slot++) begin
+      run_slot(SLOT_CYCLES);
+      check(code_main == 6'(slot == count ? held + step : held) && lock,
+            $sformatf("%s: code %0d and lock %b after slot %0d from %0d", name, code_main, lock, slot, held));
+      check(limit == (slot == count ? 1'b0 : flag), $sformatf("%s: limit %b after slot %0d", name, limit, slot));
+    end
+    check_trials(held, count, name);
+  endtask
+
+  // Run full slots that must leave the code and the flag alone
+  task automatic expect_stay(input int held, input int count, input string name);
+    logic flag;
+
+    flag = limit;
+    slot_codes.delete();
+    repeat (count) run_slot(SLOT_CYCLES);
+    check(code_main == 6'(held) && limit == flag && lock,
+          $sformatf("%s: code %0d and limit %b after %0d slots, expected %0d and %b", name, code_main, limit, count, held, flag));
+    check_trials(held, count, name);
+  endtask
+
+  // Run full slots at an end of the range, and check that the flag rises only at the last
+  task automatic expect_flag(input int held, input string name);
+    slot_codes.delete();
+    for (int slot = 1; slot <= dut.AGREE_TRIALS; slot++) begin
+      run_slot(SLOT_CYCLES);
+      check(code_main == 6'(held) && limit == (slot == dut.AGREE_TRIALS),
+            $sformatf("%s: code %0d and limit %b after slot %0d", name, code_main, limit, slot));
+    end
+    check_trials(held, dut.AGREE_TRIALS, name);
+  endtask
+
+  // Drop en, then calibrate to a target
+  task automatic recalibrate(input int target_code, input string name);
+    stop_calibration($sformatf("before %s", name));
+    calibrate(target_code, 0.0, name);
+  endtask
+
+  // Count the trials and awake cycles over a stretch with the code and lock unchanged
+  task automatic expect_quiet(input int cycles, input string name);
+    logic [5:0] held;
+    logic locked;
+    int awake;
+
+    held = code_main;
+    locked = lock;
+    awake = 0;
+    slot_codes.delete();
+    repeat (cycles) begin
+      @(posedge clk);
+      #1;
+      if (!sleep) awake++;
+    end
+    check(awake == 0 && slot_codes.size() == 0 && code_main == held && lock == locked,
+          $sformatf("%s: %0d awake cycles, %0d trials, code %0d, lock %b", name, awake, slot_codes.size(), code_main, lock));
   endtask
 
   initial begin
@@ -285,10 +474,262 @@ module logic_tb;
     clock_running = 1'b1;
     expect_lock(11, "after the clock restarts");
 
+    // Pulse retune through a calibration, then hold it high over lock
+    $display("retune during a calibration");
+    stop_calibration("before retune during a calibration");
+    fork
+      begin
+        repeat (20) @(negedge clk);
+        repeat (5) begin
+          retune = 1'b1;
+          repeat (7) @(negedge clk);
+          retune = 1'b0;
+          repeat (9) @(negedge clk);
+        end
+        retune = 1'b1;
+      end
+    join_none
+    calibrate(30, 0.0, "retune pulsed, then high over lock");
+    expect_quiet(2 * SLOT_CYCLES, "retune high since before lock");
+    @(negedge clk);
+    retune = 1'b0;
+    expect_quiet(SLOT_CYCLES, "retune low after lock");
+    slot_codes.delete();
+    run_slot(SLOT_CYCLES);
+    check(slot_codes.size() == 1 && slot_codes[0] == 30 && code_main == 6'd30,
+          $sformatf("first rise after lock runs one trial at the held code, %0d trials", slot_codes.size()));
+
+    // Pulse retune through a calibration, low at lock
+    stop_calibration("before retune pulsed during a calibration");
+    fork
+      begin
+        repeat (30) @(negedge clk);
+        retune = 1'b1;
+        repeat (60) @(negedge clk);
+        retune = 1'b0;
+      end
+    join_none
+    calibrate(31, 0.0, "retune pulsed during the calibration");
+    expect_quiet(2 * SLOT_CYCLES, "retune low at lock after a pulse in the calibration");
+
+    // Toggle retune with en low after a lock, then in power-down
+    $display("retune with lock low");
+    stop_calibration("before retune with en low");
+    fork
+      repeat (6) begin
+        @(negedge clk);
+        retune = 1'b1;
+        repeat (SLOT_CYCLES) @(negedge clk);
+        retune = 1'b0;
+        repeat (3) @(negedge clk);
+      end
+    join_none
+    expect_quiet(6 * (SLOT_CYCLES + 4) + 4, "retune with en low");
+    check(!lock && code_main == 6'd31 && code_rep == 6'd32 && az && rst && hold && sleep,
+          "en low: code held, replica parked at 32, calibrator asleep after retune");
+    @(negedge clk);
+    pd = 1'b1;
+    #1;
+    fork
+      repeat (3) begin
+        @(negedge clk);
+        retune = 1'b1;
+        repeat (SLOT_CYCLES) @(negedge clk);
+        retune = 1'b0;
+        repeat (3) @(negedge clk);
+      end
+    join_none
+    expect_quiet(3 * (SLOT_CYCLES + 4) + 4, "retune in power-down");
+    check(!lock && code_main == 6'd32 && code_rep == 6'd32 && sleep, "pd: code 32, calibrator asleep after retune");
+    @(negedge clk);
+    pd = 1'b0;
+    repeat (2) @(posedge clk);
+
+    // Drop en in a slot's settling, and in a slot that would move the code
+    $display("en and pd during a slot");
+    calibrate(30, 0.0, "before a slot cut by en");
+    load_table(21.0 + 33.0);
+    @(negedge clk);
+    retune = 1'b1;
+    repeat (10) @(negedge clk);
+    check(!sleep && lock, "calibrator awake in the slot's settling");
+    en = 1'b0;
+    #1;
+    check(!lock && sleep && code_main == 6'd30 && !limit, "en low in a slot's settling: lock low, code held, asleep at once");
+    check(code_rep == 6'd32 && az && rst && hold && !ina && !inb && !chop && !strobe, "en low in a slot's settling: replica parked at once");
+    repeat (3) @(posedge clk);
+    #1;
+    check(!lock && sleep && code_main == 6'd30, "en low in a slot: code held after");
+    @(negedge clk);
+    retune = 1'b0;
+    calibrate(33, 0.0, "after a slot cut by en");
+    load_table(21.0 + 36.0);
+    repeat (dut.AGREE_TRIALS - 1) run_slot(SLOT_CYCLES);
+    check(code_main == 6'd33, "no move before the last agreeing trial");
+    @(negedge clk);
+    retune = 1'b1;
+    repeat (40) @(negedge clk);
+    check(!sleep && !rst && lock, "replica integrating in the slot's trial");
+    en = 1'b0;
+    #1;
+    check(!lock && sleep && code_main == 6'd33, "en low in a slot's trial: lock low, code held, asleep at once");
+    check(code_rep == 6'd32 && az && rst && hold && !ina && !inb && !chop && !strobe, "en low in a slot's trial: replica parked at once");
+    repeat (SLOT_CYCLES) @(posedge clk);
+    #1;
+    check(!lock && code_main == 6'd33, "code held with en low after the slot's decision time");
+    @(negedge clk);
+    retune = 1'b0;
+
+    // Power down in a slot, with limit high from the search
+    calibrate(70, 0.0, "before a slot cut by pd");
+    load_table(21.0 + 60.0);
+    @(negedge clk);
+    retune = 1'b1;
+    repeat (30) @(negedge clk);
+    check(!sleep && lock && limit, "calibrator awake in the slot, limit high");
+    pd = 1'b1;
+    #1;
+    check(!lock && sleep && code_main == 6'd32 && !limit, "pd in a slot: lock low, code 32, limit low, asleep at once");
+    check(code_rep == 6'd32 && az && rst && hold && !ina && !inb && !chop && !strobe, "pd in a slot: replica parked at once");
+    @(negedge clk);
+    retune = 1'b0;
+    pd = 1'b0;
+    en = 1'b0;
+    repeat (2) @(posedge clk);
+
+    // Move the held code up and down one step a run
+    $display("slots moving the code one step after a run of agreeing trials");
+    calibrate(30, 0.0, "before the slots");
+    load_table(21.0 + 33.0);
+    for (int code = 30; code < 33; code++) expect_move(code, 1, dut.AGREE_TRIALS, $sformatf("up from %0d", code));
+    expect_stay(33, 2 * dut.AGREE_TRIALS, "at the nearest code above");
+
+    // Count the last fast call of the stay towards the first run down
+    load_table(21.0 + 30.0);
+    expect_move(33, -1, dut.AGREE_TRIALS - 1, "down from 33 after the stay");
+    for (int code = 32; code > 30; code--) expect_move(code, -1, dut.AGREE_TRIALS, $sformatf("down from %0d", code));
+    expect_stay(30, 2 * dut.AGREE_TRIALS, "at the nearest code below");
+
+    // Break a run with a fast call, so that the next run needs its full count
+    $display("a run broken by a disagreeing trial");
+    load_table(21.0 + 33.0);
+    expect_stay(30, 2, "start of a run up");
+    load_table(21.0 + 30.0);
+    expect_stay(30, 2, "run broken at the upper code");
+    load_table(21.0 + 33.0);
+    expect_move(30, 1, dut.AGREE_TRIALS, "up after the broken run");
+
+    // Cut slots short of their decision, from a fresh run and within a run
+    $display("short slots keep the vote");
+    // Cut slots in the settling and in the trial, the last just before its decision
+    short_cycles = '{1, 2, 3, 10, dut.SETTLE_CYCLES - 1, dut.SETTLE_CYCLES, dut.SETTLE_CYCLES + 11, dut.SETTLE_CYCLES + 25};
+    slot_codes.delete();
+    foreach (short_cycles[k]) run_slot(short_cycles[k]);
+    check(code_main == 6'd31 && lock, $sformatf("code %0d after short slots, expected 31", code_main));
+    check(all_trials_at(31),
+          $sformatf("short slots at the run's first trial code 31, codes %s", trial_list()));
+    expect_move(31, 1, dut.AGREE_TRIALS, "full run after short slots");
+    slot_codes.delete();
+    repeat (2) run_slot(SLOT_CYCLES);
+    foreach (short_cycles[k]) run_slot(short_cycles[k]);
+    run_slot(SLOT_CYCLES);
+    check(code_main == 6'd32, $sformatf("code %0d after three full slots around short ones, expected 32", code_main));
+    run_slot(SLOT_CYCLES);
+    check(code_main == 6'd33, $sformatf("code %0d after four full slots around short ones, expected 33", code_main));
+
+    // Lengthen a slot one cycle at a time until the code moves
+    $display("shortest slot that keeps its update");
+    load_table(21.0 + 36.0);
+    repeat (dut.AGREE_TRIALS - 1) run_slot(SLOT_CYCLES);
+    check(code_main == 6'd33, "no move before the sweep");
+    slot_codes.delete();
+    shortest = 0;
+    for (int cycles = 1; cycles <= SLOT_CYCLES && shortest == 0; cycles++) begin
+      run_slot(cycles);
+      if (code_main != 6'd33) shortest = cycles;
+    end
+    $display("slot_min_cycles = %0d", shortest);
+    $display("slot_move_cycles = %0d", shortest > 0 ? move_edge - rise_edge : -1);
+    check(shortest > 0 && shortest <= SLOT_CYCLES && code_main == 6'd34,
+          $sformatf("shortest slot %0d cycles with code %0d, expected at most %0d and 34", shortest, code_main, SLOT_CYCLES));
+    check(shortest > 0 && move_edge - rise_edge <= SLOT_CYCLES,
+          $sformatf("code moved %0d cycles after retune rose, expected at most %0d", move_edge - rise_edge, SLOT_CYCLES));
+    check(all_trials_at(34),
+          $sformatf("every trial of the sweep at the run's last trial code 34, codes %s", trial_list()));
+
+    // Hold code 0 with code 0 fast, then move off it
+    $display("slots at both ends of the range");
+    stop_calibration("before the low end");
+    calibrate(2, 0.0, "before the low end");
+    load_table(21.0 - 6.0);
+    expect_move(2, -1, dut.AGREE_TRIALS, "down from 2");
+    expect_move(1, -1, dut.AGREE_TRIALS, "down from 1");
+    expect_flag(0, "held at code 0");
+    expect_stay(0, 2 * dut.AGREE_TRIALS, "still at code 0");
+    load_table(21.0 + 3.0);
+    expect_move(0, 1, dut.AGREE_TRIALS, "off code 0");
+
+    // Hold code 63, then move off it
+    stop_calibration("before the high end");
+    calibrate(61, 0.0, "before the high end");
+    load_table(21.0 + 70.0);
+    expect_move(61, 1, dut.AGREE_TRIALS, "up from 61");
+    expect_move(62, 1, dut.AGREE_TRIALS, "up from 62");
+    expect_flag(63, "held at code 63");
+    expect_stay(63, 2 * dut.AGREE_TRIALS, "still at code 63");
+    load_table(21.0 + 60.0);
+    expect_move(63, -1, dut.AGREE_TRIALS, "off code 63");
+
+    // Clear the search's flag by a move
+    stop_calibration("before slots after a search flagged at 63");
+    calibrate(70, 0.0, "search flagged at 63");
+    load_table(21.0 + 61.0);
+    expect_move(63, -1, dut.AGREE_TRIALS, "off code 63 after the search");
+    stop_calibration("before slots after a search flagged at 0");
+    calibrate(-6, 0.0, "search flagged at 0");
+    load_table(21.0 + 2.0);
+    expect_move(0, 1, dut.AGREE_TRIALS, "off code 0 after the search");
+
+    // Clear the search's flag at code 0 when the target comes back to code 0
+    stop_calibration("before a target back at code 0");
+    calibrate(-6, 0.0, "search flagged at 0 again");
+    load_table(21.0);
+    slot_codes.delete();
+    run_slot(SLOT_CYCLES);
+    check(code_main == 6'd0 && !limit, $sformatf("code %0d and limit %b after a slow trial at code 0, expected 0 and 0", code_main, limit));
+    run_slot(SLOT_CYCLES);
+    expect_stay(0, 2 * dut.AGREE_TRIALS, "target at code 0");
+
+    // Drift gm down by a fifth and back, one step a slot
+    $display("gm drifting over %0d slots", DRIFT_SLOTS);
+    stop_calibration("before the drift");
+    calibrate(20, 0.0, "before the drift");
+    moves = 0;
+    worst_lsb = 0;
+    peak_code = 20;
+    for (int slot = 1; slot <= DRIFT_SLOTS; slot++) begin
+      int nearest;
+
+      scale = 1.0 - 0.2 * (slot <= DRIFT_SLOTS / 2 ? slot : DRIFT_SLOTS - slot) / (DRIFT_SLOTS / 2.0);
+      load_table(41.0 / scale);
+      run_slot(SLOT_CYCLES);
+      nearest = nearest_code();
+      if (nearest > peak_code) peak_code = nearest;
+      if ($abs(int'(code_main) - nearest) > worst_lsb) worst_lsb = $abs(int'(code_main) - nearest);
+    end
+    load_table(41.0);
+    repeat (2 * dut.AGREE_TRIALS) run_slot(SLOT_CYCLES);
+    $display("drift: nearest code up to %0d, %0d moves, held code at most %0d LSB from it", peak_code, moves, worst_lsb);
+    check(peak_code >= 28 && worst_lsb <= 1, $sformatf("held code %0d LSB from the nearest, nearest up to %0d", worst_lsb, peak_code));
+    check(code_main == 6'd20 && moves == 2 * (peak_code - 20) && lock,
+          $sformatf("code %0d after %0d moves, expected 20 after %0d", code_main, moves, 2 * (peak_code - 20)));
+
     // Check the switch controls
     $display("switch control timing");
     check(overlaps == 0, $sformatf("ina and inb high together %0d times", overlaps));
-    check(sleep_faults == 0, $sformatf("%0d cycles of a trial with the calibrator asleep or within its 48-cycle wake", sleep_faults));
+    check(sleep_faults == 0, $sformatf("%0d cycles of a trial with the calibrator asleep, within its 48-cycle wake or a slot's settling", sleep_faults));
+    check(slot_faults == 0, $sformatf("%0d cycles with the calibrator awake after lock outside a slot, or a slot of the wrong length", slot_faults));
+    check(park_faults == 0, $sformatf("%0d cycles with the replica not parked at the held code after lock", park_faults));
     check(windows > 0 && parks >= windows && window_faults == 0,
           $sformatf("%0d faults in %0d windows with %0d parks: auto-zero ending two cycles before the short, halves of 8 cycles, one parked cycle, shared edges", window_faults, windows, parks));
 

@@ -10,6 +10,7 @@ module model_calibration_tb;
   logic       clk = 1'b0;
   logic       en = 1'b0;
   logic       pd = 1'b1;
+  logic       retune = 1'b0;
   logic       cmp;
   logic [5:0] code_main, code_rep;
   logic       az, rst, hold, ina, inb, chop, strobe, lock, limit, sleep;
