@@ -71,11 +71,12 @@ let sampled = onoise_total*1e6
 set sampled_uv = "$&sampled"
 
 * Preamp at the decision, referred to its input
-* The output storage takes the preamp's noise when it is released and the latch compares it with the
-* noise at the strobe, so only the difference of the two samples counts.
+* The output storage takes the preamp's noise when it is released, about 30 ns after the auto-zero ends
+* at cycle 4, and the latch compares it with the noise at the strobe on cycle 24, so only the difference
+* of the two samples counts.
 noise v(out2p, out2n) vfarp dec 20 1k 10g
 setplot noise3
-let gap = 19*62.5n - 28n
+let gap = 20*62.5n - 30n
 let twice = 4*sin(pi*real(frequency)*gap)^2
 let out_variance = integ(onoise_spectrum^2*twice)
 let out_total = sqrt(out_variance[length(out_variance) - 1])
@@ -87,11 +88,12 @@ set preamp_gain = "$&gain"
 set decision_uv = "$&decision"
 
 * Replica's output current noise through its window
-* The replica integrates cycles 3 to 11 straight and 12 to 21 swapped, until the strobe.
+* The replica integrates its own noise from the short's release on cycle 6 to the strobe on cycle 24, straight
+* until the outputs swap as cycle 15 starts, then swapped. The parked cycles 14 and 23 count too.
 noise v(idiff) vinp dec 20 1k 100meg
 setplot noise5
 let straight = 9*62.5n
-let whole = 19*62.5n
+let whole = 18*62.5n
 let omega = 2*pi*real(frequency)
 let real_part = 1 - 2*cos(omega*straight) + cos(omega*whole)
 let imag_part = 2*sin(omega*straight) - sin(omega*whole)

@@ -1,5 +1,6 @@
 * Wake-up rig, pd falling at tpd with iref and en rising at ten
-* The deck that includes this file sets ten and tpd, and the record ends 20 us after en.
+* The deck that includes this file sets ten, tpd and trefoff, when the reference left on in power-down is
+* turned off, and the record ends 20 us after en.
 .include ../cells/control_logic.spice
 .include ../cells/cobtune.spice
 
@@ -11,7 +12,7 @@ rvcm vcmsrc vcm 1k
 * Its 2 uA falls off within 0.1 V of its supply, as a real source's would, and the current into the pin is
 * measured, so the IP's draw counts what it sinks from the reference.
 vrefsup refsup 0 {vdd}
-vrefon refon 0 pwl(0 1 {0.4*tpd} 1 {0.4*tpd+2n} 0 {tpd} 0 {tpd+2n} 1)
+vrefon refon 0 pwl(0 1 {trefoff} 1 {trefoff+2n} 0 {tpd} 0 {tpd+2n} 1)
 bref refsup irefout i = 2u*(1 - exp(-max(v(refsup) - v(irefout), 0)/0.02))*v(refon)
 viref irefout iref 0
 vclk clksrc 0 pulse(0 {vccd} 20n 1n 1n 30.25n 62.5n)
@@ -27,7 +28,7 @@ vinn sn 0 0.85
 rinp sp inp 1k
 rinn sn inn 1k
 
-xdut inp inn outp outn vcm iref clk en pd code0 code1 code2 code3 code4 code5 lock limit vdda 0 vccd 0 cobtune
+xdut inp inn outp outn vcm iref clk en pd 0 code0 code1 code2 code3 code4 code5 lock limit vdda 0 vccd 0 cobtune
 xadcp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
@@ -37,6 +38,7 @@ xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 .ic v(xdut.xfilter.n1p)=0 v(xdut.xfilter.n1n)={vdd} v(outp)=0 v(outn)={vdd}
 .ic v(xdut.xcalibrator.cp)=0 v(xdut.xcalibrator.cn)={vdd}
 
+.csparam trefoff={trefoff}
 .tran 1n {ten+20u} 0 4n
 
 .control
@@ -62,20 +64,39 @@ let clamp = clamp + abs(v(xdut.xcalibrator.cp) - 0.9) + abs(v(xdut.xcalibrator.c
 let clamp_mv = clamp*1e3
 meas tran clamp_sum_mv find clamp_mv at=tclamp
 
-* power-down and active supply current, with the reference's current into the pin
+* power-down current with the reference left on, over the last microsecond before it turns off
+* The microsecond before that shows whether the reading has settled.
 let idraw = -i(vdda) + i(viref)
-let tref_on = 0.1*tpd
-let tref_off = 0.35*tpd
-let tpd_start = 0.5*tpd
-meas tran ipd_on avg idraw from=tref_on to=tref_off
+let tref_last = trefoff - 1u
+let tref_before = trefoff - 2u
+meas tran ipd_on avg idraw from=tref_last to=trefoff
+meas tran ipd_on_before avg idraw from=tref_before to=tref_last
 let ipd_iref_on_ua = ipd_on*1e6
+let ipd_iref_on_drift_pct = 100*(ipd_on/ipd_on_before - 1)
 echo "ipd_iref_on_ua = $&ipd_iref_on_ua"
+echo "ipd_iref_on_drift_pct = $&ipd_iref_on_drift_pct"
+
+* power-down current with the reference off
+let tpd_start = trefoff + 0.5*(tpd - trefoff)
 meas tran ipd_avg avg i(vdda) from=tpd_start to=tpd_end
-meas tran iact_avg avg i(vdda) from=tlate to=tend
 let ipd_ua = -ipd_avg*1e6
-let iactive_ua = -iact_avg*1e6
 echo "ipd_ua = $&ipd_ua"
+
+* supply current during the search, from the end of the wake phase to lock, after lock, and its peak
+* The search is six trials of 25 cycles and the lock cycle.
+meas tran tlock when v(lock)=0.9 rise=1
+let tsearch = tlock - 151*62.5n
+meas tran ical_avg avg i(vdda) from=tsearch to=tlock
+meas tran iact_avg avg i(vdda) from=tlate to=tend
+meas tran ipeak min i(vdda) from=tpd to=tlock
+let ical_ua = -ical_avg*1e6
+let iasleep_ua = -iact_avg*1e6
+let iactive_ua = max(ical_ua, iasleep_ua)
+let ipeak_ua = -ipeak*1e6
+echo "ical_ua = $&ical_ua"
+echo "iasleep_ua = $&iasleep_ua"
 echo "iactive_ua = $&iactive_ua"
+echo "ipeak_ua = $&ipeak_ua"
 
 * current drawn from the vcm pin after lock, with the calibrator asleep
 meas tran ivcm_avg avg i(vcm) from=tlate to=tend
@@ -83,7 +104,6 @@ let ivcm_na = -ivcm_avg*1e9
 echo "ivcm_na = $&ivcm_na"
 
 * lock, code and settling of the output
-meas tran tlock when v(lock)=0.9 rise=1
 let half = v(vccd)/2
 let code = 0
 let weight = 1

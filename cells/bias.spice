@@ -26,7 +26,9 @@ Xlead lag vssa vssa sky130_fd_pr__res_high_po w=0.35 l=86
 * reference input switch
 * it opens in power-down, so a reference left on finds no path to ground, while the node behind it is clamped
 Xisolaten iref pdb irefi vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xisolatep iref pd irefi vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Standard threshold for the PMOS, because a reference left on pulls the pin to within a few mV of the
+* gate, and an lvt device there leaks 0.64 uA into the clamp at the fast corner.
+Xisolatep iref pd irefi vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate line driver
 Xdriver irefi vgate vgate vcm vdda vssa bias_driver

@@ -41,12 +41,13 @@ Xoutan ron cn choa choab vdda vssa tgate
 Xoutbp rop cn chob chobb vdda vssa tgate
 Xoutbn ron cp chob chobb vdda vssa tgate
 
-* balance to the filter's nodes, 1.9 pF and 12 dummy fingers
-* the second unit is trimmed to 19.2 um, which puts the replica on the geometric mean of the filter's two nodes
+* balance to the filter's nodes, 1.8 pF and 12 dummy fingers
+* The second unit is trimmed to 17.6 um, which puts the replica on the geometric mean of the filter's two
+* nodes. The comparator's first-stage pair loads the replica through the input capacitors by about 70 fF.
 Xbalp1 cp vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-Xbalp2 cp vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=19.2
+Xbalp2 cp vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=17.6
 Xbaln1 cn vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-Xbaln2 cn vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=19.2
+Xbaln2 cn vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=17.6
 Xdummy cp cn vcal vdda vssa dummy_pair fingers=12
 
 * reset short

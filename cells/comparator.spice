@@ -2,14 +2,21 @@
 
 * Two-stage preamp
 .subckt comparator_preamp in1p in1n out1p out1n out2p out2n vgate vdda vssa
-* first stage, 40 unit tail
-XT1 tail1 vgate vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=4 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2
-* small pair gates against input attenuation
-XM1A out1n in1p tail1 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1B out1p in1n tail1 vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* about 300 kohm, gain near 7
-XR1A vdda out1n vssa sky130_fd_pr__res_high_po w=0.35 l=300
-XR1B vdda out1p vssa sky130_fd_pr__res_high_po w=0.35 l=300
+* first stage at about four times the current of the second
+* Tail, pair width, load conductance and load capacitance all scale together, so the gain and the
+* bandwidth stay and the noise at the decision falls. The lower load also lets the inputs' common mode
+* settle within a retune slot's wake.
+* tail, 40 fingers four units wide, which carry 4.7 times the second stage's 40 narrow fingers
+XT1 tail1 vgate vssa vssa sky130_fd_pr__nfet_01v8 w=160 l=4 nf=40 ad=46.4 as=46.4 pd=343.2 ps=343.2
+* pair, six fingers, still small against the 1 pF input capacitors
+XM1A out1n in1p tail1 vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
+XM1B out1p in1n tail1 vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
+* about 75 kohm, gain near 7
+XR1A vdda out1n vssa sky130_fd_pr__res_high_po w=0.35 l=75
+XR1B vdda out1p vssa sky130_fd_pr__res_high_po w=0.35 l=75
+* about 55 fF, which with the pair's drains keeps the output pole near 25 MHz
+XC1A out1n vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XC1B out1p vssa sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * second stage, 40 unit tail
 XT2 tail2 vgate vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=4 nf=40 ad=11.6 as=11.6 pd=103.2 ps=103.2

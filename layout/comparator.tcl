@@ -6,12 +6,17 @@ set far_w 2
 set far_l 0.35
 set pair_w 2
 set pair_l 0.5
+set first_pairs 3
 set tail_l 4
+set first_tail_w 4
 set segment_l 25
 set load_segments 12
+set first_segment_l 18.75
+set first_load_segments 4
 set delay_segments 8
 set input_side 22.4
 set store_side 5
+set first_cap_side 5
 
 # Wiring grid
 set gap 0.5
@@ -198,21 +203,29 @@ set nswitch_row [lineup [concat $nswitch_half \
 set pswitch_row [lineup [concat $pswitch_half \
     [list [concat $psmall lap storeb thn uud] [concat $psmall thn storeb lan uud]] [mirror $pswitch_half]]]
 
-# Preamp pairs side by side with a dummy at each end
-# Each second-stage device sits on the side of the first-stage output that drives it, so no preamp node crosses the axis.
+# Preamp pairs in one row with a dummy at each end
+# The first-stage pair has six fingers a side for its fourfold current, interdigitated so that a gradient along the
+# row reaches both halves alike. Each second-stage device sits on the side of the first-stage output that drives it.
 set pair [list n $pair_w $pair_l]
-set pair_row [symmetric [list [concat $pair vssa vssa vssa ddu] [concat $pair out2p out1n tail2 ddu] [concat $pair out1n in1p tail1 ddu]]]
+set pair_row [symmetric [concat \
+    [list [concat $pair vssa vssa vssa ddu] [concat $pair out2p out1n tail2 ddu]] \
+    {*}[repeat $first_pairs [list [concat $pair out1n in1p tail1 ddu] [concat $pair out1p in1n tail1 ddu]]]]]
 
 # Tails in rows no wider than the capacitors, alternate rows sharing their gate band
-set tail_unit [list n 1 $tail_l]
+# The first-stage units are four times as wide, for four times the current from the same gate line.
+set tail_unit(tail1) [list n $first_tail_w $tail_l]
+set tail_unit(tail2) [list n 1 $tail_l]
 foreach {tail count sides} {tail1 14 ddu tail1 13 uud tail1 13 ddu tail2 14 uud tail2 13 ddu tail2 13 uud} {
-    lappend tail_rows [list {p vssa} [lineup [repeat $count [concat $tail_unit $tail vgate vssa $sides]]]]
+    lappend tail_rows [list {p vssa} [lineup [repeat $count [concat $tail_unit($tail) $tail vgate vssa $sides]]]]
 }
 
 # Loads folded into equal segments side by side, the delay resistor to their right
+# The first-stage loads are a quarter of the second's for its fourfold current, in an even count of segments so that
+# both ends are at the bottom.
 set load [list res$load_segments 0.35 $segment_l]
+set first_load [list res$first_load_segments 0.35 $first_segment_l]
 set delay [list res$delay_segments 0.35 $segment_l]
-set load_row [symmetric [list [concat $load out2p - vdda dd] [concat $load out1n - vdda dd]]]
+set load_row [symmetric [list [concat $load out2p - vdda dd] [concat $first_load out1n - vdda dd]]]
 set delay_x [expr {[lindex [row_span $load_row] 1] + 3.4 + [half_width {*}$delay]}]
 set resistor_row [concat $load_row [list [concat $delay slow - late uu $delay_x]]]
 
@@ -273,11 +286,17 @@ set input_y [expr {$input_side / 2.0 + 1.2}]
 set store_y [expr {$input_y + ($input_side - $store_side) / 2.0}]
 set input_edge [expr {$input_y + $input_side / 2.0}]
 set store_edge [expr {$store_y + $store_side / 2.0}]
+# Shift the load capacitors under the storage ones just far enough out for the out1n spine to land on their top
+# plates, since a MIM must keep 1.34 um from the input capacitors' met3.
+set first_cap_x [expr {$store_x + 1.3}]
+set first_cap_y [expr {$store_y - ($store_side + $first_cap_side) / 2.0 - 2}]
+set first_cap_edge [expr {$first_cap_y + $first_cap_side / 2.0}]
 foreach {net x y} [list \
     in1p [expr {-$input_x + 9}] [expr {$input_edge - 0.6}] \
     fpp [expr {-$input_x + $input_side / 2.0 + 0.67}] [expr {$input_edge - 0.5}] \
     out2p [expr {-$store_x - 1}] [expr {$store_edge - 0.6}] \
-    lap [expr {-$store_x + $store_side / 2.0 + 0.67}] [expr {$store_edge - 0.5}]] {
+    lap [expr {-$store_x + $store_side / 2.0 + 0.67}] [expr {$store_edge - 0.5}] \
+    out1n [expr {-$first_cap_x - 2.5}] [expr {$first_cap_edge - 0.6}]] {
     set spine_x($net) $x
     set spine_x([dict get $partner $net]) [expr {-$x}]
     set spine_points($net) [list [expr {$y + 0.5}]]
@@ -285,7 +304,7 @@ foreach {net x y} [list \
 }
 
 # Spines of the other partners and the threshold inputs within the array
-foreach {net x} {out1n -9 outa 3.5 xa -5.5 rep_p -17.6 thp -19.2} {
+foreach {net x} {outa 3.5 xa -5.5 rep_p -17.6 thp -19.2} {
     set spine_x($net) $x
     set spine_x([dict get $partner $net]) [expr {-$x}]
 }
@@ -327,6 +346,9 @@ set above_latch [expr {$latch_row + 2}]
 request $above_latch lower vssa
 request 1 upper vdda
 
+# Ground track under the switches for the bottom plates of the first-stage load capacitors
+request 0 lower vssa 0
+
 # Partners that keep to opposite halves share a track
 set pairs {fpp fpn in1p in1n out1n out1p out2p out2n lap lan xa xb outa outb rep_p rep_n}
 proc side {b group net} {
@@ -351,8 +373,9 @@ foreach key [array names band_nets] {
 }
 
 # Order the preamp, clock and latch bands
-# No preamp input has its own stage's output on the next track. Clocks that rise at the start of a sample are kept
-# apart from those that fall, since the coupling between them slows the release of the storage and far plates.
+# No preamp input has its own stage's output on the next track, and each first-stage output, crossing the axis,
+# lies between the tail and a supply. Clocks that rise at the start of a sample are kept apart from those that fall,
+# since the coupling between them slows the release of the storage and far plates.
 # Each latch output that crosses the axis has the other beside it and a supply track on its far side.
 proc arrange {b group first last} {
     global band_nets
@@ -365,7 +388,8 @@ proc arrange {b group first last} {
 set switch_order {thp in1p rep_p fpp lap out1n thn}
 arrange 0 upper $switch_order {}
 arrange 2 lower $switch_order vdda
-arrange 3 lower {in1p vssa} out1n
+arrange 2 upper {out1n tail1 out1p vssa} {}
+arrange 3 lower {in1p in1n vssa} out1n
 arrange 3 upper {out1n vdda out2p} {}
 arrange 1 lower {az store sample vssa} sampleb
 arrange 1 upper {sampleb storeb azb vdda} sample
@@ -474,6 +498,8 @@ place mim $input_side $input_side [expr {-$input_x}] $input_y
 place mim $input_side $input_side $input_x $input_y h
 place mim $store_side $store_side [expr {-$store_x}] $store_y
 place mim $store_side $store_side $store_x $store_y h
+place mim $first_cap_side $first_cap_side [expr {-$first_cap_x}] $first_cap_y
+place mim $first_cap_side $first_cap_side $first_cap_x $first_cap_y h
 
 # Place the bands and rows upwards from the capacitors
 set y [expr {$input_edge + 1.5}]
@@ -496,6 +522,13 @@ set xmax 0
 for {set i 0} {$i < $row_count} {incr i} {
     draw_row $i {*}[lindex $rows $i]
 }
+
+# Join the load capacitors' bottom plates below the storage capacitors and take them up the axis to ground
+set plate_x [expr {$first_cap_x - $first_cap_side / 2.0 - 0.67}]
+set ground_y [track_y 0 lower vssa]
+rect m4 [expr {-$plate_x - 0.24}] [expr {$first_cap_edge - 0.6}] [expr {$plate_x + 0.24}] [expr {$first_cap_edge - 0.2}]
+rect m4 -0.2 [expr {$first_cap_edge - 0.6}] 0.2 $ground_y
+via 3 0 $ground_y
 
 # Nets whose spines stand inside the array
 set inside_nets [array names spine_x]

@@ -125,7 +125,7 @@ def main(argv=None):
         # Respond at the held code
         held = [f".param held={int(code)}"]
         text = simulate(compose(args.response, header, netlist, folder, root, [*held, ".param vicm=0.9"]), folder, "response")
-        response = figures(text, ["held_code", "f0_khz", "gain_f0_db", "peaking_db", "noise_uvrms"])
+        response = figures(text, ["held_code", "offset_mv", "f0_khz", "gain_f0_db", "peaking_db", "atten_clock_db", "noise_uvrms"])
         if response["held_code"] != code:
             raise MeasureError(f"the response deck held code {response['held_code']:g}, not {code:g}")
         if draws(text) != first:

@@ -13,6 +13,10 @@ import numpy as np  # noqa: E402
 CORNERS = ("tt", "slow", "fast", "slow_hot")
 SIZE = (6.0, 3.6)
 
+# Enable of the wake deck, and the slots of the retune deck at tt (benches/wake.sp, benches/retune.sp)
+ENABLE_S = 8e-6
+SLOTS_S = (17.5e-6, 43.5e-6)
+
 
 def load(path, columns):
     if not path.exists():
@@ -48,9 +52,10 @@ def response(spec, out, run):
         axis.semilogx(table[:, 0], table[:, 1] - table[0, 1], label=corner)
     axis.axhline(-3, color="0.6", linewidth=0.6)
     axis.axvline(250e3, color="0.6", linewidth=0.6)
-    axis.set_xlim(1e4, 1e7)
-    axis.set_ylim(-60, 3)
-    label(axis, "frequency, Hz", "gain re DC, dB", "Response at the locked code")
+    axis.axvline(16e6, color="0.6", linewidth=0.6, linestyle=":")
+    axis.set_xlim(1e4, 1e8)
+    axis.set_ylim(-90, 3)
+    label(axis, "frequency, Hz", "gain re DC, dB", "Response at the locked code, clock dotted")
     save(figure, out / "datasheet_response.png", run)
 
 
@@ -67,13 +72,25 @@ def sweep(spec, out, run):
 def wake(spec, out, run):
     table = load(spec / "wake" / "tt" / "wake_out.txt", 3)
     figure, axis = plt.subplots(figsize=SIZE)
-    time_us = (table[:, 0] - 2e-6) * 1e6
+    time_us = (table[:, 0] - ENABLE_S) * 1e6
     axis.plot(time_us, table[:, 1] * 1e3, label="output, mV")
     axis.plot(time_us, table[:, 2] / table[:, 2].max() * 100, label="lock (high = 100)")
     axis.set_xlim(-2, 20)
     axis.set_ylim(-20, 120)
     label(axis, "time from enable, us", "mV", "Wake-up at tt, 100 mV differential in")
     save(figure, out / "datasheet_wake.png", run)
+
+
+def retune(spec, out, run):
+    table = load(spec / "retune" / "tt" / "retune_out.txt", 3)
+    table = table[(table[:, 0] >= SLOTS_S[0] - 0.5e-6) & (table[:, 0] <= SLOTS_S[1])]
+    figure, axis = plt.subplots(figsize=SIZE)
+    time_us = table[:, 0] * 1e6
+    axis.plot(time_us, table[:, 1] - table[0, 1], label="output change, mV")
+    axis.plot(time_us, table[:, 2] - table[0, 2], label="held code change")
+    axis.set_ylim(-3, 1)
+    label(axis, "time, us", "mV or LSB", "Background retune at tt after a 7% reference step")
+    save(figure, out / "datasheet_retune.png", run)
 
 
 def spectrum(spec, out, run):
@@ -101,7 +118,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.out.mkdir(parents=True, exist_ok=True)
-        for plot in (response, sweep, wake, spectrum):
+        for plot in (response, sweep, wake, retune, spectrum):
             plot(args.spec, args.out, args.run)
     except (FileNotFoundError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)

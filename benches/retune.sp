@@ -1,0 +1,161 @@
+cobtune background retune after a reference step, then a fresh calibration
+.include ../cells/control_logic.spice
+.include ../cells/cobtune.spice
+
+* First calibration from 0.5 us, iref stepped after lock, slots of the minimum length, then en dropped
+* for a fresh calibration at the new current. The step moves the fresh code by three or more. The slots
+* start 4 us after the step, when the output has settled from the lock's code change and the step.
+.param step=1.07 slots=8
+.param ten=0.5u tstep=13.2u tslots=17.5u slot_period=3.125u slot_high=3u
+.param tfresh={tslots+slots*slot_period+1u} tend={tfresh+13.2u}
+.csparam step={step}
+.csparam slots={slots}
+.csparam tstep={tstep}
+.csparam tslots={tslots}
+.csparam slot_period={slot_period}
+.csparam slot_high={slot_high}
+.csparam tfresh={tfresh}
+
+* supplies and references
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+vcm vcmsrc 0 0.9
+rvcm vcmsrc vcm 1k
+iref vdda iref pwl(0 0 {ten} 0 {ten+2n} 2u {tstep} 2u {tstep+100n} {2u*step})
+riref vdda iref 50meg
+
+* clock, enable, power-down and retune, real edges through 1 kOhm
+* retune rises and falls between clock edges, as an ADC's slot signal from another clock would
+vclk clksrc 0 pulse(0 {vccd} 20n 1n 1n 30.25n 62.5n)
+rclk clksrc clk 1k
+ven ensrc 0 pwl(0 0 {ten} 0 {ten+1n} {vccd} {tfresh} {vccd} {tfresh+1n} 0 {tfresh+0.25u} 0 {tfresh+0.25u+1n} {vccd})
+ren ensrc en 1k
+vpd pdsrc 0 pwl(0 {vccd} {ten} {vccd} {ten+1n} 0)
+rpd pdsrc pd 1k
+vslots slotsrc 0 pulse(0 {vccd} {tslots} 1n 1n {slot_high-1n} {slot_period})
+bretune rtsrc 0 v = time < tfresh - 0.1u ? v(slotsrc) : 0
+rretune rtsrc retune 1k
+
+* 100 mV differential DC through 1 kOhm a side
+vinp sp 0 0.95
+vinn sn 0 0.85
+rinp sp inp 1k
+rinn sn inn 1k
+
+* device under test, ADC sampling capacitors as load
+xdut inp inn outp outn vcm iref clk en pd retune code0 code1 code2 code3 code4 code5 lock limit vdda 0 vccd 0 cobtune
+xadcp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+.tran 1n {tend} 0 4n
+
+.control
+save v(lock) v(limit) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vccd) v(outp) v(outn) i(vdda)
+save v(xdut.strobe) v(xdut.cmp) v(xdut.rep0) v(xdut.rep1) v(xdut.rep2) v(xdut.rep3) v(xdut.rep4) v(xdut.rep5)
+save v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn) v(xdut.xcalibrator.thp) v(xdut.xcalibrator.thn)
+run
+
+* held and trial codes as numbers
+let half = mean(v(vccd))/2
+let held = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half)
+let trial = (v(xdut.rep0) gt half) + 2*(v(xdut.rep1) gt half) + 4*(v(xdut.rep2) gt half) + 8*(v(xdut.rep3) gt half) + 16*(v(xdut.rep4) gt half) + 32*(v(xdut.rep5) gt half)
+let vout = (v(outp) - v(outn))*1e3
+let rdiff = (v(xdut.xcalibrator.cp) - v(xdut.xcalibrator.cn))*1e3
+let thdiff = (v(xdut.xcalibrator.thp) - v(xdut.xcalibrator.thn))*1e3
+
+* code of the first calibration, and the output settled after the step
+let tlocked = tstep - 0.1u
+let tsettled = tslots - 0.5u
+meas tran code_lock find held at=$&tlocked
+meas tran vref avg vout from=$&tsettled to=$&tslots
+echo "code_lock = $&code_lock"
+
+* threshold settling in the search's last trial
+meas tran tsearch when v(xdut.strobe)=0.9 rise=6
+let tsearch_az = tsearch - 20*62.5n - 5n
+meas tran search_stored_mv find thdiff at=$&tsearch_az
+meas tran search_th_mv find thdiff at=tsearch
+let search_wake_error_pct = 100*(search_stored_mv/search_th_mv - 1)
+echo "search_wake_error_pct = $&search_wake_error_pct"
+
+* supply charge that one slot adds to the current asleep
+let tidle = tslots - 1u
+let tfirst_end = tslots + slot_period
+meas tran iidle avg i(vdda) from=$&tidle to=$&tslots
+meas tran islot avg i(vdda) from=$&tslots to=$&tfirst_end
+let slot_charge_pc = (iidle - islot)*slot_period*1e12
+echo "slot_charge_pc = $&slot_charge_pc"
+
+* each slot: its trial, the held code after it, and the output's largest change from before the slots
+* The output is read from the slot's start to 1 us after its end. The taps' difference 5 ns before the
+* auto-zero ends, 20 cycles before the strobe, against the one at the strobe shows whether the wake has
+* settled. The last trial of the first search, after its 48-cycle wake, gives the same figure for comparison.
+let code_before = code_lock
+let largest_move_lsb = 0
+let slot_moves = 0
+let disturb_mv = 0
+let wake_error_pct = 0
+let k = 0
+while k < slots
+let tstart = tslots + k*slot_period
+let tstop = tstart + slot_high + 1u
+let tafter = tstart + slot_period - 0.05u
+meas tran vlow min vout from=$&tstart to=$&tstop
+meas tran vhigh max vout from=$&tstart to=$&tstop
+let change = max(abs(vhigh - vref), abs(vlow - vref))
+if change gt disturb_mv
+let disturb_mv = change
+end
+meas tran tstrobe when v(xdut.strobe)=0.9 rise=1 from=$&tstart
+meas tran trial_code find trial at=tstrobe
+meas tran trial_mv find rdiff at=tstrobe
+meas tran strobe_th_mv find thdiff at=tstrobe
+let taz = tstrobe - 20*62.5n - 5n
+meas tran stored_th_mv find thdiff at=$&taz
+let wake_error = 100*(stored_th_mv/strobe_th_mv - 1)
+if abs(wake_error) gt abs(wake_error_pct)
+let wake_error_pct = wake_error
+end
+let tcall = tstrobe + 40n
+meas tran callv find v(xdut.cmp) at=$&tcall
+let fast = callv gt half
+meas tran code_after find held at=$&tafter
+let number = k + 1
+echo "slot $&number: trial code $&trial_code, replica $&trial_mv mV against $&strobe_th_mv mV, threshold at the auto-zero's end $&wake_error % off, fast $&fast, held code $&code_after, output moved $&change mV"
+let move = abs(code_after - code_before)
+if move gt largest_move_lsb
+let largest_move_lsb = move
+end
+if move gt 0
+let slot_moves = slot_moves + 1
+end
+let code_before = code_after
+let k = k + 1
+end
+let code_slots = code_before
+echo "code_slots = $&code_slots"
+echo "slot_moves = $&slot_moves"
+echo "largest_move_lsb = $&largest_move_lsb"
+echo "disturb_mv = $&disturb_mv"
+echo "wake_error_pct = $&wake_error_pct"
+
+* output and held code over the slots, for the datasheet
+set wr_singlescale
+wrdata retune_out.txt vout held
+
+* fresh calibration at the new current
+let tend = time[length(time) - 1]
+let tread = tend - 0.1u
+meas tran code_fresh find held at=$&tread
+meas tran limitv find v(limit) at=$&tread
+let limit = limitv gt half
+let fresh_moved_lsb = abs(code_fresh - code_lock)
+let code_error_lsb = abs(code_slots - code_fresh)
+echo "code_fresh = $&code_fresh"
+echo "limit = $&limit"
+echo "fresh_moved_lsb = $&fresh_moved_lsb"
+echo "code_error_lsb = $&code_error_lsb"
+.endc
+.end
