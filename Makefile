@@ -58,11 +58,10 @@ offset: rtl extracted
 	signoff sim benches/design.toml offset --corner tt --out build/offset
 
 # Background retune at slow and fast, outside CI
-# Both lock near code 24, where 8% of reference current is three codes and twelve slots cover it.
+# Each step moves a fresh calibration by three codes at that corner, which nine slots cover.
 retune_corners: rtl extracted
-	for corner in slow fast; do \
-	  signoff sim $(CONFIG) retune --corner $$corner --at step=1.08 --at slots=12 --out build/retune/$$corner || exit 1; \
-	done
+	signoff sim $(CONFIG) retune --corner slow --at step=1.08 --at slots=9 --out build/retune/slow
+	signoff sim $(CONFIG) retune --corner fast --at step=1.07 --at slots=9 --out build/retune/fast
 
 # Model's retune records at tt and fast, one run at a time, outside CI
 RECORDS := retune_drift_record retune_steady_record

@@ -3,9 +3,10 @@ cobtune background retune after a reference step, then a fresh calibration
 .include ../cells/cobtune.spice
 
 * First calibration from 0.5 us, iref stepped after lock, slots of the minimum length, then en dropped
-* for a fresh calibration at the new current. The step moves the fresh code by three or more. The slots
-* start 4 us after the step, when the output has settled from the lock's code change and the step.
-.param step=1.07 slots=8
+* for a fresh calibration at the new current. The step moves the fresh code by three, and nine slots make
+* two moves, the second as the ninth starts. The slots start 4 us after the step, when the output has
+* settled from the lock's code change and the step.
+.param step=1.07 slots=9
 .param ten=0.5u tstep=13.2u tslots=17.5u slot_period=3.125u slot_high=3u
 .param tfresh={tslots+slots*slot_period+1u} tend={tfresh+13.2u}
 .csparam step={step}
@@ -89,24 +90,38 @@ let slot_charge_pc = (iidle - islot)*slot_period*1e12
 echo "slot_charge_pc = $&slot_charge_pc"
 
 * each slot: its trial, the held code after it, and the output's largest change from before the slots
-* The output is read from the slot's start to 1 us after its end. The taps' difference 5 ns before the
+* The output is read from the slot's end, when the ADC samples again, to 1 us after it or to the next slot,
+* and over the whole slot for the log. The held code moves as a slot starts, so that its step settles within the slot. The
+* taps' difference 5 ns before the
 * auto-zero ends, 20 cycles before the strobe, against the one at the strobe shows whether the wake has
 * settled. The last trial of the first search, after its 48-cycle wake, gives the same figure for comparison.
 let code_before = code_lock
 let largest_move_lsb = 0
 let slot_moves = 0
 let disturb_mv = 0
+let disturb_in_slot_mv = 0
 let wake_error_pct = 0
 let k = 0
 while k < slots
 let tstart = tslots + k*slot_period
-let tstop = tstart + slot_high + 1u
+let tend_slot = tstart + slot_high
+let tstop = tend_slot + 1u
+let tnext = tstart + slot_period
+if tstop gt tnext
+let tstop = tnext
+end
 let tafter = tstart + slot_period - 0.05u
-meas tran vlow min vout from=$&tstart to=$&tstop
-meas tran vhigh max vout from=$&tstart to=$&tstop
+meas tran vlow min vout from=$&tend_slot to=$&tstop
+meas tran vhigh max vout from=$&tend_slot to=$&tstop
 let change = max(abs(vhigh - vref), abs(vlow - vref))
 if change gt disturb_mv
 let disturb_mv = change
+end
+meas tran vlow min vout from=$&tstart to=$&tstop
+meas tran vhigh max vout from=$&tstart to=$&tstop
+let change_in_slot = max(abs(vhigh - vref), abs(vlow - vref))
+if change_in_slot gt disturb_in_slot_mv
+let disturb_in_slot_mv = change_in_slot
 end
 meas tran tstrobe when v(xdut.strobe)=0.9 rise=1 from=$&tstart
 meas tran trial_code find trial at=tstrobe
@@ -123,7 +138,7 @@ meas tran callv find v(xdut.cmp) at=$&tcall
 let fast = callv gt half
 meas tran code_after find held at=$&tafter
 let number = k + 1
-echo "slot $&number: trial code $&trial_code, replica $&trial_mv mV against $&strobe_th_mv mV, threshold at the auto-zero's end $&wake_error % off, fast $&fast, held code $&code_after, output moved $&change mV"
+echo "slot $&number: trial code $&trial_code, replica $&trial_mv mV against $&strobe_th_mv mV, threshold at the auto-zero's end $&wake_error % off, fast $&fast, held code $&code_after, output moved $&change_in_slot mV in the slot and $&change mV after it"
 let move = abs(code_after - code_before)
 if move gt largest_move_lsb
 let largest_move_lsb = move
@@ -139,6 +154,7 @@ echo "code_slots = $&code_slots"
 echo "slot_moves = $&slot_moves"
 echo "largest_move_lsb = $&largest_move_lsb"
 echo "disturb_mv = $&disturb_mv"
+echo "disturb_in_slot_mv = $&disturb_in_slot_mv"
 echo "wake_error_pct = $&wake_error_pct"
 
 * output and held code over the slots, for the datasheet

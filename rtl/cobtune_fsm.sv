@@ -56,6 +56,8 @@ module cobtune_fsm (
   logic       retune_high;
   logic       armed, armed_next;
   logic       upper, upper_next;
+  logic       pending, pending_next;
+  logic       down, down_next;
   logic       last_cmp, last_cmp_next;
   logic [2:0] agreed, agreed_next;
   logic [5:0] update_code;
@@ -80,7 +82,7 @@ module cobtune_fsm (
 
   // Trial code of an update, alternately the held code and the next one up
   // At code 63 both trials run at 63, so that a run of slow calls holds the code there and flags it.
-  assign update_code = upper && result != 6'd63 ? result + 6'd1 : result;
+  assign update_code = upper_next && result_next != 6'd63 ? result_next + 6'd1 : result_next;
 
   // Step the sequence
   always_comb begin
@@ -90,6 +92,8 @@ module cobtune_fsm (
     result_next = result;
     beyond_next = beyond;
     armed_next = armed;
+    pending_next = pending;
+    down_next = down;
     upper_next = upper;
     last_cmp_next = last_cmp;
     agreed_next = agreed;
@@ -127,6 +131,8 @@ module cobtune_fsm (
 
       // Start an update at each rise of retune after lock
       // A retune already high at lock, or still high after an update, waits for its next rise.
+      // A move that the last run decided is made as this slot starts, so that the filter settles from
+      // the code step inside the ADC's idle slot rather than as the ADC resumes.
       DONE: begin
         count_next = '0;
         if (!retune_high) begin
@@ -134,6 +140,11 @@ module cobtune_fsm (
         end else if (armed) begin
           phase_next = SETTLE;
           armed_next = 1'b0;
+          if (pending) begin
+            result_next = down ? result - 6'd1 : result + 6'd1;
+            beyond_next = 1'b0;
+            pending_next = 1'b0;
+          end
         end
       end
 
@@ -165,8 +176,8 @@ module cobtune_fsm (
             if (cmp ? result == 6'd0 : result == 6'd63) begin
               beyond_next = 1'b1;
             end else begin
-              result_next = cmp ? result - 6'd1 : result + 6'd1;
-              beyond_next = 1'b0;
+              pending_next = 1'b1;
+              down_next = cmp;
             end
           end
         end
@@ -184,6 +195,7 @@ module cobtune_fsm (
       upper_next = upper;
       last_cmp_next = last_cmp;
       agreed_next = agreed;
+      pending_next = pending;
     end
 
     trial_next = result_next | (6'd1 << bit_index_next);
@@ -197,6 +209,8 @@ module cobtune_fsm (
       result <= '0;
       beyond <= 1'b0;
       armed <= 1'b0;
+      pending <= 1'b0;
+      down <= 1'b0;
       upper <= 1'b0;
       last_cmp <= 1'b0;
       agreed <= '0;
@@ -207,6 +221,8 @@ module cobtune_fsm (
       result <= result_next;
       beyond <= beyond_next;
       armed <= armed_next;
+      pending <= pending_next;
+      down <= down_next;
       upper <= upper_next;
       last_cmp <= last_cmp_next;
       agreed <= agreed_next;

@@ -304,7 +304,7 @@ module logic_tb;
     return 1'b1;
   endfunction
 
-  // Run full slots, and check that the code moves one step only at the last and that limit is clear
+  // Run full slots, and check that the last decides a move of one step, which the next slot makes as it starts
   // A move away from an end starts with a trial at the end code that calls toward the range, which clears the
   // flag after the first slot.
   task automatic expect_move(input int held, input int step, input int count, input string name);
@@ -314,11 +314,20 @@ module logic_tb;
     slot_codes.delete();
     for (int slot = 1; slot <= count; slot++) begin
       run_slot(SLOT_CYCLES);
-      check(code_main == 6'(slot == count ? held + step : held) && lock,
+      check(code_main == 6'(held) && lock,
             $sformatf("%s: code %0d and lock %b after slot %0d from %0d", name, code_main, lock, slot, held));
-      check(limit == (slot == count ? 1'b0 : flag), $sformatf("%s: limit %b after slot %0d", name, limit, slot));
+      check(limit == flag, $sformatf("%s: limit %b after slot %0d", name, limit, slot));
+      check(dut.pending == (slot == count) && (slot < count || dut.down == (step < 0)),
+            $sformatf("%s: move pending %b after slot %0d", name, dut.pending, slot));
     end
     check_trials(held, count, name);
+  endtask
+
+  // Start a slot and cut it in its settling, which makes a pending move and counts no trial
+  task automatic apply_move(input int code, input string name);
+    run_slot(dut.SETTLE_CYCLES - 1);
+    check(code_main == 6'(code) && !dut.pending && lock,
+          $sformatf("%s: code %0d and move pending %b after a slot's start, expected %0d", name, code_main, dut.pending, code));
   endtask
 
   // Run full slots that must leave the code and the flag alone
@@ -633,29 +642,30 @@ module logic_tb;
     repeat (2) run_slot(SLOT_CYCLES);
     foreach (short_cycles[k]) run_slot(short_cycles[k]);
     run_slot(SLOT_CYCLES);
-    check(code_main == 6'd32, $sformatf("code %0d after three full slots around short ones, expected 32", code_main));
+    check(code_main == 6'd32 && !dut.pending, $sformatf("code %0d after three full slots around short ones, expected 32", code_main));
     run_slot(SLOT_CYCLES);
-    check(code_main == 6'd33, $sformatf("code %0d after four full slots around short ones, expected 33", code_main));
+    check(code_main == 6'd32 && dut.pending && !dut.down, "move up decided after four full slots around short ones");
 
-    // Lengthen a slot one cycle at a time until the code moves
+    // Lengthen a slot one cycle at a time until it decides a move, then time the move in the next slot
     $display("shortest slot that keeps its update");
     load_table(21.0 + 36.0);
     repeat (dut.AGREE_TRIALS - 1) run_slot(SLOT_CYCLES);
-    check(code_main == 6'd33, "no move before the sweep");
+    check(code_main == 6'd33 && !dut.pending, "no move decided before the sweep");
     slot_codes.delete();
     shortest = 0;
     for (int cycles = 1; cycles <= SLOT_CYCLES && shortest == 0; cycles++) begin
       run_slot(cycles);
-      if (code_main != 6'd33) shortest = cycles;
+      if (dut.pending) shortest = cycles;
     end
+    check(all_trials_at(34),
+          $sformatf("every trial of the sweep at the run's last trial code 34, codes %s", trial_list()));
+    run_slot(SLOT_CYCLES);
     $display("slot_min_cycles = %0d", shortest);
     $display("slot_move_cycles = %0d", shortest > 0 ? move_edge - rise_edge : -1);
     check(shortest > 0 && shortest <= SLOT_CYCLES && code_main == 6'd34,
           $sformatf("shortest slot %0d cycles with code %0d, expected at most %0d and 34", shortest, code_main, SLOT_CYCLES));
-    check(shortest > 0 && move_edge - rise_edge <= SLOT_CYCLES,
-          $sformatf("code moved %0d cycles after retune rose, expected at most %0d", move_edge - rise_edge, SLOT_CYCLES));
-    check(all_trials_at(34),
-          $sformatf("every trial of the sweep at the run's last trial code 34, codes %s", trial_list()));
+    check(shortest > 0 && move_edge - rise_edge <= 4,
+          $sformatf("code moved %0d cycles after the next retune rose, expected at most 4", move_edge - rise_edge));
 
     // Hold code 0 with code 0 fast, then move off it
     $display("slots at both ends of the range");
@@ -668,6 +678,7 @@ module logic_tb;
     expect_stay(0, 2 * dut.AGREE_TRIALS, "still at code 0");
     load_table(21.0 + 3.0);
     expect_move(0, 1, dut.AGREE_TRIALS, "off code 0");
+    apply_move(1, "off code 0");
 
     // Hold code 63, then move off it
     stop_calibration("before the high end");
@@ -679,16 +690,19 @@ module logic_tb;
     expect_stay(63, 2 * dut.AGREE_TRIALS, "still at code 63");
     load_table(21.0 + 60.0);
     expect_move(63, -1, dut.AGREE_TRIALS, "off code 63");
+    apply_move(62, "off code 63");
 
     // Clear the search's flag by a move
     stop_calibration("before slots after a search flagged at 63");
     calibrate(70, 0.0, "search flagged at 63");
     load_table(21.0 + 61.0);
     expect_move(63, -1, dut.AGREE_TRIALS, "off code 63 after the search");
+    apply_move(62, "off code 63 after the search");
     stop_calibration("before slots after a search flagged at 0");
     calibrate(-6, 0.0, "search flagged at 0");
     load_table(21.0 + 2.0);
     expect_move(0, 1, dut.AGREE_TRIALS, "off code 0 after the search");
+    apply_move(1, "off code 0 after the search");
 
     // Clear the search's flag at code 0 when the target comes back to code 0
     stop_calibration("before a target back at code 0");
@@ -719,6 +733,7 @@ module logic_tb;
     end
     load_table(41.0);
     repeat (2 * dut.AGREE_TRIALS) run_slot(SLOT_CYCLES);
+    if (dut.pending) apply_move(dut.down ? int'(code_main) - 1 : int'(code_main) + 1, "after the drift");
     $display("drift: nearest code up to %0d, %0d moves, held code at most %0d LSB from it", peak_code, moves, worst_lsb);
     check(peak_code >= 28 && worst_lsb <= 1, $sformatf("held code %0d LSB from the nearest, nearest up to %0d", worst_lsb, peak_code));
     check(code_main == 6'd20 && moves == 2 * (peak_code - 20) && lock,
