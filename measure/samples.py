@@ -13,9 +13,9 @@ LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 def sample_figures(folder, bench, names):
     """{name: [value of each sample]}, read from the command log of every sample's run folder."""
-    runs = sorted(Path(folder).glob(f"spec/{bench}/*/command.log"))
+    runs = sorted(Path(folder).glob(f"spec/{bench}/*_sample_*/command.log"))
     if not runs:
-        raise MeasureError(f"{folder} holds no runs of bench {bench}")
+        raise MeasureError(f"{folder} holds no mismatch samples of bench {bench}")
     found = {name: [] for name in names}
     for log in runs:
         last = {}

@@ -5,7 +5,7 @@ from measure import samples
 
 def write_runs(folder, logs):
     for index, text in enumerate(logs):
-        place = folder / "spec" / "calibrated" / f"tt_s{index + 1}"
+        place = folder / "spec" / "calibrated" / f"tt_sample_{index + 1}"
         place.mkdir(parents=True)
         (place / "command.log").write_text(text)
 
@@ -38,4 +38,13 @@ def test_garbled_figure_fails(tmp_path):
 
 def test_no_runs_fails(tmp_path, capsys):
     assert samples.main([str(tmp_path), "f0_khz"]) == 1
-    assert "no runs" in capsys.readouterr().err
+    assert "no mismatch samples" in capsys.readouterr().err
+
+
+def test_nominal_run_is_left_out(tmp_path, capsys):
+    write_runs(tmp_path, ["f0_khz = 250\n", "f0_khz = 252\n"])
+    nominal = tmp_path / "spec" / "calibrated" / "tt"
+    nominal.mkdir()
+    (nominal / "command.log").write_text("f0_khz = 900\n")
+    assert samples.main([str(tmp_path), "f0_khz"]) == 0
+    assert "f0_khz: 2 samples, mean 251," in capsys.readouterr().out
