@@ -31,17 +31,21 @@ Ports
      - 0.9 V common-mode reference. It loads only gates, and it must stay valid while pd is high.
    * - iref
      - in
-     - 2 uA into the pin. The pin sits at 1.21 V (fast) to 1.47 V (slow), so your source needs about
-       0.15 V of headroom at a 1.62 V supply.
+     - 2 uA into the pin. The pin sits at 1.21 V (fast) to 1.48 V (slow), so your source needs about
+       0.14 V of headroom at a 1.62 V supply.
    * - clk
      - in
-     - 16 MHz clock. It only needs to run while a calibration is in progress.
+     - 16 MHz clock. It must run during a calibration and during background retune.
    * - en
      - in
      - High starts a calibration. Low returns the sequencer to idle with lock low and the code held.
    * - pd
      - in
      - High cuts every analog current and holds the integrating nodes at vcm. It counts as en low.
+   * - retune
+     - in
+     - Each rise while lock is high asks for one background update. Hold it high for at least 45 clock
+       cycles. It is ignored while lock is low.
    * - code[5:0]
      - out
      - The filter's code: 32 during wake-up, the locked code after.
@@ -50,7 +54,8 @@ Ports
      - High once the calibration has finished.
    * - limit
      - out
-     - High with lock when f0 could not be brought to the target, because it lies outside the range.
+     - High with lock when f0 could not be brought to the target, because it lies outside the range, after
+       a search or after background updates.
    * - vdda, vssa
      - supply
      - Analog supply, 1.62 to 1.98 V.
@@ -77,6 +82,38 @@ To recalibrate, lower en and raise it again. To save power between bursts, raise
 running while pd is high: the iref pin is then disconnected and draws nothing. A clock that stops while
 en is low leaves lock low, and a new calibration starts when the clock runs again.
 
+Background retune
+-----------------
+
+After lock, the filter's gm/C can drift with temperature and supply while it runs, and a fresh calibration
+would interrupt the signal for 12.6 us. Background retune follows the drift one code at a time in the ADC's
+idle slots instead, while the filter keeps filtering at the held code.
+
+Raise retune at the start of an idle slot and hold it high for at least 45 clock cycles. Each rise asks for
+one update. The sequencer synchronises retune, wakes the calibrator for 19 cycles, and runs one trial on
+the replica, with the same timing as a search trial, alternately at the held code and at the next code up.
+When four trials in a row give the same call, the held code moves one step: up when all four were slow,
+down when all four were fast. The decision falls 46 cycles after the rise of retune, and the move is made
+4 cycles after the next rise, so that the filter settles from the code step within that idle slot rather
+than as your ADC resumes sampling. A slot of 48 cycles (3 us) is the minimum. The replica is parked at the
+held code between slots, so that a slot switches no more of its DAC on the filter's gate line than the step
+to the next code.
+
+If retune falls before the trial's decision, the update ends without a move, and the calls counted so far
+are kept. A retune that is already high at lock, or that stays high after its update, waits for its next
+rise. While lock is low, retune is ignored, and en and pd end an update at once, just as they end a search.
+A decided move that no later slot has made is then dropped.
+
+A slot costs 100 pC of supply charge at tt on top of the current asleep (R40), which is 1 uA averaged
+over a slot every 100 us. With 100 mV DC in, the output has moved by at most 0.066 mV at tt and 0.036 mV at
+slow_hot when a slot ends, and by up to 0.71 mV and 0.34 mV inside a slot that makes a move (run R40).
+A code step changes f0 by about 1.1% at tt and 0.6% at the top codes. The threshold that a slot's trial
+stores lies within 0.03% (tt) and 0.26% (slow_hot) of the settled one, against 0.03% and -0.08% in a
+search's last trial (R40), so a slot at slow_hot reads at most 0.34% slow, under half a code there. Trial noise makes
+the code step between neighbours from time to time without drift: in the model's record of 2000 slots
+at tt, 60 moves in 1000 slots, with f0 within 1.3% after every slot. In a record of 600 slots over which
+gm/C drifts by 10%, the code follows within 1.4% after every slot at tt and fast (run R40).
+
 Range flag
 ----------
 
@@ -86,13 +123,15 @@ At code 63 limit means that even the fastest code is slower than the target, so 
 raises it at every search that ends at 63, because such a search cannot tell a right answer from a target
 above the range. When a search ends at code 0, the sequencer first runs one more trial at code 0 itself,
 which makes that calibration 226 cycles long instead of 201. If that trial is still fast, limit rises,
-and f0 is high. limit holds with the code while en is low, falls as the next search starts, and pd
-clears it. Check your clock if you see it.
+and f0 is high. Background updates raise limit too when four trials in a row ask to go past code 0 or
+code 63, and the code then stays where it is. limit falls when a later update's trial at that end code
+calls toward the range or moves the code away from the end, as the next search starts, and when pd rises.
+It holds with the code while en is low. Check your clock if you see it.
 
 Electrical characteristics
 --------------------------
 
-Figures come from run R34, ``make test`` in a clean clone on commit c596a2e, which runs
+Figures come from run R41, ``bash .ci/run`` (``make test``) in a clean clone on commit e650318, which runs
 ``signoff run`` on every configuration in ``signoff/``. "Extracted" means that the three drawn blocks (the
 integrator in its three instances, the ladder and the comparator) are simulated as extracted from their
 layout and the other blocks as schematics. Corners: tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C with high passives,
@@ -111,17 +150,27 @@ Worst is the worst of the corners that the limit names.
    * - f0 after calibration, kHz
      - 237.5 to 262.5
      - 249.7
-     - 253.5 (slow)
+     - 250.7 (fast)
      - extracted
    * - f0, 8 mismatch samples at tt, kHz
      - 237.5 to 262.5
-     - 249.4 to 250.8
-     - 250.8
+     - 248.3 to 253.7
+     - 253.7
      - extracted
    * - Locked code
      -
      - 26
-     - 23 (slow), 60 (slow_hot)
+     - 22 (slow), 60 (slow_hot)
+     - extracted
+   * - Output offset at zero input, untrimmed, mV
+     - reported
+     - 0 without mismatch
+     - -4.1 to 2.5 (8 samples)
+     - extracted
+   * - Attenuation at 16 MHz, dB
+     -
+     - 61.9
+     - 60.8 (fast)
      - extracted
    * - Gain at f0 against DC, dB
      - -4 to -2
@@ -153,20 +202,40 @@ Worst is the worst of the corners that the limit names.
      - 70.1
      -
      - extracted, .noise estimate
-   * - Analog supply current after lock, uA
-     - 150 at most, 80 own row (tt)
-     - 78.1
+   * - Analog supply current during the search, uA
+     - 150 at most (tt), the larger of the two
+     - 121.6
+     - 126.0 (slow_hot)
+     - extracted
+   * - Analog supply current after lock, calibrator asleep, uA
+     - 80 at most (tt), own row
+     - 77.0
+     - 114.3 (slow_hot)
+     - extracted
+   * - Peak supply current during wake-up, uA
      -
+     - 789
+     - 1207 (fast)
      - extracted
    * - Analog power-down current, uA
      - 2 at most (fast)
-     - 0.03
-     - 0.54 (fast)
+     - 0.005
+     - 0.52 (fast)
      - extracted
-   * - Power-down current with iref left on, uA
+   * - Power-down current with iref left on, settled, uA
      - 2 at most (fast)
      -
-     - 1.57 (fast)
+     - 0.52 (fast)
+     - extracted
+   * - Background retune: code reached against a fresh calibration, LSB
+     - 1 at most, own row
+     - 1
+     - 1 (slow_hot)
+     - extracted
+   * - Background retune: output change after a slot, 100 mV in, mV
+     - 1 at most, own row
+     - 0.066
+     - 0.036 (slow_hot)
      - extracted
    * - gm at code 63 over code 0
      - 1.8 at least
@@ -206,16 +275,19 @@ Worst is the worst of the corners that the limit names.
    * - Router violations, setup and hold slack, ns
      - 0, 0, 0
      -
-     - 0, 44.4, 0.10
+     - 0, 44.5, 0.11
      - OpenROAD flow, slow and fast
 
 The noise figure comes from ``.noise`` at the held code with the clocked parts idle, since ngspice has no
-periodic noise analysis.
+periodic noise analysis. The output offset is read at zero input at the held code, and the calibration does
+not touch it. Over the 30 samples of ``make mismatch`` (run R40) it has a mean of 0.44 mV and a sigma of
+1.98 mV, from -4.1 to 5.1 mV. The response falls to -60.8 to -62.7 dB at the 16 MHz clock and flattens at
+-64 to -67 dB towards 100 MHz.
 
 Main curves
 -----------
 
-The curves are made by ``scripts/datasheet_plots.py`` from run R27, and each plot names its run. The layout
+The curves are made by ``scripts/datasheet_plots.py`` from run R41, and each plot names its run. The layout
 picture is made by ``make layout_png``.
 
 .. figure:: datasheet_response.png
@@ -235,6 +307,11 @@ picture is made by ``make layout_png``.
 
    Output spectrum at tt with 100 mVpp at 50 kHz, over four periods with a Hann window.
 
+.. figure:: datasheet_retune.png
+
+   Background retune at tt after a 7% step of iref: the output with 100 mV in and the held code over nine
+   slots of 48 cycles. Each move is made as a slot starts, and the output has settled when it ends.
+
 .. figure:: integrator_layout.png
 
    The drawn integrator, 293 x 398 um: the tail DAC and its copy at the top, the sense resistors, the
@@ -247,15 +324,57 @@ picture is made by ``make layout_png``.
 
 .. figure:: comparator_layout.png
 
-   The drawn comparator, 90 x 220 um: the StrongARM and the set-reset latch at the top, the preamp's
-   folded load resistors and tails in the middle, the preamp pairs and the two 1 pF input capacitors at
-   the bottom.
+   The drawn comparator, 90 x 232 um: the preamp's tails at the top, the StrongARM, the set-reset latch
+   and the folded load resistors in the middle, the interdigitated preamp pairs, the switches and the two
+   1 pF input capacitors, with the storage and first-stage load capacitors between them, at the bottom.
+
+f0 budget
+---------
+
+f0 after a wake-up departs from 250 kHz by the sum of the terms below. The first three are random and
+add as a root sum. Figures are at tt unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 22 42
+
+   * - Term
+     - Size
+     - Source
+   * - Code rounding
+     - +/-0.55% (tt), +/-1.2% at code 6 (ff, -40 C)
+     - half a code, model sweep
+   * - Mismatch, after chopping and auto-zero
+     - sigma 0.61% with code rounding, 248.1 to 253.7 kHz
+     - ``make mismatch``, 30 samples at tt (run R40)
+   * - Trial noise
+     - 0.31 mV rms a trial (estimate), 0.5% of the threshold
+     - ``trial_noise`` at tt (run R39)
+   * - Comparator trip point
+     - 0.17% at most
+     - ``comparator_trip`` at tt, slow and fast (R39)
+   * - Ladder ratio against pi/2
+     - 0.32% at most
+     - ``ladder_ratio`` (R41)
+   * - Other systematic terms
+     - f0 within -0.15 to +0.25% at the four corners
+     - ``calibrated``, noiseless (R39)
+
+Trial noise is judged by the share of wake-ups whose f0 lands outside 2%, because codes are discrete and a
+sigma read at one operating point says more about where that point sits against a code boundary than about
+the noise. The model's noise record steps gm/C across one code in 16 positions, with 400 wake-ups a position
+on each of two seeds. With the trial noise of each corner, 0.031% of wake-ups land outside 2% at tt,
+0.016% at slow, 0.273% at fast, none at slow_hot and 4.41% at the crossing ff at -40 C (run R39), where
+the code moves between neighbours in 19 to 52% of wake-ups. The worst single wake-up is 2.2% off at tt and
+3.3% at ff and -40 C. Mismatch spreads each part's noiseless f0 with a sigma of 0.61%, rounding included, up to
++1.5% in 30 samples (R40). A part whose noiseless f0 sits 1.5% high lands outside 2% whenever noise moves
+its code a step up. The noise record is not run on mismatch samples, so the share of such wake-ups over
+parts and noise together is not given here.
 
 Limits of this version
 ----------------------
 
-A trial is noisy, and the estimate for one trial at tt is 0.55 mV rms at the comparator's input, most of
-it the preamp's own noise at the decision. In the model's record of 200 wake-ups with that noise (run
-R26), f0 has a sigma of 1.0% and a code that differs from the noiseless one in 60% of the wake-ups, so
-repeated wake-ups can land one or two codes apart, and f0 is 3.1% from 250 kHz at 3 sigma. This is an
-open item of ``signoff/pending``.
+Trial noise still moves a wake-up's code between neighbours. The share of wake-ups outside 2% misses the
+goal of 0.27% at fast (0.273%) and at ff and -40 C (4.41%), where a code is 2.1% of f0, so a single step
+from the noiseless code lands outside 2%. This is an open item of ``signoff/pending``. Every wake-up stays
+within the specification's 5%.

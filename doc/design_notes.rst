@@ -365,3 +365,53 @@ and in the layout script alike, and its entry rebuilds the GDS and the merged ne
 runs. The sweep's gm_fb and gm_q tables come from the schematic cell, so the fault shows as one reversal
 at code 32.
 
+
+Calibrator's wake in a retune slot
+----------------------------------
+The first slot sequence woke the calibrator 16 cycles before its trial's auto-zero ended at cycle 20. The
+threshold that the comparator stored then was 0.64% above the settled one at tt and 1.2% above it at
+slow_hot (run R38), worth one to two codes at slow_hot, although the ladder's line and string were up within
+0.8 us. The cause was the comparator's preamp. Asleep, its tail is off, so its first-stage outputs and,
+through the closed auto-zero switches, its inputs sit at the supply. On wake the inputs fall by about
+0.39 V to their operating point through the 300 kOhm loads on the 1 pF input capacitors, a time constant
+near 0.3 us, and during the auto-zero the capacitors' far plates sit on the threshold taps, so that current
+flows in the lower half of the string. The taps' difference followed the inputs' common mode down.
+
+Opening the auto-zero switches in sleep, so that the inputs keep their level, was dropped: the off PMOS
+switch leaks about 4 nA at the fast corner and 85 C (one-device operating point), which moves the inputs by
+some 4 mV a microsecond. The preamp's first stage now runs at about four times the current with a quarter
+of the load resistance and an explicit load capacitor, the scaling that the quieter comparator needs as
+well, so its inputs settle about four times faster. With 16 cycles of settling the stored threshold was
+then within 0.03% at tt, 0.17% at slow and 0.25% at slow_hot on the schematic (R38). The sequencer waits
+19 cycles, so a slot's decision falls 46 cycles after retune rises. On the drawn comparator the threshold
+that a slot stores lies 0.03% (tt), 0.17% (slow) and 0.26% (slow_hot) from the one at the strobe, against
+0.03%, 0.01% and -0.08% in the search's last trial (R40), so at slow_hot a slot reads up to 0.34% slow,
+under half a code there. A longer wait would not fit the 48-cycle slot.
+
+Reference left on in power-down, traced
+---------------------------------------
+The ``wake`` bench read the power-down current with iref left on over 0.2 to 0.7 us of its record, while
+it still fell from the first operating point, and gave 1.57 uA at the fast corner. Read over the last of
+6 us of power-down, the current had settled, and an operating point of the powered-down circuit at the
+fast corner with the reference left on (run R39) put 0.64 uA of it in one device: the lvt PMOS of the iref
+pin's switch. A reference left on pulls the pin to within 8 mV of its supply, which is the switch's gate
+in power-down, and an lvt PMOS with no gate drive still conducts 0.64 uA into the clamp behind it. The
+switch's PMOS is standard-threshold now, and leaks 0.1 pA there. The NMOS beside it leaks 0.5 nA. The
+bench now holds power-down for 8 us with the reference on for the first 6, reads the current over the
+last microsecond before the reference turns off, and prints how much it moved from the microsecond
+before (``ipd_iref_on_drift_pct``). At the fast corner it reads 0.523 uA, the same as with the reference
+off, and it moved by 0.05% (R39). The standard PMOS still passes 2 uA at the slow corner with 13 mV across
+it, and the pin sits 0.14 V below the supply there (``bias`` bench, R39).
+
+Code step at the end of a retune slot
+-------------------------------------
+The held code first moved as the slot's fourth agreeing trial was decided, 48 cycles after retune rose,
+which is where the slot ends and the ADC resumes sampling. With 100 mV DC in, the filter's output moved by
+0.6 mV at a one-bit step and by 3.3 mV at the fast corner at the step from code 24 to 23, where four bits
+of every transconductor's DAC change together and not at the same instant (run R39). The slot's own
+wake moved the output by 0.05 mV. The sequencer now keeps the decided move pending and makes it 4 cycles
+after the next rise of retune, so the output settles from it for about 2.7 us inside that idle slot. A
+move that no later slot makes is dropped when en falls or pd rises. The ``retune`` bench reads its row from
+each slot's end to the next slot: 0.066 mV at tt and 0.036 mV at slow_hot, against 0.71 and 0.34 mV inside
+the slot that makes the move (run R40).
+

@@ -8,49 +8,130 @@ and the model, rows C1 to C3 from the runs that opened the corner work, and rows
 during that work. Each row gives the failing case, its severity, the fix, and the run that covers it with
 the result of the latest run.
 
-Run R8 is ``signoff run signoff/cobtune.toml`` on commit 89f6fcd, with the model, logic and flow benches,
-and R9 is ``bash .ci/run`` in a clean clone on commit f63a70a, where both configurations pass.
-Run R4 is ``bash .ci/run`` (``make test``) in a clean clone on commit 773f610, with the extracted
-integrator in every whole-circuit bench: ``signoff run`` on ``signoff/cobtune.toml`` and
-``signoff/integrator.toml``. R5 is ``make crossings`` on commit 1514647, R6 is ``make mismatch`` (30
-samples at tt) on commit e4a459c, and R7 is ``make offset`` and the design bench ``input_cm`` on commit
-773f610. The circuit is the same in all four. Rows DR16 to DR22 come from the review of the plan for the
-calibration path and the modes. R10 is a calibration at tt on commit 3db5a68 with the comparator's nodes
-saved. R11 is the design benches ``comparator_trial`` (schematic comparator, with the auto-zero ending on
-the short's edge and a cycle before it), ``trial_noise`` and ``noise_record`` on commit 6c2f078. R12 is
-``calibrated`` at the four corners with the drawn ladder and the schematic comparator, on commit 6be5346.
-R13 is ``comparator_trial`` of ``signoff/comparator.toml`` on the drawn comparator, R14 is ``bash .ci/run``
-in a clean clone and R16 the ``calibrated`` bench of ``make crossings`` at its four crossings, all three on
-commit 561fc6f, where every whole-circuit bench simulated the three drawn blocks. R14 was stopped after
-the whole-circuit configuration failed at slow. R15 is ``bash .ci/run`` in a clean clone on commit 54d1a25,
-where the whole circuit simulates the drawn integrator and ladder and the schematic comparator. R17 is R15's
-``wake`` deck at slow run again with the comparator's nodes saved. R18 is ``comparator_trial`` on the
-schematic comparator at tt, slow and fast, ``wake`` at slow and ``calibrated`` at the four corners, and R20
-the ``calibrated`` bench of ``make crossings`` at tt with low passives, on commit 87ce71c. R19 is
-``agreement`` at tt and slow_hot on commit c39bd46. R21 is ``comparator_trial`` of
-``signoff/comparator.toml`` on the drawn comparator, ``nodes`` at tt and ``calibrated`` at the four
-corners with all three blocks drawn, on commit 9473713. R22 is ``calibrated`` at slow and slow_hot, ``wake``
-and ``comparator_trial`` at slow and ``comparator`` at slow and slow_hot, with the short opening two
-cycles after the auto-zero, on the commit that follows it. R23 is ``bash .ci/run`` in a clean clone on
-commit 628d7cc, and R24 the same on commit a2b8e2b. R25 is ``calibrated`` at the four corners and the four
-crossings, ``comparator_trial`` at tt, slow and fast, ``wake`` at slow_hot, ``agreement`` at the four
-corners, ``noise_record`` and the block benches of ``make crossings``, with the four-cycle auto-zero and the
-model's charge deck, on commit 5dff769. R26 is ``calibrated`` at the four corners and the four crossings,
-``make mismatch``, ``noise_record``, ``signoff run signoff/ladder.toml``, ``stability`` at tt and two
-crossings, and ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME, all with the ladder's
-larger Miller capacitor on commit 22a8617. R27 is ``bash .ci/run`` in a clean clone on commit 00f3393,
-which ended in SIGNOFF PASS for all four configurations in 1777 s, and R28 is ``flow/run.sh`` alone on
-commit aba4110. R29 is ``bash .ci/run`` in a clean clone on commit 932da91, again SIGNOFF PASS for all
-four configurations. R30 is ``logic``, ``calibrated``, ``range_low`` and ``range_high`` at tt and the
-design benches ``control`` and ``control_sequences``, with the range flag, on the commit that adds it. R32
-is ``wake`` at tt and slow_hot and ``calibrated`` at slow with the calibrator asleep after lock, on
-commit 4162497, and R33 is ``bash .ci/run`` in a clean clone on it, where the model's rows failed because
-its step was read at a ladder on the filter's line. R34 is ``bash .ci/run`` in a clean clone on commit
-c596a2e, and R35 ``make mismatch`` on commit 3d6182f: 247.2 to 253.1 kHz in 30 samples, sigma 1.53 kHz. R36 is
-``agreement`` at the four corners and ``wake`` at tt, fast and slow_hot with the calibrator line's sleep
-switch in the mirror's drain, on commit c8ed334.
-Bench names refer to ``signoff/cobtune.toml`` and
-``benches/design.toml``. Figures are given as tt / slow / fast / slow_hot unless a corner is named.
+Rows DR16 to DR22 come from the review of the plan for the calibration path and the modes, and rows
+DR23 to DR27 from the review of the sixth and seventh steps. The rows name their runs, which are these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 80
+
+   * - Run
+     - Commit
+     - What ran
+   * - R4
+     - 773f610
+     - ``bash .ci/run`` (``make test``) in a clean clone, with the extracted integrator in every whole-circuit bench: ``signoff run`` on ``signoff/cobtune.toml`` and ``signoff/integrator.toml``
+   * - R5
+     - 1514647
+     - ``make crossings``
+   * - R6
+     - e4a459c
+     - ``make mismatch``, 30 samples at tt
+   * - R7
+     - 773f610
+     - ``make offset`` and the design bench ``input_cm``
+   * - R8
+     - 89f6fcd
+     - ``signoff run signoff/cobtune.toml``, with the model, logic and flow benches
+   * - R9
+     - f63a70a
+     - ``bash .ci/run`` in a clean clone, where both configurations pass
+   * - R10
+     - 3db5a68
+     - a calibration at tt with the comparator's nodes saved
+   * - R11
+     - 6c2f078
+     - the design benches ``comparator_trial`` (schematic comparator, with the auto-zero ending on the short's edge and a cycle before it), ``trial_noise`` and ``noise_record``
+   * - R12
+     - 6be5346
+     - ``calibrated`` at the four corners with the drawn ladder and the schematic comparator
+   * - R13
+     - 561fc6f
+     - ``comparator_trial`` of ``signoff/comparator.toml`` on the drawn comparator
+   * - R14
+     - 561fc6f
+     - ``bash .ci/run`` in a clean clone, every whole-circuit bench on the three drawn blocks, stopped after the whole-circuit configuration failed at slow
+   * - R15
+     - 54d1a25
+     - ``bash .ci/run`` in a clean clone, with the drawn integrator and ladder and the schematic comparator
+   * - R16
+     - 561fc6f
+     - the ``calibrated`` bench of ``make crossings`` at its four crossings, with the three drawn blocks
+   * - R17
+     - 54d1a25
+     - R15's ``wake`` deck at slow with the comparator's nodes saved
+   * - R18
+     - 87ce71c
+     - ``comparator_trial`` on the schematic comparator at tt, slow and fast, ``wake`` at slow and ``calibrated`` at the four corners
+   * - R19
+     - c39bd46
+     - ``agreement`` at tt and slow_hot
+   * - R20
+     - 87ce71c
+     - the ``calibrated`` bench of ``make crossings`` at tt with low passives
+   * - R21
+     - 9473713
+     - ``comparator_trial`` of ``signoff/comparator.toml`` on the drawn comparator, ``nodes`` at tt and ``calibrated`` at the four corners with all three blocks drawn
+   * - R22
+     - 628d7cc
+     - ``calibrated`` at slow and slow_hot, ``wake`` and ``comparator_trial`` at slow and ``comparator`` at slow and slow_hot, with the short opening two cycles after the auto-zero
+   * - R23
+     - 628d7cc
+     - ``bash .ci/run`` in a clean clone
+   * - R24
+     - a2b8e2b
+     - ``bash .ci/run`` in a clean clone
+   * - R25
+     - 5dff769
+     - ``calibrated`` at the four corners and the four crossings, ``comparator_trial`` at tt, slow and fast, ``wake`` at slow_hot, ``agreement`` at the four corners, ``noise_record`` and the block benches of ``make crossings``, with the four-cycle auto-zero and the model's charge deck
+   * - R26
+     - 22a8617
+     - ``calibrated`` at the four corners and the four crossings, ``make mismatch``, ``noise_record``, ``signoff run signoff/ladder.toml``, ``stability`` at tt and two crossings, and ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME, with the ladder's larger Miller capacitor
+   * - R27
+     - 00f3393
+     - ``bash .ci/run`` in a clean clone, SIGNOFF PASS for all four configurations in 1777 s
+   * - R28
+     - aba4110
+     - ``flow/run.sh`` alone
+   * - R29
+     - 932da91
+     - ``bash .ci/run`` in a clean clone, SIGNOFF PASS for all four configurations
+   * - R30
+     - f0041fb
+     - ``logic``, ``calibrated``, ``range_low`` and ``range_high`` at tt and the design benches ``control`` and ``control_sequences``, with the range flag
+   * - R32
+     - 4162497
+     - ``wake`` at tt and slow_hot and ``calibrated`` at slow, with the calibrator asleep after lock
+   * - R33
+     - 4162497
+     - ``bash .ci/run`` in a clean clone, where the model's rows failed because its step was read at a ladder on the filter's line
+   * - R34
+     - c596a2e
+     - ``bash .ci/run`` in a clean clone
+   * - R35
+     - 3d6182f
+     - ``make mismatch``: 247.2 to 253.1 kHz in 30 samples, sigma 1.53 kHz
+   * - R36
+     - c8ed334
+     - ``agreement`` at the four corners and ``wake`` at tt, fast and slow_hot, with the calibrator line's sleep switch in the mirror's drain
+   * - R37
+     - c6a592a
+     - ``bash .ci/run`` in a clean clone, SIGNOFF PASS for all four configurations in 957 s
+   * - R38
+     - 3fde73d
+     - design runs on the schematic blocks before that commit: one-slot retune probes at tt, slow and slow_hot with the old and the scaled preamp, ``comparator_trial`` at tt, slow and fast, ``trial_noise`` at tt and fast
+   * - R39
+     - 3fde73d
+     - ``signoff run signoff/comparator.toml`` on the redrawn comparator, ``nodes`` at tt, ``calibrated`` at the four corners (the iref switch's PMOS still lvt), ``wake`` at tt and fast, ``bias`` at slow, an operating point of the powered-down circuit at fast with the reference left on, ``trial_noise`` at the four corners, ``noise_record`` at the four corners and ff at -40 C, the same record on the comparator and trial timing of commit c6a592a, and ``retune`` at the four corners with the move made at the decision
+   * - R40
+     - dd57466
+     - ``retune`` at tt and slow_hot, ``make retune_corners``, ``make records``, ``agreement`` at tt and slow_hot, ``logic``, and ``make mismatch`` (30 samples at tt) on commit 03fe6b0, which changes no circuit
+   * - R41
+     - e650318
+     - ``bash .ci/run`` in a clean clone with an empty HOME
+
+Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
+tt / slow / fast / slow_hot unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -381,17 +462,28 @@ Bench names refer to ``signoff/cobtune.toml`` and
        sleep is high (after lock, with en low and in power-down), so the filter's line carries the same
        load throughout. Asleep, the line is clamped, the ladder's supply is cut, the centre tap is clamped
        to vcm, and the replica stays biased on the filter's line with its code parked and its nodes
-       shorted (``doc/design_notes.rst``, "Calibrator's line in sleep"). The retune slot's wake belongs to
-       the modes (next step).
+       shorted (``doc/design_notes.rst``, "Calibrator's line in sleep"). After lock the replica is parked at
+       the held code, so a retune slot switches at most the bits between two neighbouring codes on the
+       filter's line.
      - R32: ``wake`` after lock 78.1 uA at tt, code 60 at slow_hot; ``calibrated`` code 23 at slow. R34:
        78.1 / 74.6 / 77.0 / 108.5 uA after lock (own row active_current_asleep, 80 uA at tt), under
        1 nA at the vcm pin, the model's code 0 / 1 / 0 / 1 LSB. ``logic``: the calibrator never sleeps
-       in a trial or within 48 cycles of its wake. Fixed for sleep after lock.
+       in a trial or within 48 cycles of its wake. R41: 77.0 / 71.4 / 75.6 / 114.3 uA after lock, the
+       replica parked at the held code; ``logic`` (R40) checks the park after lock. Fixed.
    * - DR18
      - A retune slot cannot hold two trials and the calibrator's wake.
      - high
-     - Belongs to the modes (next step).
-     - Not run.
+     - One trial a slot, alternately at the held code and the next code up, and a move after four calls
+       in a row agree. The calibrator wakes for 19 cycles before the trial, and retune must stay high for
+       45 cycles, until the decision. The move is made 4 cycles after the next rise, so the filter settles
+       from it inside an idle slot. A fall before the decision ends the update without a move and keeps
+       the calls counted so far. At 16 cycles the comparator's
+       inputs were still settling from the supply, and the preamp's first stage was scaled by four
+       (``doc/design_notes.rst``, "Calibrator's wake in a retune slot").
+     - ``logic`` (R40): 2148 checks, no failures, with retune in a calibration, with lock low, en
+       and pd in a slot, short slots, both ends and a drift; shortest slot 45 cycles, code moved 4 cycles after the next rise.
+       ``retune`` (R40): the threshold that a slot stores lies within 0.03 / 0.17 / 0.04 / 0.26% of
+       the one at its strobe, against 0.03 / 0.01 / 0.00 / -0.08% in the search's last trial. Fixed.
    * - DR19
      - Trials are noisy and the simulations are not.
      - high
@@ -400,12 +492,21 @@ Bench names refer to ``signoff/cobtune.toml`` and
      - R11 at tt, an estimate: 0.55 mV rms in all (sampled on the input capacitors 0.19, preamp at the
        decision 0.50, replica window 0.10, replica reset 0.03). With 0.1 pF capacitors the total was 0.66 mV.
        ``noise_record`` (200 wake-ups, seed 1): f0 mean 249.7 kHz, sigma 2.27 kHz, 3 sigma 2.85% from
-       250 kHz, the code moved in 52.5% of wake-ups. Open: 2% at 3 sigma is missed (``signoff/pending``).
+       250 kHz, the code moved in 52.5% of wake-ups. R39: 0.31 mV rms with the scaled preamp (DR27),
+       judged by the share of wake-ups outside 2% (DR26), which is open at fast and at ff and -40 C.
    * - DR20
      - A retune run with a 3% step cannot tell a broken update.
      - medium
-     - Belongs to the modes (next step).
-     - Not run.
+     - ``retune`` steps iref after lock by 7% at tt and by 3.5% at slow_hot, so a fresh calibration moves
+       by three codes, runs nine slots, and runs the fresh calibration in the same transient after the
+       slots. Own rows: the codes within one LSB, a fresh move of three or more, one LSB a move, and the
+       output's change within 1 mV, 100 mV in, in the microsecond after each slot ends. CI runs it at tt
+       and slow_hot, and ``make retune_corners`` at slow (8%) and fast (7%).
+     - R40 at tt / slow / fast / slow_hot: the fresh calibration moved three codes at each, the slots
+       reached it within one LSB, one LSB a move. The output moved by 0.066 / 0.068 / 0.28 / 0.036 mV from
+       a slot's end to the next slot, and by up to 0.71 / 0.98 / 3.36 / 0.34 mV inside a slot that made a
+       move. With the move at the decision (R39) it moved 0.72 mV at tt and 3.3 mV at fast as the slot
+       ended (``doc/design_notes.rst``, "Code step at the end of a retune slot"). Fixed.
    * - DR21
      - ``make calibrated CORNER=tt`` failed on a fresh clone, because the bench targets built only the
        sequencer.
@@ -419,12 +520,59 @@ Bench names refer to ``signoff/cobtune.toml`` and
      - medium
      - The sequencer's output limit rises when a search ends at code 63, and at code 0 only after a
        seventh trial at code 0 itself is still fast (226 cycles in that case). It holds with the code
-       while en is low, falls as the next search starts, and pd clears it. Its update at an end of a
-       retune belongs to the modes (next step).
+       while en is low, falls as the next search starts, and pd clears it. Four agreeing calls past an
+       end in background retune raise it too, and a later trial at the end code that calls toward the
+       range clears it.
      - ``logic`` (R30): 1395 checks, no failures, limit checked at every code, below code 0 and above
        code 63, held with en low, cleared by the next search and by pd. R30 at tt: ``range_low`` (8 MHz
        clock) code 0, limit high, lock after 28.27 us; ``range_high`` (24 MHz) code 63, limit high,
-       lock after 8.40 us; ``calibrated`` code 26, limit low. Fixed, except at a retune's end.
+       lock after 8.40 us; ``calibrated`` code 26, limit low. ``logic`` (R39) checks the flag at both
+       ends in background retune. Fixed.
+   * - DR23
+     - Made the larger of the calibration and after-lock averages, ``wake.iactive_ua`` (about 113 uA)
+       fails the own 80 uA row, which reads the same figure.
+     - high
+     - ``wake`` prints ``ical_ua`` (from the end of the wake phase to lock), ``iasleep_ua`` (after lock)
+       and ``ipeak_ua``. The locked row reads ``iactive_ua``, the larger of the first two, and the own
+       row reads ``iasleep_ua``.
+     - R41: ``ical_ua`` 121.6 / 118.7 / 124.7 / 126.0 uA, ``iasleep_ua`` 77.0 / 71.4 / 75.6 / 114.3 uA,
+       ``ipeak_ua`` 789 / 515 / 1207 / 611 uA. The locked row reads 121.6 uA at tt (150 at most), the own
+       row 77.0 uA (80 at most). Fixed.
+   * - DR24
+     - One drawn transconductor cell under one layout key cannot serve gm_fb (5 fingers) and gm_q
+       (7 fingers).
+     - high
+     - Belongs to the seventh step.
+     - Not run.
+   * - DR25
+     - Benches probe devices inside gm_fb, gm_q and the transconductor by schematic name, which a flat
+       extraction renames.
+     - high
+     - Belongs to the seventh step.
+     - Not run.
+   * - DR26
+     - A sigma of f0 at one operating point says more about where the point sits against a code
+       boundary than about the noise.
+     - high
+     - ``noise_record`` steps the model's gm/C across one code in 16 positions, 400 wake-ups a position
+       on two seeds, and prints the share of wake-ups outside 2% and the worst one beside the old figure.
+     - R39, share of wake-ups outside 2% on the comparator and trial timing of commit c6a592a, then on
+       the scaled comparator: tt 2.73 to 0.031%, slow 1.47 to 0.016%, fast 4.72 to 0.273%, slow_hot 0.64
+       to 0%, ff at -40 C 12.74 to 4.41%. Worst wake-up after: 2.2 / 2.0 / 3.0 / 1.8% and 3.3% at ff and
+       -40 C. The old figure at mid-code: 1.74 / 1.64 / 2.18 / 1.36%. Open at fast and ff at -40 C
+       (``signoff/pending``).
+   * - DR27
+     - Scaling the preamp's first stage without its pair drops the preamp's gain to about 25.
+     - medium
+     - The tail (40 fingers four units wide), the pair (six fingers a side), the loads (75 kOhm) and a
+       55 fF load capacitor at each output scale together, and the comparator is drawn again with the
+       same matching. Its far plates now load the replica by about 70 fF more, and the replica's balance
+       unit is trimmed from 19.2 to 17.6 um.
+     - R39: ``trial_noise`` at tt 0.31 mV rms (sampled 0.146, decision 0.254, replica window 0.101, reset
+       0.033 mV), preamp gain 43.0 at tt and 29.4 at fast. ``comparator_trip`` on the redrawn comparator
+       -0.02 / +0.08 / -0.17% at tt, slow and fast. ``nodes`` at tt: 7.680 pF on the replica against a
+       geometric mean of 7.682 pF. R41: f0 249.7 / 250.6 / 250.7 / 249.9 kHz, 8 mismatch samples 248.3
+       to 253.7 kHz, ``comparator_trip`` -0.02 / +0.08 / -0.17%. Fixed.
    * - DR3b
      - With the comparator's early call gone, the replica's 1.5% of extra node capacitance put f0 0.9% high
        at tt (252.3 kHz).

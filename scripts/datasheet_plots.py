@@ -17,6 +17,9 @@ SIZE = (6.0, 3.6)
 ENABLE_S = 8e-6
 SLOTS_S = (17.5e-6, 43.5e-6)
 
+# Middle of a clock cycle, whose rising edges fall at 20 ns plus whole periods of 62.5 ns
+CYCLE_MIDDLE_S = 51.25e-9
+
 
 def load(path, columns):
     if not path.exists():
@@ -87,7 +90,12 @@ def retune(spec, out, run):
     figure, axis = plt.subplots(figsize=SIZE)
     time_us = table[:, 0] * 1e6
     axis.plot(time_us, table[:, 1] - table[0, 1], label="output change, mV")
-    axis.plot(time_us, table[:, 2] - table[0, 2], label="held code change")
+
+    # Read the code in the middle of each clock cycle, away from its bits' switching edges
+    first = np.ceil((table[0, 0] - CYCLE_MIDDLE_S) / 62.5e-9) * 62.5e-9 + CYCLE_MIDDLE_S
+    middle = np.arange(first, table[-1, 0], 62.5e-9)
+    code = np.round(np.interp(middle, table[:, 0], table[:, 2]))
+    axis.step(middle * 1e6, code - code[0], where="post", label="held code change")
     axis.set_ylim(-3, 1)
     label(axis, "time, us", "mV or LSB", "Background retune at tt after a 7% reference step")
     save(figure, out / "datasheet_retune.png", run)

@@ -21,7 +21,7 @@ mismatch. The code is locked 12.6 us after enable.
                       | step --> input chopper --> replica gm --> output chopper -->      |
                       | 4 pF + 2 pF, 12 dummy fingers --> auto-zeroed preamp --> StrongARM --> cmp
                       +-------------------------------------------------------------------+
- clk, en, pd --> cobtune_fsm (SystemVerilog) --> kit buffers --> trial code, reset, chop, strobe, code, lock, limit
+ clk, en, pd, retune --> cobtune_fsm (SystemVerilog) --> kit buffers --> trial code, reset, chop, strobe, code, lock, limit, sleep
 ```
 
 Each transconductor is an nfet_01v8_lvt pair with cascoded PMOS loads. Its tail is a binary DAC of
@@ -32,75 +32,89 @@ residue. The replica integrates the step for 16 clock periods, with its inputs p
 between the two chopped halves, and the comparator tells whether it passed pi/2 times the step. A
 search that ends at code 63, or at code 0 with code 0's own trial still fast, raises limit. After lock,
 and while en is low, the calibrator's ladder, comparator and dummy pair sleep on a gate line of their own,
-fed by a copy of the filter's line that never switches.
+fed by a copy of the filter's line that never switches. After lock, each rise of retune in an ADC idle
+slot wakes the calibrator for one trial, alternately at the held code and the next code up, and four
+agreeing calls in a row move the held code one step as the next slot starts.
 
 ## Results
 
-The whole-circuit figures are from run R34, `bash .ci/run` (`make test`) in a clean clone on commit c596a2e,
+The whole-circuit figures are from run R41, `bash .ci/run` (`make test`) in a clean clone on commit e650318,
 which runs `signoff run` on every configuration in `signoff/`. Every whole-circuit bench simulates the three
 drawn blocks as extracted by Magic with each device's fingers merged: the integrator (three instances, the
 filter's two and the replica), the ladder and the comparator. The other blocks are schematics with junction
 areas and estimated wire loads. tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C with high passives,
 fast is ff at 1.98 V and 85 C with low passives, and slow_hot is ss at 1.62 V and 85 C with high passives.
+Runs are listed with their commits in `doc/design_review.rst`.
 
 | Figure | Limit | tt | slow | fast | slow_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| f0 after calibration, kHz | 237.5 to 262.5 | 249.7 | 253.5 | 250.7 | 249.9 | drawn blocks |
-| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 249.4 to 250.8 | | | | drawn blocks |
-| locked code | | 26 | 23 | 25 | 60 | drawn blocks |
-| gain at f0, dB | -4 to -2 | -2.95 | -3.04 | -2.85 | -3.00 | drawn blocks |
+| f0 after calibration, kHz | 237.5 to 262.5 | 249.7 | 250.6 | 250.7 | 249.9 | drawn blocks |
+| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 248.3 to 253.7 | | | | drawn blocks |
+| locked code | | 26 | 22 | 25 | 60 | drawn blocks |
+| output offset at zero input, untrimmed, mV | reported | 0, -4.1 to 2.5 in 8 samples | 0 | 0 | 0 | drawn blocks |
+| gain at f0, dB | -4 to -2 | -2.95 | -3.03 | -2.85 | -3.00 | drawn blocks |
 | peaking, dB | 0.5 at most | 0 | 0 | 0 | 0 | drawn blocks |
-| wake time from enable, 100 mV in, us | 15 at most | 13.53 | 13.41 | 13.56 | 13.80 | drawn blocks |
-| output common-mode error after wake-up, mV | 50 at most | 2.2 | 7.4 | 5.6 | 11.5 | drawn blocks |
+| attenuation at the 16 MHz clock, dB | | 61.9 | 62.7 | 60.8 | 62.7 | drawn blocks |
+| wake time from enable, 100 mV in, us | 15 at most | 13.52 | 13.47 | 13.56 | 13.76 | drawn blocks |
+| output common-mode error after wake-up, mV | 50 at most | 2.2 | 7.3 | 5.6 | 11.5 | drawn blocks |
 | THD at 100 mVpp and 50 kHz, dBc | -40 at most (tt) | -53.7 | | | | drawn blocks |
 | input-referred noise, 1 Hz to 250 kHz, uVrms | 200 at most (tt) | 70.1 | | | | drawn blocks, .noise |
-| analog supply current after lock, calibrator asleep, uA | 150 at most, own row 80 (tt) | 78.1 | 74.6 | 77.0 | 108.5 | drawn blocks |
-| analog power-down current, uA | 2 at most (fast) | 0.03 | 0.27 | 0.54 | 0.04 | drawn blocks |
-| power-down current with iref left on, uA (own row) | 2 at most (fast) | | | 1.57 | | drawn blocks |
+| analog supply current during the search, uA | 150 at most (tt) | 121.6 | 118.7 | 124.7 | 126.0 | drawn blocks |
+| analog supply current after lock, calibrator asleep, uA | own row 80 (tt) | 77.0 | 71.4 | 75.6 | 114.3 | drawn blocks |
+| peak supply current during wake-up, uA | | 789 | 515 | 1207 | 611 | drawn blocks |
+| analog power-down current, uA | 2 at most (fast) | 0.005 | 0.005 | 0.52 | 0.018 | drawn blocks |
+| power-down current with iref left on, settled, uA (own row) | 2 at most (fast) | | | 0.52 | | drawn blocks |
 | gm at code 63 over code 0 | 1.8 at least | 2.04 | 2.09 | 2.00 | 1.96 | schematic transconductor |
 | lowest phase margin of the feedback loops, deg | 45 at least | 62.0 | 61.8 | 56.1 | 63.2 | schematic blocks, drawn ladder |
 | CMFB margin of the drawn integrator, deg | 45 at least | 81.2 | 79.6 | 84.1 | | extracted integrator |
-| comparator trip point after a trial 15% over or under, % (comparator) | 0.5 at most | -0.07 | 0.12 | -0.22 | | drawn comparator |
+| comparator trip point after a trial 15% over or under, % (comparator) | 0.5 at most | -0.02 | 0.08 | -0.17 | | drawn comparator |
 | ladder ratio error, % (ladder) | 0.5 at most | 0.28 | 0.32 | 0.24 | | drawn ladder |
 | output common mode at code 0 and 63, mV (own row) | +/-50 | 1.7, -5.1 | -3.5, -14.6 | 9.3, 2.9 | 0.9, -11.5 | schematic transconductor |
-| replica residue at release, mV (own row) | +/-0.1 | -0.003 | 0.003 | -0.003 | -0.001 | drawn blocks |
-| nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.66 | 0.91 | 0.60 | 1.34 | drawn blocks |
-| comparator trip point over replica CM +/-10 mV, % (own row) | 0.3 at most | 0.025 | 0.045 | 0.028 | 0.021 | drawn comparator |
-| model code against the transistors, LSB | 1 at most | 0 | 1 | 0 | 1 | model |
-| model f0 against the transistors, % | 2 at most | 0.02 | 1.14 | 0.06 | 0.04 | model |
+| replica residue at release, mV (own row) | +/-0.1 | -0.003 | 0.009 | -0.003 | -0.001 | drawn blocks |
+| nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.13 | 0.26 | 0.12 | 0.25 | drawn blocks |
+| comparator trip point over replica CM +/-10 mV, % (own row) | 0.3 at most | 0.050 | 0.045 | 0.056 | 0.043 | drawn comparator |
+| model code against the transistors, LSB | 1 at most | 0 | 0 | 0 | 1 | model |
+| model f0 against the transistors, % | 2 at most | 0.02 | 0.02 | 0.06 | 0.04 | model |
 | model f0 reversals over 64 codes | 0 | 0 | 0 | 0 | 0 | model |
-| logic bench failures of 1789 checks, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | limit after a calibration at 16 MHz, 8 MHz and 24 MHz (own rows) | 0, 1, 1 | 0, 1, 1 | | | | drawn blocks |
-| router violations, worst setup and hold slack at slow and fast, ns | 0, 0, 0 | 0, 44.4, 0.10 | | | | OpenROAD flow |
+| retune: code reached against a fresh calibration, LSB (own row) | 1 at most | 1 | | | 1 | drawn blocks |
+| retune: fresh calibration's move after the iref step, LSB (own row) | 3 at least | 3 (7%) | | | 3 (3.5%) | drawn blocks |
+| retune: largest move from one slot to the next, LSB (own row) | 1 at most | 1 | | | 1 | drawn blocks |
+| retune: output change after a slot, 100 mV in, mV (own row) | 1 at most | 0.066 | | | 0.036 | drawn blocks |
+| router violations, worst setup and hold slack at slow and fast, ns | 0, 0, 0 | 0, 44.5, 0.11 | | | | OpenROAD flow |
 
-The drawn integrator, ladder and comparator each pass DRC, LVS and their own rows in R34, and every
+The drawn integrator, ladder and comparator each pass DRC, LVS and their own rows in R41, and every
 configuration ends in SIGNOFF PASS (`signoff/cobtune.toml`, `signoff/integrator.toml`, `signoff/ladder.toml`
-and `signoff/comparator.toml`). The blocks measure 293 x 398, 161 x 112 and 90 x 220 um. The sequencer's
-flow runs at 20% core utilisation, because at 30% its detailed router once needed 30 iterations and 900 s
-(run R27 on commit 00f3393). The lowest phase margin is the gate-line driver's at fast, and the ladder's
-centre-tap servo, with the comparator's 1 pF input capacitors on its taps, has 61.8 to 63.2 degrees.
-Noise comes from `.noise` at the held code with the clocked parts idle after lock, since ngspice has no
-periodic noise analysis, so it is an estimate. Mismatch samples are drawn at tt with fixed seeds. In R34
-the eight samples all lock at code 26, within 249.4 to 250.8 kHz, against 247.6 to 253.3 kHz in R27
-before the calibrator got its own line, because the added devices change the draws. `make mismatch` on
-commit 3d6182f (run R35) gives the same eight as its first samples, and 247.2 to 253.1 kHz over all 30
-(mean 250.4 kHz, sigma 1.53 kHz, codes 25 to 28). The power-down current with iref left on rose from 0.96 to 1.57 uA
-at fast with the sleep (see the design notes).
+and `signoff/comparator.toml`), with all three planted faults of the whole circuit and the layout fault of
+the integrator caught. The blocks measure 293 x 398, 161 x 112 and 90 x 232 um. R41 took 1740 s on 8 cores
+with the four configurations run one after another (124 CPU minutes, 52 bench runs, the longest THD at
+517 s and the two retune runs at 500 and 476 s), over the 20 minutes aimed at. `make test` now runs the
+configurations side by side. The sequencer's flow runs at 20% core utilisation, because at 30% its
+detailed router once needed 30 iterations and 900 s (run R27 on commit 00f3393). The lowest phase margin
+is the gate-line driver's at fast. Noise comes from `.noise` at the held code with the clocked parts idle
+after lock, since ngspice has no periodic noise analysis, so it is an estimate. Mismatch samples are drawn
+at tt with fixed seeds.
 
-Outside CI, on commit 22a8617 (run R26, before the range flag and the sleep):
+Outside CI:
 
-- `make crossings`, its `calibrated` bench: ff at -40 C locks at code 6 (250.45 kHz), ff at 85 C and 1.62 V
-  at 25 (250.02 kHz), tt with high passives at 35 (248.46 kHz) and tt with low passives at 18
-  (249.86 kHz), all within 2%. The block benches of `make crossings` ran at the four crossings on the
-  previous ladder (R25), where the servo had 43.6 and 44.1 degrees at ff and -40 C and at tt with low
-  passives. With the larger Miller capacitor R26 gives 61.1 and 61.4 degrees there, and the other block
-  benches were not run again.
-- `make mismatch`, 30 samples at tt: 246.0 to 253.4 kHz, mean 250.6 kHz, sigma 1.72 kHz, all within 2%.
-- The trial-noise estimate (`trial_noise`, run R11) is 0.55 mV rms a trial at tt, and the model's record of
-  200 wake-ups with it (`noise_record`, seed 1) gives f0 a sigma of 1.0%, 3.1% at 3 sigma, which misses the
-  2% band (`signoff/pending`).
+- `make mismatch` on commit 03fe6b0 (run R40), 30 samples at tt: f0 248.1 to 253.7 kHz, mean 250.4 kHz,
+  sigma 1.52 kHz, codes 25 to 28; output offset mean 0.44 mV, sigma 1.98 mV, -4.1 to 5.1 mV.
+- `make retune_corners` (R40): with a step of 8% at slow and 7% at fast, the fresh calibration moves three
+  codes, the slots reach it within one LSB, and the output has moved 0.068 and 0.28 mV after a slot. At
+  fast the step from code 24 to 23 moves the output by 3.4 mV inside its slot.
+- `make records` (R40): the model's background retune with its trial noise follows a 10% drift of gm/C
+  over 600 slots with f0 within 1.4% after every slot at tt and fast, and without drift moves the code
+  about 60 times in 1000 slots with f0 within 1.3%.
+- `make noise_records` (R39): the share of wake-ups whose f0 lies outside 2% under trial noise is 0.031%
+  at tt, 0.016% at slow, 0.273% at fast, 0 at slow_hot and 4.41% at ff and -40 C, against 2.73, 1.47,
+  4.72, 0.64 and 12.74% on the previous comparator. The goal of 0.27% is missed at fast and at ff and
+  -40 C (`signoff/pending`). The trial-noise estimate (`trial_noise`) is 0.31 mV rms at tt, down from
+  0.61 mV on the previous comparator with the as-built timing.
+- `make crossings` was last run on commit 22a8617 (run R26), before the sleep, the retune and the quieter
+  comparator: every crossing locked within 2%. It was not run again on this circuit.
 - `make calibrated CORNER=tt` in a fresh clone with an empty HOME builds the drawn blocks and meets every
-  row of its bench.
+  row of its bench (R26).
 
 ## Using it
 
@@ -134,13 +148,14 @@ which CI does not run.
 | inp, inn | in | differential input, common mode 0.9 V |
 | outp, outn | out | differential output to the ADC sampling capacitors (2 pF each) |
 | vcm | in | 0.9 V common-mode reference, gate load only. It must stay valid while pd is high, because the clamps hold every integrating node at vcm during power-down |
-| iref | in | 2 uA into the pin, starting as pd falls. It may stay on while pd is high, when the pin is disconnected and draws no current. The pin sits at 1.21 V at the fast corner and 1.47 V at the slow one (`bias` bench), so at 1.62 V the source has 0.15 V of headroom |
+| iref | in | 2 uA into the pin, starting as pd falls. It may stay on while pd is high, when the pin is disconnected and draws no current. The pin sits at 1.21 V at the fast corner and 1.48 V at the slow one (`bias` bench, run R39), so at 1.62 V the source has 0.14 V of headroom |
 | clk | in | 16 MHz clock |
 | en | in | high starts a fresh calibration, low returns the sequencer to idle with lock low and the code held |
 | pd | in | high cuts every analog current, clamps the integrating nodes to vcm and counts as en low |
+| retune | in | each rise while lock is high asks for one background update in an ADC idle slot. Keep it high for at least 45 clock cycles, until the trial's decision. A move that four agreeing trials decide is made 4 cycles after the next rise, so the filter settles from it within an idle slot. A fall before the decision ends the update without a move. Ignored while lock is low |
 | code[5:0] | out | code of the filter, 32 during wake-up, the locked code after |
 | lock | out | calibration finished |
-| limit | out | the target lies outside the range: high after a search that ends at code 63, or at code 0 with code 0's own trial still fast. It falls as the next search starts, and pd clears it |
+| limit | out | the target lies outside the range: high after a search that ends at code 63, or at code 0 with code 0's own trial still fast, and after background updates that ask to go past either end. It falls when a later update's trial at the end code calls toward the range or moves the code, as the next search starts, and when pd rises |
 | vdda, vssa | supply | analog, 1.62 to 1.98 V |
 | vccd, vssd | supply | logic, same range |
 
@@ -153,12 +168,14 @@ which CI does not run.
 | `flow/` | the stock OpenROAD flow of the sequencer: its configuration, constraints and slack script |
 | `layout/` | the Magic Tcl scripts of the drawn integrator, ladder and comparator, and their shared painting helpers |
 | `benches/` | ngspice decks, with `benches/design.toml` for the block benches used while designing and `benches/crossings.toml` for the crossings of the ranges |
-| `measure/` | scripts that turn simulation output into figures: THD, loop gain, the two-deck calibration bench, run times |
+| `measure/` | scripts that turn simulation output into figures: THD, loop gain, the two-deck calibration bench, the model's records, mismatch statistics, run times |
 | `signoff/` | the sign-off configurations of the whole circuit and of the drawn integrator, ladder and comparator, the locked limits and the pending list |
 | `scripts/` | the test run, the crossings sweep, the finger merge of the extracted netlist and the layout picture |
 | `tests/` | the project's own tests, with inputs written here in `tests/cases/` and outside files in `tests/fixtures/` |
 | `doc/` | datasheet, design review, design notes, and the datasheet's pictures (made by `scripts/datasheet_plots.py` and `make layout_png`) |
 
 `make crossings` runs the block benches once at the crossings of the specification's ranges, `make mismatch`
-runs 30 mismatch samples of the calibration at tt, and `make offset` calibrates with 2 mV of offset at the
-replica's input, all outside CI.
+runs 30 mismatch samples of the calibration at tt and prints the mean and sigma of f0 and the offset,
+`make offset` calibrates with 2 mV of offset at the replica's input, `make retune_corners` runs the retune
+bench at slow and fast, `make records` runs the model's retune records with and without drift, and
+`make noise_records` runs the model's noise record at the four corners and at ff and -40 C, all outside CI.
