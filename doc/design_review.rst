@@ -129,6 +129,9 @@ DR23 to DR27 from the review of the sixth and seventh steps. The rows name their
    * - R41
      - e650318
      - ``bash .ci/run`` in a clean clone with an empty HOME
+   * - R42
+     - 2dbb323
+     - ``bash .ci/run`` in a clean clone with an empty HOME, the configurations run side by side
 
 Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
 tt / slow / fast / slow_hot unless a corner is named.

@@ -89,8 +89,10 @@ configuration ends in SIGNOFF PASS (`signoff/cobtune.toml`, `signoff/integrator.
 and `signoff/comparator.toml`), with all three planted faults of the whole circuit and the layout fault of
 the integrator caught. The blocks measure 293 x 398, 161 x 112 and 90 x 232 um. R41 took 1740 s on 8 cores
 with the four configurations run one after another (124 CPU minutes, 52 bench runs, the longest THD at
-517 s and the two retune runs at 500 and 476 s), over the 20 minutes aimed at. `make test` now runs the
-configurations side by side. The sequencer's flow runs at 20% core utilisation, because at 30% its
+517 s and the two retune runs at 500 and 476 s). `make test` now runs the configurations side by side, and
+run R42, the same clean-clone run on commit 2dbb323, ended in SIGNOFF PASS for all four in 1321 s
+(142 CPU minutes, the longest run the comparator's trial bench at tt, 542 s). That is still over the
+20 minutes aimed at, because the whole circuit's two retune runs come last in its queue of 52 runs. The sequencer's flow runs at 20% core utilisation, because at 30% its
 detailed router once needed 30 iterations and 900 s (run R27 on commit 00f3393). The lowest phase margin
 is the gate-line driver's at fast. Noise comes from `.noise` at the held code with the clocked parts idle
 after lock, since ngspice has no periodic noise analysis, so it is an estimate. Mismatch samples are drawn
