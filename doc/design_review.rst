@@ -132,6 +132,9 @@ DR23 to DR27 from the review of the sixth and seventh steps. The rows name their
    * - R42
      - 2dbb323
      - ``bash .ci/run`` in a clean clone with an empty HOME, the configurations run side by side
+   * - R43
+     - 61b600d
+     - ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME
 
 Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
 tt / slow / fast / slow_hot unless a corner is named.

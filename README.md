@@ -115,8 +115,8 @@ Outside CI:
   0.61 mV on the previous comparator with the as-built timing.
 - `make crossings` was last run on commit 22a8617 (run R26), before the sleep, the retune and the quieter
   comparator: every crossing locked within 2%. It was not run again on this circuit.
-- `make calibrated CORNER=tt` in a fresh clone with an empty HOME builds the drawn blocks and meets every
-  row of its bench (R26).
+- `make calibrated CORNER=tt` in a fresh clone of commit 61b600d with an empty HOME (run R43) builds the
+  drawn blocks and meets every row of its bench.
 
 ## Using it
 
