@@ -34,6 +34,7 @@ module cobtune_model (
   real v_rep;         // replica differential voltage, V
   logic chop_before = 1'b0;
   bit  loaded = 1'b0;
+  real loaded_main[64], loaded_fb[64], loaded_damp[64], loaded_rep[64];
 
   // Trial noise, referred to the comparator's input
   real trial_sigma = 0.0;   // V rms
@@ -74,7 +75,23 @@ module cobtune_model (
       endcase
     end
     $fclose(file);
+    for (int index = 0; index < 64; index++) begin
+      loaded_main[index] = gm_main[index];
+      loaded_fb[index] = gm_fb[index];
+      loaded_damp[index] = gm_damp[index];
+      loaded_rep[index] = gm_rep[index];
+    end
     loaded = 1'b1;
+  endtask
+
+  // Scale gm/C by scaling every gm table from its loaded value
+  task automatic scale_gm(input real factor);
+    for (int code = 0; code < 64; code++) begin
+      gm_main[code] = factor * loaded_main[code];
+      gm_fb[code] = factor * loaded_fb[code];
+      gm_damp[code] = factor * loaded_damp[code];
+      gm_rep[code] = factor * loaded_rep[code];
+    end
   endtask
 
   // Natural frequency of the biquad at one code, Hz

@@ -323,6 +323,17 @@ module logic_tb;
     check_trials(held, count, name);
   endtask
 
+  // Pulse retune for full slots with short gaps, whatever the sequencer's state
+  task automatic pulse_slots(input int count);
+    repeat (count) begin
+      @(negedge clk);
+      retune = 1'b1;
+      repeat (SLOT_CYCLES) @(negedge clk);
+      retune = 1'b0;
+      repeat (3) @(negedge clk);
+    end
+  endtask
+
   // Start a slot and cut it in its settling, which makes a pending move and counts no trial
   task automatic apply_move(input int code, input string name);
     run_slot(dut.SETTLE_CYCLES - 1);
@@ -525,13 +536,7 @@ module logic_tb;
     $display("retune with lock low");
     stop_calibration("before retune with en low");
     fork
-      repeat (6) begin
-        @(negedge clk);
-        retune = 1'b1;
-        repeat (SLOT_CYCLES) @(negedge clk);
-        retune = 1'b0;
-        repeat (3) @(negedge clk);
-      end
+      pulse_slots(6);
     join_none
     expect_quiet(6 * (SLOT_CYCLES + 4) + 4, "retune with en low");
     check(!lock && code_main == 6'd31 && code_rep == 6'd32 && az && rst && hold && sleep,
@@ -540,13 +545,7 @@ module logic_tb;
     pd = 1'b1;
     #1;
     fork
-      repeat (3) begin
-        @(negedge clk);
-        retune = 1'b1;
-        repeat (SLOT_CYCLES) @(negedge clk);
-        retune = 1'b0;
-        repeat (3) @(negedge clk);
-      end
+      pulse_slots(3);
     join_none
     expect_quiet(3 * (SLOT_CYCLES + 4) + 4, "retune in power-down");
     check(!lock && code_main == 6'd32 && code_rep == 6'd32 && sleep, "pd: code 32, calibrator asleep after retune");

@@ -20,22 +20,11 @@ module model_noise_tb;
   string      path;
   real        sigma_uv, sigma, fast_scale, slow_scale, fraction, scale, quiet_f0;
   int         seed, wakes, positions, quiet, found;
-  real        base_main[64], base_fb[64], base_damp[64], base_rep[64];
 
   cobtune_fsm sequencer (.*);
   cobtune_model model (.code_rep, .rst, .hold, .ina, .inb, .chop, .strobe, .cmp);
 
   always #HALF_PERIOD clk = ~clk;
-
-  // Scale every gm table from its loaded value
-  task automatic set_scale(input real factor);
-    for (int code = 0; code < 64; code++) begin
-      model.gm_main[code] = factor * base_main[code];
-      model.gm_fb[code] = factor * base_fb[code];
-      model.gm_damp[code] = factor * base_damp[code];
-      model.gm_rep[code] = factor * base_rep[code];
-    end
-  endtask
 
   // Wake, lock and power down again
   task automatic wake_up(output int code);
@@ -54,7 +43,7 @@ module model_noise_tb;
 
   // Lock without noise at one scale
   task automatic quiet_lock(input real factor, output int code);
-    set_scale(factor);
+    model.scale_gm(factor);
     model.trial_sigma = 0.0;
     wake_up(code);
     model.trial_sigma = sigma;
@@ -94,12 +83,6 @@ module model_noise_tb;
     model.load(path);
     sigma = sigma_uv * 1.0e-6;
     model.noise(sigma, seed);
-    for (int code = 0; code < 64; code++) begin
-      base_main[code] = model.gm_main[code];
-      base_fb[code] = model.gm_fb[code];
-      base_damp[code] = model.gm_damp[code];
-      base_rep[code] = model.gm_rep[code];
-    end
 
     // Lock without noise at the loaded tables
     quiet_lock(1.0, quiet);

@@ -19,22 +19,11 @@ module model_retune_tb;
   string      path;
   real        sigma_uv, drift_pct;
   int         seed, slots;
-  real        gm_main[64], gm_fb[64], gm_damp[64], gm_rep[64];
 
   cobtune_fsm sequencer (.*);
   cobtune_model model (.code_rep, .rst, .hold, .ina, .inb, .chop, .strobe, .cmp);
 
   always #HALF_PERIOD clk = ~clk;
-
-  // Scale the four gm tables together from their loaded values
-  task automatic scale_gm(input real factor);
-    for (int code = 0; code < 64; code++) begin
-      model.gm_main[code] = gm_main[code] * factor;
-      model.gm_fb[code] = gm_fb[code] * factor;
-      model.gm_damp[code] = gm_damp[code] * factor;
-      model.gm_rep[code] = gm_rep[code] * factor;
-    end
-  endtask
 
   initial begin
     if (!$value$plusargs("params=%s", path)) $fatal(1, "model_retune_tb: no +params=FILE");
@@ -44,12 +33,6 @@ module model_retune_tb;
     if (!$value$plusargs("drift_pct=%f", drift_pct)) $fatal(1, "model_retune_tb: no +drift_pct=NUMBER");
     model.load(path);
     model.noise(sigma_uv * 1.0e-6, seed);
-    for (int code = 0; code < 64; code++) begin
-      gm_main[code] = model.gm_main[code];
-      gm_fb[code] = model.gm_fb[code];
-      gm_damp[code] = model.gm_damp[code];
-      gm_rep[code] = model.gm_rep[code];
-    end
 
     // Wake and lock once
     repeat (4) @(posedge clk);
@@ -66,7 +49,7 @@ module model_retune_tb;
     for (int slot = 1; slot <= slots; slot++) begin
       bit woke, slept;
 
-      scale_gm(1.0 + drift_pct / 100.0 * slot / slots);
+      model.scale_gm(1.0 + drift_pct / 100.0 * slot / slots);
       woke = 1'b0;
       slept = 1'b0;
       @(negedge clk);
