@@ -73,9 +73,11 @@ meas tran code_lock find held at=$&tlocked
 meas tran vref avg vout from=$&tsettled to=$&tslots
 echo "code_lock = $&code_lock"
 
-* threshold settling in the search's last trial
-meas tran tsearch when v(xdut.strobe)=0.9 rise=6
-let tsearch_az = tsearch - 20*62.5n - 5n
+* threshold settling in the search's last trial, after its 48-cycle wake, for comparison with the slots'
+* The auto-zero ends 20 cycles before the strobe, and the taps are read 5 ns before that.
+let az_lead = 20*62.5n + 5n
+meas tran tsearch when v(xdut.strobe)=$&half rise=6
+let tsearch_az = tsearch - az_lead
 meas tran search_stored_mv find thdiff at=$&tsearch_az
 meas tran search_th_mv find thdiff at=tsearch
 let search_wake_error_pct = 100*(search_stored_mv/search_th_mv - 1)
@@ -91,10 +93,9 @@ echo "slot_charge_pc = $&slot_charge_pc"
 
 * each slot: its trial, the held code after it, and the output's largest change from before the slots
 * The output is read from the slot's end, when the ADC samples again, to 1 us after it or to the next slot,
-* and over the whole slot for the log. The held code moves as a slot starts, so that its step settles within the slot. The
-* taps' difference 5 ns before the
-* auto-zero ends, 20 cycles before the strobe, against the one at the strobe shows whether the wake has
-* settled. The last trial of the first search, after its 48-cycle wake, gives the same figure for comparison.
+* and over the whole slot for the log. The held code moves as a slot starts, so its step settles within the
+* slot. The taps' difference just before the auto-zero ends, against the one at the strobe, shows whether
+* the wake has settled.
 let code_before = code_lock
 let largest_move_lsb = 0
 let slot_moves = 0
@@ -123,11 +124,11 @@ let change_in_slot = max(abs(vhigh - vref), abs(vlow - vref))
 if change_in_slot gt disturb_in_slot_mv
 let disturb_in_slot_mv = change_in_slot
 end
-meas tran tstrobe when v(xdut.strobe)=0.9 rise=1 from=$&tstart
+meas tran tstrobe when v(xdut.strobe)=$&half rise=1 from=$&tstart
 meas tran trial_code find trial at=tstrobe
 meas tran trial_mv find rdiff at=tstrobe
 meas tran strobe_th_mv find thdiff at=tstrobe
-let taz = tstrobe - 20*62.5n - 5n
+let taz = tstrobe - az_lead
 meas tran stored_th_mv find thdiff at=$&taz
 let wake_error = 100*(stored_th_mv/strobe_th_mv - 1)
 if abs(wake_error) gt abs(wake_error_pct)
