@@ -18,8 +18,12 @@ build/rtl/cobtune_fsm.vvp: rtl/cobtune_fsm.sv
 	iverilog -g2012 -o $@ $<
 
 # Drawn blocks, each GDS built from its Magic script
-LAYOUTS := integrator ladder comparator
+LAYOUTS := transconductor damping bias_driver integrator ladder comparator
 layout: $(LAYOUTS:%=build/gds/%.gds)
+
+# The damping transconductor is drawn by the transconductor's script, and the integrator places its GDS.
+build/gds/damping.gds: layout/transconductor.tcl
+build/gds/integrator.gds: build/gds/transconductor.gds
 
 build/gds/%.gds: layout/%.tcl layout/paint.tcl
 	mkdir -p build/gds

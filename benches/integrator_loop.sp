@@ -31,7 +31,7 @@ xbaln2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * next stage's input and its dummy pair
 * the next stage's outputs sit on a held common-mode node, so only its input loads the loop
 * its transconductor comes in through the integrator's include
-xnext outp outn ahead ahead ahead ahead vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor fingers=5
+xnext outp outn ahead ahead ahead ahead vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor
 vahead ahead 0 0.9
 xdummy outp outn vgate vdda 0 dummy_pair fingers=7
 

@@ -1,5 +1,6 @@
 cobtune transconductor tables for the real-number model
 .include ../cells/integrator.spice
+.include ../cells/damping.spice
 .include ../cells/bias.spice
 
 * the command bench appends stepv, the ladder step from the node deck, carried here as a node voltage
@@ -38,12 +39,12 @@ vfbp fbip 0 dc 0.9 ac 0
 vfbn fbin 0 dc 0.9 ac 0
 vfbop fbop 0 dc 0.9 ac 0
 vfbon fbon 0 dc 0.9 ac 0
-xfb fbip fbin fbop fbon fbop fbon vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor fingers=5
+xfb fbip fbin fbop fbon fbop fbon vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor
 vdampp dampip 0 dc 0.9 ac 0
 vdampn dampin 0 dc 0.9 ac 0
 vdampop dampop 0 dc 0.9 ac 0
 vdampon dampon 0 dc 0.9 ac 0
-xdamp dampip dampin dampop dampon dampop dampon vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor fingers=7
+xdamp dampip dampin dampop dampon dampop dampon vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 damping
 
 .control
 * Take the step from the caller and the supply from the operating point

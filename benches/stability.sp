@@ -1,6 +1,7 @@
 cobtune feedback loops opened for AC
 .include ../cells/bias.spice
 .include ../cells/transconductor.spice
+.include ../cells/damping.spice
 .include ../cells/dummy_pair.spice
 .include ../cells/comparator.spice
 .include ../cells/ladder.spice
@@ -23,8 +24,8 @@ vb5 b5 0 {vdd*(floor(code/32)-2*floor(code/64))}
 
 * CMFB loop, two transconductors on one loaded output node
 * the loop opens between the node and both sense inputs, and the AC drive is common mode
-xgm2 vcm vcm np nn sp sn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor fingers=5
-xgmq nn np np nn sp sn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor fingers=7
+xgm2 vcm vcm np nn sp sn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor
+xgmq nn np np nn sp sn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 damping
 xdumfb np nn vgate vdda 0 dummy_pair fingers=5
 xcp1 np 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcp2 np 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -1,6 +1,7 @@
 cobtune transconductor gm range, compression and tail headroom
 .include ../cells/bias.spice
 .include ../cells/transconductor.spice
+.include ../cells/damping.spice
 
 .param code=0 vid=0 vicm=0.9
 vdda vdda 0 {vdd}
@@ -31,8 +32,8 @@ voutn outn 0 0.9
 xdut inp inn outp outn outp outn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor
 
 * loaded node with two transconductors and their own CMFB loops, as at the filter output
-xnode vcm vcm np nn np nn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor fingers=5
-xdamp nn np np nn np nn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor fingers=7
+xnode vcm vcm np nn np nn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor
+xdamp nn np np nn np nn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 damping
 xcnp np 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcnn nn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 

@@ -1,5 +1,6 @@
 * cobtune biquad
 .include integrator.spice
+.include damping.spice
 .include dummy_pair.spice
 .include tgate.spice
 
@@ -7,7 +8,7 @@
 
 * input integrator and its feedback
 XintA inp inn n1p n1n n1p n1n n1p n1n vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda vssa integrator
-Xgmfb outn outp n1p n1n n1p n1n vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda vssa transconductor fingers=5
+Xgmfb outn outp n1p n1n n1p n1n vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda vssa transconductor
 
 * node 1 balance, 2 pF MIM and 7 dummy fingers
 Xbalp1 n1p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
@@ -19,7 +20,7 @@ Xdummy n1p n1n vgate vdda vssa dummy_pair fingers=7
 * output integrator and damping
 XintB n1p n1n outp outn outp outn outp outn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda vssa integrator
 * 7 fingers against 5 gives Q = 5/7
-Xgmq outn outp outp outn outp outn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda vssa transconductor fingers=7
+Xgmq outn outp outp outn outp outn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda vssa damping
 
 * power-down clamps to vcm
 Xclamp1p n1p vcm pda pdab vdda vssa tgate

@@ -19,4 +19,7 @@ Xfilter inp inn outp outn vcm vgate vcasp pda pdab code0 code1 code2 code3 code4
 * replica and comparator
 Xcalibrator vcm vgate vcasp rep0 rep1 rep2 rep3 rep4 rep5 az azb rst rstb hold holdb ina inab inb inbb choa choab chob chobb strobe cmp pda pdab sleep sleepb vdda vssa calibrator
 
+* wire estimate, the gate line runs to every block
+Cw_gate vgate vssa 2p
+
 .ends cobtune

@@ -5,7 +5,7 @@
 
 * transconductor
 * CMFB sense on its own ports, so a bench can open the loop of the drawn cell
-Xgm inp inn outp outn sensep sensen vcm vgate vcasp b0 b1 b2 b3 b4 b5 full vdda vssa transconductor fingers=5
+Xgm inp inn outp outn sensep sensen vcm vgate vcasp b0 b1 b2 b3 b4 b5 full vdda vssa transconductor
 
 * integrating capacitors, 4 pF a side
 * 22.4 um units, under the 30 um that the kit's generator draws, cross-coupled in the layout

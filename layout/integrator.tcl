@@ -2,7 +2,8 @@
 
 # Sizes of one finger
 set fingers 5
-set unit 1.3
+set unit 1.325
+set half_unit 0.66
 set scale [expr {$fingers / 5.0}]
 set pair_l 20
 set unit_l 4
@@ -316,7 +317,7 @@ for {set r -1} {$r <= $dac_rows} {incr r} {
             continue
         }
         set w $unit
-        if {$group in {h1 h2}} {set w [expr {$unit / 2.0}]}
+        if {$group in {h1 h2}} {set w $half_unit}
         lappend units [list n $w $unit_l vssa vgate $dnode($group) du $x]
         lappend switches [list n $switch_w $switch_l $tail_of($group) $switch_gate($group) $dnode($group) dd [expr {$x - 1.1}]]
     }
