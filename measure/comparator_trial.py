@@ -10,7 +10,7 @@ import re
 import sys
 from pathlib import Path
 
-from measure.calibrated import compose, figures, signoff_paths, simulate
+from measure.decks import compose, figures, signoff_paths, simulate
 from measure.thd import MeasureError
 
 CYCLE = 62.5e-9

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import calibrated
+from measure import decks
 from measure.thd import MeasureError
 
 TABLES = ("gm_main", "gm_fb", "gm_damp", "lag_main", "lag_fb", "lag_damp", "g_main", "g_fb", "g_damp", "gm_rep", "g_rep")
@@ -234,8 +234,8 @@ def noise_figures(records, target_hz=250e3):
 
 def noise_record(args, header, netlist, folder, root, params):
     """Wake-ups of the model with the estimated trial noise, with gm/C stepped across one code."""
-    text = calibrated.simulate(calibrated.compose(args.trial_noise, header, netlist, folder, root), folder, "trial_noise")
-    sigma_uv = calibrated.figures(text, ["total_uv"])["total_uv"]
+    text = decks.simulate(decks.compose(args.trial_noise, header, netlist, folder, root), folder, "trial_noise")
+    sigma_uv = decks.figures(text, ["total_uv"])["total_uv"]
     if not sigma_uv > 0:
         raise MeasureError(f"the trial noise of {sigma_uv:g} uV is not positive")
     sources = [str(root / "rtl/cobtune_fsm.sv")] + [str(root / source) for source in MODEL]
@@ -335,8 +335,8 @@ def retune_figures(lock, slots, quiet_code, low_hz=245e3, high_hz=255e3, target_
 
 def retune_record(args, header, netlist, folder, root, params):
     """Background retune of the model after one lock, with the trial noise and gm drifting linearly."""
-    text = calibrated.simulate(calibrated.compose(args.trial_noise, header, netlist, folder, root), folder, "trial_noise")
-    sigma_uv = calibrated.figures(text, ["total_uv"])["total_uv"]
+    text = decks.simulate(decks.compose(args.trial_noise, header, netlist, folder, root), folder, "trial_noise")
+    sigma_uv = decks.figures(text, ["total_uv"])["total_uv"]
     sources = [str(root / "rtl/cobtune_fsm.sv")] + [str(root / source) for source in MODEL]
     quiet_code, quiet_f0 = model_lock(run_model(sources + [str(root / "rtl/model/model_calibration_tb.sv")],
                                                 "model_calibration_tb", params, folder, "calibration"))
@@ -394,17 +394,17 @@ def main(argv=None):
         parser.error("--seeds must differ")
     try:
         root = Path.cwd()
-        header, netlist, folder = calibrated.signoff_paths()
+        header, netlist, folder = decks.signoff_paths()
 
         # Simulate the nodes and the ladder, then the transconductors at every code
-        text = calibrated.simulate(calibrated.compose(args.nodes, header, netlist, folder, root), folder, "nodes")
-        calibrated.figures(text, [])
+        text = decks.simulate(decks.compose(args.nodes, header, netlist, folder, root), folder, "nodes")
+        decks.figures(text, [])
         step = figure_lines(text)[("v_step", 0)]
-        more = calibrated.simulate(calibrated.compose(args.tables, header, netlist, folder, root, [f".param stepv={step:.6e}"]),
+        more = decks.simulate(decks.compose(args.tables, header, netlist, folder, root, [f".param stepv={step:.6e}"]),
                                    folder, "tables")
-        calibrated.figures(more, [])
-        charge = calibrated.simulate(calibrated.compose(args.charge, header, netlist, folder, root), folder, "charge")
-        calibrated.figures(charge, [])
+        decks.figures(more, [])
+        charge = decks.simulate(decks.compose(args.charge, header, netlist, folder, root), folder, "charge")
+        decks.figures(charge, [])
         found = figure_lines(text + "\n" + more + "\n" + charge)
         found[("c_node1", 0)], found[("c_node2", 0)] = node_capacitances(found)
         found[("c_ramp", 0)] = ramp_capacitance(found)
@@ -434,13 +434,13 @@ def main(argv=None):
             return retune_record(args, header, netlist, folder, root, params)
 
         # Calibrate the transistors and the model
-        transistor = calibrated.simulate(calibrated.compose(Path("benches/calibrated.sp"), header, netlist, folder, root),
+        transistor = decks.simulate(decks.compose(Path("benches/calibrated.sp"), header, netlist, folder, root),
                                          folder, "transient")
-        code = int(calibrated.figures(transistor, ["code"])["code"])
+        code = int(decks.figures(transistor, ["code"])["code"])
         held = [f".param held={code}", ".param vicm=0.9"]
-        response = calibrated.simulate(calibrated.compose(Path("benches/response.sp"), header, netlist, folder, root, held),
+        response = decks.simulate(decks.compose(Path("benches/response.sp"), header, netlist, folder, root, held),
                                        folder, "response")
-        f0 = calibrated.figures(response, ["f0_khz"])["f0_khz"]
+        f0 = decks.figures(response, ["f0_khz"])["f0_khz"]
         log = run_model([str(root / "rtl/cobtune_fsm.sv")] + [str(root / source) for source in MODEL]
                         + [str(root / "rtl/model/model_calibration_tb.sv")], "model_calibration_tb", params, folder, "calibration")
         model_code, model_f0 = model_lock(log)

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from measure.calibrated import compose, draws, figures, signoff_paths, simulate
+from measure.decks import compose, draws, figures, signoff_paths, simulate
 from measure.thd import MeasureError
 
 REPLICA = re.compile(r"^(Xreplica\s+)rip(\s.*)$", re.I | re.M)
