@@ -93,6 +93,6 @@ let trial = (v(xdut.rep0) gt half) + 2*(v(xdut.rep1) gt half) + 4*(v(xdut.rep2) 
 meas tran replica_code find trial at=tlast
 
 * mismatch draw of schematic devices, compared with the response deck
-print @m.xdut.xfilter.xgmfb.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xfilter.xgmq.xpair2.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xfilter.xgmq.xu5.msky130_fd_pr__nfet_01v8[delvto]
+print @m.xdut.xfilter.xdummy.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xcalibrator.xdummy.xpair2.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xbias.xloop.xcassink.msky130_fd_pr__nfet_01v8[delvto]
 .endc
 .end

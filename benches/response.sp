@@ -30,7 +30,7 @@ xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 .control
 * mismatch draw of schematic devices, compared with the calibration deck
 op
-print @m.xdut.xfilter.xgmfb.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xfilter.xgmq.xpair2.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xfilter.xgmq.xu5.msky130_fd_pr__nfet_01v8[delvto]
+print @m.xdut.xfilter.xdummy.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xcalibrator.xdummy.xpair2.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xbias.xloop.xcassink.msky130_fd_pr__nfet_01v8[delvto]
 let held_code = (v(code0) gt 0.9) + 2*(v(code1) gt 0.9) + 4*(v(code2) gt 0.9) + 8*(v(code3) gt 0.9) + 16*(v(code4) gt 0.9) + 32*(v(code5) gt 0.9)
 echo "held_code = $&held_code"
 

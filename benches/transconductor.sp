@@ -27,9 +27,11 @@ rinp sp inp 1k
 rinn sn inn 1k
 
 * outputs held at vcm, current read in the sources
+* The cell's ground current is read in its own source, because the drawn pair has no name to probe.
 voutp outp 0 0.9
 voutn outn 0 0.9
-xdut inp inn outp outn outp outn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor
+vdutss dutss 0 0
+xdut inp inn outp outn outp outn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda dutss transconductor
 
 * loaded node with two transconductors and their own CMFB loops, as at the filter output
 xnode vcm vcm np nn np nn vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda 0 transconductor
@@ -51,11 +53,22 @@ let gm = real(i(voutp) - i(voutn))
 set gm$c = "$&gm"
 set gmnow = "$&gm"
 
+* ground current with the pair cut off
+* Only the tail sees the inputs, while the CMFB branches follow the held outputs, so the tail is the
+* ground current less this.
+alter vinp dc = 0
+alter vinn dc = 0
+op
+let rest = i(vdutss)
+set restnow = "$&rest"
+alter vinp dc = 0.9
+alter vinn dc = 0.9
+
 * output common mode of the loaded node, and the tail at rest
 op
 let base = i(voutp) - i(voutn)
 set basenow = "$&base"
-let tail = @m.xdut.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xpair2.msky130_fd_pr__nfet_01v8_lvt[id]
+let tail = i(vdutss) - $restnow
 set tailnow = "$&tail"
 let cm_mv = ((v(np) + v(nn))/2 - 0.9)*1e3
 echo "cm_mv_code$c = $&cm_mv"
@@ -80,12 +93,12 @@ end
 alter vinp dc = 0.85
 alter vinn dc = 0.85
 op
-let tail = @m.xdut.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xpair2.msky130_fd_pr__nfet_01v8_lvt[id]
+let tail = i(vdutss) - $restnow
 set taillow = "$&tail"
 alter vinp dc = 0.95
 alter vinn dc = 0.95
 op
-let tail = @m.xdut.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xpair2.msky130_fd_pr__nfet_01v8_lvt[id]
+let tail = i(vdutss) - $restnow
 let moved = 100*abs(tail - $taillow)/$tailnow
 if moved gt $tailmove
 set tailmove = "$&moved"

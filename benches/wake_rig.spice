@@ -44,7 +44,7 @@ xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 .control
 save v(lock) v(outp) v(outn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vccd) v(en) v(pd) v(xdut.strobe) i(vdda) i(viref)
 save v(xdut.xfilter.n1p) v(xdut.xfilter.n1n) v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn) i(vcm)
-save @m.xdut.xfilter.xgmfb.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xfilter.xgmfb.xpair2.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xfilter.xdummy.xtail.msky130_fd_pr__nfet_01v8[id]
 run
 
 * edges and end of the record
@@ -129,9 +129,10 @@ let cm = abs((v(outp) + v(outn))/2 - 0.9)*1e3
 meas tran cm_error_mv find cm at=tread
 
 * tail at code 32 at the first strobe
-* gm_fb stays schematic and runs the replica's first trial code, so its pair stands in for the drawn replica's
+* Read from the filter's dummy pair, a schematic tail on the same line, and scaled from its 74.2 um to the
+* 53 units of 1.325 um that code 32 carries, since the drawn tails have no device to probe.
 meas tran tstrobe when v(xdut.strobe)=0.9 rise=1
-let itail = (@m.xdut.xfilter.xgmfb.xpair1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xfilter.xgmfb.xpair2.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
+let itail = @m.xdut.xfilter.xdummy.xtail.msky130_fd_pr__nfet_01v8[id]*53*1.325/74.2*1e6
 meas tran itail_first_ua find itail at=tstrobe
 
 * differential output for the datasheet

@@ -2,6 +2,13 @@
 .include bias_driver.spice
 
 .subckt bias iref vgate vcasp vcm pd pdb vdda vssa
+Xloop iref vgate vgate vcasp vcm pd pdb vdda vssa bias_loop
+.ends bias
+
+* Bias with the driver's loop brought out
+* The line and the reference diode's gate are apart here, so that a bench can open the loop with every
+* other device of the bias cell in place.
+.subckt bias_loop iref line mirror vcasp vcm pd pdb vdda vssa
 
 * reference input switch
 * it opens in power-down, so a reference left on finds no path to ground, while the node behind it is clamped
@@ -11,20 +18,19 @@ Xisolaten iref pdb irefi vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.2
 Xisolatep iref pd irefi vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate line driver
-Xdriver irefi vgate vgate vcm vdda vssa bias_driver
+Xdriver irefi line mirror vcm vdda vssa bias_driver
 
 * cascode bias
 * long L diode sits about 0.25 V below the loads' gate drive
 Xcasdiode vcasp vcasp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcassink vcasp vgate vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=4 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+Xcassink vcasp line vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=4 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 
 * power-down clamps
-Xclampg vgate pd vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xclampg line pd vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xclampr irefi pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xclampc vcasp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-
-.ends bias
+.ends bias_loop
 
 * Calibrator's gate line
 * A copy of the filter's line feeds it and runs at all times, so that sleep and wake never switch a unit

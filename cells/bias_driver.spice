@@ -1,7 +1,7 @@
 * cobtune gate-line driver
 .subckt bias_driver iref line mirror vcm vdda vssa
 
-* reference diode, 31 DAC units of w=1.3 l=4
+* reference diode, 31 fingers of w=1.3 l=4 against the DAC units' 1.325
 Xref refd mirror vssa vssa sky130_fd_pr__nfet_01v8 w=40.3 l=4 nf=31 ad=11.69 as=11.69 pd=98.58 ps=98.58
 
 * pair copy on the reference drain
