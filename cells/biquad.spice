@@ -10,11 +10,12 @@
 XintA inp inn n1p n1n n1p n1n n1p n1n vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda vssa integrator
 Xgmfb outn outp n1p n1n n1p n1n vcm vgate vcasp b0 b1 b2 b3 b4 b5 vdda vdda vssa transconductor
 
-* node 1 balance, 2 pF MIM and 7 dummy fingers
+* node 1 balance, 1.8 pF MIM and 7 dummy fingers
+* The second unit is trimmed to 18.5 um, which puts node 1 on node 2's extracted capacitance.
 Xbalp1 n1p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-Xbalp2 n1p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xbalp2 n1p vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=18.5
 Xbaln1 n1n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-Xbaln2 n1n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+Xbaln2 n1n vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=18.5
 Xdummy n1p n1n vgate vdda vssa dummy_pair fingers=7
 
 * output integrator and damping

@@ -415,3 +415,30 @@ move that no later slot makes is dropped when en falls or pd rises. The ``retune
 each slot's end to the next slot: 0.066 mV at tt and 0.036 mV at slow_hot, against 0.71 and 0.34 mV inside
 the slot that makes the move (run R40).
 
+
+Transconductor drawn on its own
+-------------------------------
+The first draw of the transconductor put the DAC's 13 x 13 array and the input pair's rows inside one ring
+each, about 75 and 30 um across, and the kit's deck flagged n-diffusion more than 15 um from any p-tap
+(LU.2). The script now adds an inner ring edge wherever a block's rows pass 26 um. The two sense strings
+were first two resistor cells side by side, which put one string's guard ring within 0.48 um of the other's
+poly (poly.9), so both are now one 40-segment cell with cms taken at the middle tie. Ring-tap via stacks
+and short tracks beside their spine fell under met3's least area (m3.6), and a 0.7 um pad then broke met3
+spacing, so the stacks carry a 0.5 um pad. In the seven-finger damping cell a via1 pad ended 5 nm short of
+a via2 pad on a narrower strap and left a met2 notch (met2.2), so straps are now as wide as the via2 pad.
+
+Gate-line driver drawn
+----------------------
+Rows of unequal length that shared a guard ring drew overlapping tap contacts on different grids
+(licon.2, 442 errors), so only the helper's sink rows, which have the same extent, share rings, and the
+reference diode has a ring of its own. The sink's gate-to-drain ties on the end strips left 0.05 um gaps to
+the gate bar (m1.2), so the line runs on the odd, inner strips, where the ties merge with the bar. The vssa
+track under the lead-lag MIM sat 0.53 um from its bottom plate, where 1.2 um is needed (capm.2b), and the
+MIM was raised by 1 um.
+
+The reference diode was first one 31-finger device with shared diffusion, which differs from the DAC's lone
+fingers in diffusion length and stress. It is drawn as 31 lone fingers of w=1.3 at the DAC's gap now. Note
+that the kit's model puts a w=40.3, nf=31 instance 7.6 mV (tt) to 9.7 mV (slow) lower in Vgs at 2 uA than
+31 separate fingers of w=1.3. The merged netlists carry nf, as the schematics do, so simulation and
+schematic agree, and the signed-off flat extraction of the driver puts the line about 3 mV above the
+schematic at slow.
