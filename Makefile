@@ -30,11 +30,15 @@ build/gds/%.gds: layout/%.tcl layout/paint.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl < /dev/null
 
 # Extracted blocks with each device's fingers merged, simulated in the whole-circuit benches
+# The CMFB sense strings are joined into one resistor each, because their value only sets the followers'
+# load, while each of their segments costs two voltage-dependent resistors a time step. The ladder and the
+# comparator keep their segments, whose contact heads set their ratios and gains.
 extracted: $(LAYOUTS:%=build/extracted/%_merged.spice)
+JOINED := transconductor damping integrator
 
 build/extracted/%_merged.spice: build/gds/%.gds scripts/merge_fingers.py
 	signoff extract signoff/$*.toml $*
-	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
+	python3 scripts/merge_fingers.py $(if $(filter $*,$(JOINED)),--join-strings) build/extracted/$*.spice $@
 
 # Pictures of the drawn blocks for the datasheet
 layout_png: layout
@@ -62,10 +66,10 @@ offset: rtl extracted
 	signoff sim benches/design.toml offset --corner tt --out build/offset
 
 # Background retune at slow and fast, outside CI
-# Each step moves a fresh calibration by three codes at that corner, which nine slots cover.
+# Each step moves a fresh calibration 3.0 to 3.05 codes from that corner's lock code, which nine slots cover.
 retune_corners: rtl extracted
 	signoff sim $(CONFIG) retune --corner slow --at step=1.08 --at slots=9 --out build/retune/slow
-	signoff sim $(CONFIG) retune --corner fast --at step=1.07 --at slots=9 --out build/retune/fast
+	signoff sim $(CONFIG) retune --corner fast --at step=1.076 --at slots=9 --out build/retune/fast
 
 # Model's retune records at tt and fast, one run at a time, outside CI
 RECORDS := retune_drift_record retune_steady_record

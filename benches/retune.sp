@@ -6,7 +6,7 @@ cobtune background retune after a reference step, then a fresh calibration
 * for a fresh calibration at the new current. The step moves the fresh code by three, and nine slots make
 * two moves, the second as the ninth starts. The slots start 4 us after the step, when the output has
 * settled from the lock's code change and the step.
-.param step=1.07 slots=9
+.param step=1.072 slots=9
 .param ten=0.5u tstep=13.2u tslots=17.5u slot_period=3.125u slot_high=3u
 .param tfresh={tslots+slots*slot_period+1u} tend={tfresh+13.2u}
 .csparam step={step}

@@ -2,7 +2,7 @@ cobtune distortion at the locked code
 .include ../cells/control_logic.spice
 .include ../cells/cobtune.spice
 
-.param ten=0.5u tsine=12u
+.param ten=0.5u tsine=14u
 .option reltol=1e-4
 
 vdda vdda 0 {vdd}
@@ -11,7 +11,7 @@ vcm vcmsrc 0 0.9
 rvcm vcmsrc vcm 1k
 iref vdda iref pwl(0 0 {ten} 0 {ten+2n} 2u)
 riref vdda iref 50meg
-* the clock stops low after lock, so the long sine record does not step through its edges
+* the clock stops low after lock, 13.1 us, so the long sine record does not step through its edges
 vclkrun clkrun 0 pulse(0 {vccd} 20n 1n 1n 30.25n 62.5n)
 bclk clksrc 0 v = v(clkrun)*(time < {tsine})
 rclk clksrc clk 1k
@@ -53,9 +53,14 @@ end
 echo "code = $&code"
 meas tran lock_end find v(lock) at=111u
 
-* differential output for the distortion script
+* differential output for the distortion script, only once locked
+* A run whose clock stopped before lock writes no record, so the distortion script fails it.
+if lock_end gt half[0]
 let vout = v(outp) - v(outn)
 linearize vout
 wrdata thd_out.txt vout
+else
+echo "The filter did not lock before the clock stopped"
+end
 .endc
 .end

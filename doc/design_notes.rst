@@ -442,3 +442,32 @@ that the kit's model puts a w=40.3, nf=31 instance 7.6 mV (tt) to 9.7 mV (slow) 
 31 separate fingers of w=1.3. The merged netlists carry nf, as the schematics do, so simulation and
 schematic agree, and the signed-off flat extraction of the driver puts the line about 3 mV above the
 schematic at slow.
+
+Node balance on the compact integrator
+--------------------------------------
+The compact integrator halved the wiring on its outputs (outp and outn 25.7 and 28.2 fF, against 54.4 and
+64.3 fF), and with gm_fb and gm_q drawn the ``nodes`` bench at tt read 7.792 pF on node 1, 7.617 pF on
+node 2 and 7.621 pF on the replica. The replica sat 1.1% under the filter's geometric mean, and the filter
+came out at 247.2 kHz at code 24 (``calibrated``, tt). Node 1's second balance unit is trimmed from 22.4
+to 18.5 um, which gives 7.616, 7.617 and 7.621 pF. The nodes are equal within 0.02%, the replica sits 0.06%
+over their mean, and f0 at tt is 250.0 kHz.
+
+Distortion record taken before lock
+-----------------------------------
+The ``thd`` bench stops its clock at 12 us, so that the sine record does not step through the clock's
+edges. Since the four-cycle auto-zero, lock comes 12.58 us after en, 13.08 us into the record, so the clock
+stopped during the last trial and the record ran at the code that the sequencer held mid-search (code 32,
+where it should be 24). The clock now stops at 14 us, and a run whose lock output is low at the end writes
+no record, so the distortion script fails it. THD at tt at the locked code is -51.7 dBc.
+
+Whole-circuit runs slowed by resistor segments
+----------------------------------------------
+With gm_fb and gm_q drawn, a calibration at tt took 167 s against 131 s on the schematic cells, with the
+same number of time points, and ``retune`` took 14.5 minutes. ngspice's own timing put two thirds of it in
+loading the matrix. Each sense string is drawn as 20 segments, and the kit's res_high_po_0p35 is two
+voltage-dependent resistors a segment, so the five transconductors carried 400 of them. The finger merge
+now joins each sense string of the transconductor, the damping cell and the integrator into one device
+of its summed length and shares the inner nodes' capacitance between the string's ends. The joined string
+has one pair of contact heads instead of twenty, about 2.4% less resistance, which only sets the
+followers' load. The same calibration then took 88 s. The ladder and the comparator keep their segments,
+because their heads take part in the ratios and gains.
