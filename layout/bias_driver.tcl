@@ -282,22 +282,9 @@ foreach net $spine_nets {
     set y1 [expr {[tcl::mathfunc::min {*}$spine_points($net)] - 0.5}]
     set y2 [expr {[tcl::mathfunc::max {*}$spine_points($net)] + 0.5}]
     rect m4 [expr {$sx - 0.2}] $y1 [expr {$sx + 0.2}] $y2
-    set port_box($net) [list [expr {$sx - 0.2}] [expr {$y2 - 0.4}] [expr {$sx + 0.2}] $y2]
+    set port_box($net) [list [expr {$sx - 0.2}] [expr {$y2 - 0.4}] [expr {$sx + 0.2}] $y2 metal4]
 }
 
-# Label the ports in order
-set index 1
-foreach net {iref line mirror vcm vdda vssa} {
-    box values {*}[lmap v $port_box($net) {grid $v}]
-    label $net c metal4
-    port make $index
-    incr index
-}
-
-# Write the GDS
-select top cell
-puts "bias_driver: [box width] x [box height] um"
-file mkdir build/gds
-gds write build/gds/bias_driver.gds
-puts "bias_driver: wrote build/gds/bias_driver.gds"
-quit -noprompt
+# Label the ports and write the cell
+label_ports {iref line mirror vcm vdda vssa}
+write_cell bias_driver

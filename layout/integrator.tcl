@@ -100,22 +100,6 @@ foreach net $gm_ports {
 set port_box(topp) [list [expr {$topp_x - 0.8}] [expr {$mim_y1 + 4.2}] [expr {$topp_x + 0.8}] [expr {$mim_y1 + 5.8}] metal5]
 set port_box(topn) [list [expr {$topn_x - 0.8}] [expr {$mim_y0 - 5.8}] [expr {$topn_x + 0.8}] [expr {$mim_y0 - 4.2}] metal5]
 
-# Label the ports in order
-set ports {inp inn outp outn topp topn sensep sensen vcm vgate vcasp b0 b1 b2 b3 b4 b5 full vdda vssa}
-set index 1
-foreach net $ports {
-    lassign $port_box($net) x1 y1 x2 y2 layer
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-    label $net c $layer
-    port make $index
-    incr index
-}
-
-# Write the GDS
-select top cell
-puts "integrator: [box width] x [box height] um"
-file mkdir build/gds
-gds write build/gds/integrator.gds
-puts "integrator: wrote build/gds/integrator.gds"
-quit -noprompt
+# Label the ports and write the cell
+label_ports {inp inn outp outn topp topn sensep sensen vcm vgate vcasp b0 b1 b2 b3 b4 b5 full vdda vssa}
+write_cell integrator

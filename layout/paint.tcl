@@ -41,3 +41,27 @@ proc via {level x y {stretch v}} {
         }
     }
 }
+
+# Label the ports in order, each on a shape painted in the top cell
+proc label_ports {ports} {
+    global port_box
+    set index 1
+    foreach net $ports {
+        lassign $port_box($net) x1 y1 x2 y2 layer
+        box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+        paint $layer
+        label $net c $layer
+        port make $index
+        incr index
+    }
+}
+
+# Write the GDS and leave Magic
+proc write_cell {cell} {
+    select top cell
+    puts "$cell: [box width] x [box height] um"
+    file mkdir build/gds
+    gds write build/gds/$cell.gds
+    puts "$cell: wrote build/gds/$cell.gds"
+    quit -noprompt
+}

@@ -850,21 +850,6 @@ foreach net $ports {
     }
 }
 
-# Label the ports in order
-set index 1
-foreach net $ports {
-    lassign $port_box($net) x1 y1 x2 y2 layer
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-    label $net c $layer
-    port make $index
-    incr index
-}
-
-# Write the GDS
-select top cell
-puts "$cell: [box width] x [box height] um"
-file mkdir build/gds
-gds write build/gds/$cell.gds
-puts "$cell: wrote build/gds/$cell.gds"
-quit -noprompt
+# Label the ports and write the cell
+label_ports $ports
+write_cell $cell
