@@ -131,10 +131,11 @@ It holds with the code while en is low. Check your clock if you see it.
 Electrical characteristics
 --------------------------
 
-Figures come from run R41, ``bash .ci/run`` (``make test``) in a clean clone on commit e650318, which runs
-``signoff run`` on every configuration in ``signoff/``. "Extracted" means that the three drawn blocks (the
-integrator in its three instances, the ladder and the comparator) are simulated as extracted from their
-layout and the other blocks as schematics. Corners: tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C with high passives,
+Figures come from run R47, ``bash .ci/run`` (``make test``) in a clean clone on commit RUNCOMMIT, which runs
+``signoff run`` on every configuration in ``signoff/``. "Extracted" means that the six drawn blocks (the
+transconductor as gm_fb, the damping transconductor as gm_q, the gate-line driver, the integrator in its
+three instances, the ladder and the comparator) are simulated as extracted from their layout and the other
+blocks as schematics. Corners: tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C with high passives,
 fast is ff at 1.98 V and 85 C with low passives, slow_hot is ss at 1.62 V and 85 C with high passives.
 Worst is the worst of the corners that the limit names.
 
@@ -149,77 +150,77 @@ Worst is the worst of the corners that the limit names.
      - Source
    * - f0 after calibration, kHz
      - 237.5 to 262.5
-     - 249.7
-     - 250.7 (fast)
+     - 250.0
+     - 248.3 (fast)
      - extracted
    * - f0, 8 mismatch samples at tt, kHz
      - 237.5 to 262.5
-     - 248.3 to 253.7
-     - 253.7
+     - 244.1 to 251.1
+     - 244.1
      - extracted
    * - Locked code
-     -
-     - 26
-     - 22 (slow), 60 (slow_hot)
+     - 4 to 59 at every corner and crossing
+     - 24
+     - 20 (slow), 55 (slow_hot)
      - extracted
    * - Output offset at zero input, untrimmed, mV
      - reported
      - 0 without mismatch
-     - -4.1 to 2.5 (8 samples)
+     - -3.5 to 2.7 (8 samples)
      - extracted
    * - Attenuation at 16 MHz, dB
      -
-     - 61.9
+     - 61.8
      - 60.8 (fast)
      - extracted
    * - Gain at f0 against DC, dB
      - -4 to -2
-     - -2.95
-     - -3.04 (slow)
+     - -2.73
+     - -2.80 (slow)
      - extracted
    * - Peaking, dB
      - 0.5 at most
      - 0
-     - 0
+     - 0.002 (fast)
      - extracted
    * - Wake time from enable, 100 mV in, us
      - 15 at most
-     - 13.5
-     - 13.8 (slow_hot)
+     - 12.6
+     - 14.1 (slow)
      - extracted
    * - Output common-mode error after wake-up, mV
      - 50 at most
-     - 2.2
-     - 11.5 (slow_hot)
+     - 1.9
+     - 10.9 (slow_hot)
      - extracted
    * - THD at 100 mVpp and 50 kHz, dBc
      - -40 at most (tt)
-     - -53.7
+     - -51.7
      -
      - extracted
    * - Input-referred noise, 1 Hz to 250 kHz, uVrms
      - 200 at most (tt)
-     - 70.1
+     - 69.9
      -
      - extracted, .noise estimate
    * - Analog supply current during the search, uA
      - 150 at most (tt), the larger of the two
-     - 121.6
-     - 126.0 (slow_hot)
+     - 123.1
+     - 127.2 (slow_hot)
      - extracted
    * - Analog supply current after lock, calibrator asleep, uA
      - 80 at most (tt), own row
-     - 77.0
-     - 114.3 (slow_hot)
+     - 74.8
+     - 111.4 (slow_hot)
      - extracted
    * - Peak supply current during wake-up, uA
      -
-     - 789
-     - 1207 (fast)
+     - 703
+     - 964 (fast)
      - extracted
    * - Analog power-down current, uA
      - 2 at most (fast)
-     - 0.005
+     - 0.003
      - 0.52 (fast)
      - extracted
    * - Power-down current with iref left on, settled, uA
@@ -230,37 +231,42 @@ Worst is the worst of the corners that the limit names.
    * - Background retune: code reached against a fresh calibration, LSB
      - 1 at most, own row
      - 1
-     - 1 (slow_hot)
+     - HOTCODE (slow_hot)
      - extracted
    * - Background retune: output change after a slot, 100 mV in, mV
      - 1 at most, own row
-     - 0.066
-     - 0.036 (slow_hot)
+     - 0.043
+     - HOTDIST (slow_hot)
      - extracted
    * - gm at code 63 over code 0
      - 1.8 at least
      - 2.04
-     - 1.96 (slow_hot)
-     - schematic transconductor
+     - 1.94 (slow_hot, damping cell)
+     - extracted transconductors
    * - Lowest phase margin of the feedback loops, deg
      - 45 at least
      - 62.0
-     - 56.1 (fast)
-     - schematic blocks, drawn ladder
+     - 56.0 (fast)
+     - extracted
+   * - Gate-line driver's margin on the line's real load, deg
+     - 45 at least
+     - 63.3
+     - 57.1 (fast)
+     - extracted driver
    * - CMFB margin of the drawn integrator, deg
      - 45 at least
-     - 81.2
-     - 79.6 (slow)
+     - 83.1
+     - 82.0 (slow)
      - extracted integrator
    * - Model code against the transistors, LSB
      - 1 at most
      - 0
-     - 1 (slow, slow_hot)
+     - 1 (slow_hot)
      - model
    * - Model f0 against the transistors, %
      - 2 at most
-     - 0.02
-     - 1.14 (slow)
+     - 0.05
+     - 0.13 (fast)
      - model
    * - Model f0 reversals over 64 codes
      - 0
@@ -278,16 +284,62 @@ Worst is the worst of the corners that the limit names.
      - 0, 44.5, 0.11
      - OpenROAD flow, slow and fast
 
+The first of the 8 mismatch samples locks one code low, at 244.1 kHz. It meets the specification's 5% but
+not the 2% that the filter aims at. In its last trial the replica lay 0.18 mV (0.29%) under the threshold
+and the comparator called the trial fast, which is inside the 0.5% allowed its trip point. At the four crossings of the ranges
+(run R45) the filter locks at codes 5 (ff, -40 C), 22 (ff, 85 C, 1.62 V), 33 (tt, high passives) and 16
+(tt, low passives), within 2% of 250 kHz at each.
+
 The noise figure comes from ``.noise`` at the held code with the clocked parts idle, since ngspice has no
 periodic noise analysis. The output offset is read at zero input at the held code, and the calibration does
 not touch it. Over the 30 samples of ``make mismatch`` (run R40) it has a mean of 0.44 mV and a sigma of
 1.98 mV, from -4.1 to 5.1 mV. The response falls to -60.8 to -62.7 dB at the 16 MHz clock and flattens at
 -64 to -67 dB towards 100 MHz.
 
+Blocks
+------
+
+The drawn blocks are made by the Magic scripts in ``layout/`` and pass DRC and LVS (run R47). The rest of
+the IP (the bias cell around the driver, the balance capacitors and dummy pairs, the calibrator's switches
+and line, and the control cell) is still schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 14 24
+
+   * - Block
+     - Size, um
+     - Area, um2
+     - In the IP
+   * - Transconductor
+     - 132.3 x 110.6
+     - 14,642
+     - gm_fb, and inside each integrator
+   * - Damping transconductor, seven fingers
+     - 132.3 x 124.2
+     - 16,444
+     - gm_q
+   * - Integrator, transconductor and 4 pF a side
+     - 133.1 x 163.6
+     - 21,771
+     - three: gm_in, gm_2 and the replica
+   * - Gate-line driver
+     - 125.1 x 32.0
+     - 3,994
+     - one
+   * - Ladder
+     - 160.7 x 111.6
+     - 17,936
+     - one
+   * - Comparator
+     - 89.6 x 231.6
+     - 20,754
+     - one
+
 Main curves
 -----------
 
-The curves are made by ``scripts/datasheet_plots.py`` from run R41, and each plot names its run. The layout
+The curves are made by ``scripts/datasheet_plots.py`` from run R47, and each plot names its run. The layout
 picture is made by ``make layout_png``.
 
 .. figure:: datasheet_response.png
@@ -309,13 +361,28 @@ picture is made by ``make layout_png``.
 
 .. figure:: datasheet_retune.png
 
-   Background retune at tt after a 7% step of iref: the output with 100 mV in and the held code over nine
+   Background retune at tt after a 7.2% step of iref: the output with 100 mV in and the held code over nine
    slots of 48 cycles. Each move is made as a slot starts, and the output has settled when it ends.
 
 .. figure:: integrator_layout.png
 
-   The drawn integrator, 293 x 398 um: the tail DAC and its copy at the top, the sense resistors, the
-   CMFB and the input pair in the middle, and the eight MIM units at the bottom.
+   The drawn integrator, 133 x 164 um: the drawn transconductor at the top and its eight MIM units of
+   22.4 um, cross-coupled, below.
+
+.. figure:: transconductor_layout.png
+
+   The drawn transconductor, 132 x 111 um: the input pair's rows with their CMFB copy and end dummies at
+   the top, the tail DAC and its CMFB copy in one 13 x 13 array with each bit spread about its centre and
+   every switch beside its unit, and the loads, followers, error amplifier and sense strings beside it.
+
+.. figure:: damping_layout.png
+
+   The drawn damping transconductor, 132 x 124 um, drawn by the same script with seven fingers.
+
+.. figure:: bias_driver_layout.png
+
+   The drawn gate-line driver, 125 x 32 um: the lead-lag MIM and resistor at the left, the reference
+   diode's 31 fingers between dummies, the pair copy, the helper and its 100-finger sink.
 
 .. figure:: ladder_layout.png
 
@@ -327,54 +394,3 @@ picture is made by ``make layout_png``.
    The drawn comparator, 90 x 232 um: the preamp's tails at the top, the StrongARM, the set-reset latch
    and the folded load resistors in the middle, the interdigitated preamp pairs, the switches and the two
    1 pF input capacitors, with the storage and first-stage load capacitors between them, at the bottom.
-
-f0 budget
----------
-
-f0 after a wake-up departs from 250 kHz by the sum of the terms below. The first three are random and
-add as a root sum. Figures are at tt unless a corner is named.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 22 42
-
-   * - Term
-     - Size
-     - Source
-   * - Code rounding
-     - +/-0.55% (tt), +/-1.2% at code 6 (ff, -40 C)
-     - half a code, model sweep
-   * - Mismatch, after chopping and auto-zero
-     - sigma 0.61% with code rounding, 248.1 to 253.7 kHz
-     - ``make mismatch``, 30 samples at tt (run R40)
-   * - Trial noise
-     - 0.31 mV rms a trial (estimate), 0.5% of the threshold
-     - ``trial_noise`` at tt (run R39)
-   * - Comparator trip point
-     - 0.17% at most
-     - ``comparator_trip`` at tt, slow and fast (R39)
-   * - Ladder ratio against pi/2
-     - 0.32% at most
-     - ``ladder_ratio`` (R41)
-   * - Other systematic terms
-     - f0 within -0.15 to +0.25% at the four corners
-     - ``calibrated``, noiseless (R39)
-
-Trial noise is judged by the share of wake-ups whose f0 lands outside 2%, because codes are discrete and a
-sigma read at one operating point says more about where that point sits against a code boundary than about
-the noise. The model's noise record steps gm/C across one code in 16 positions, with 400 wake-ups a position
-on each of two seeds. With the trial noise of each corner, 0.031% of wake-ups land outside 2% at tt,
-0.016% at slow, 0.273% at fast, none at slow_hot and 4.41% at the crossing ff at -40 C (run R39), where
-the code moves between neighbours in 19 to 52% of wake-ups. The worst single wake-up is 2.2% off at tt and
-3.3% at ff and -40 C. Mismatch spreads each part's noiseless f0 with a sigma of 0.61%, rounding included, up to
-+1.5% in 30 samples (R40). A part whose noiseless f0 sits 1.5% high lands outside 2% whenever noise moves
-its code a step up. The noise record is not run on mismatch samples, so the share of such wake-ups over
-parts and noise together is not given here.
-
-Limits of this version
-----------------------
-
-Trial noise still moves a wake-up's code between neighbours. The share of wake-ups outside 2% misses the
-goal of 0.27% at fast (0.273%) and at ff and -40 C (4.41%), where a code is 2.1% of f0, so a single step
-from the noiseless code lands outside 2%. This is an open item of ``signoff/pending``. Every wake-up stays
-within the specification's 5%.

@@ -462,12 +462,13 @@ no record, so the distortion script fails it. THD at tt at the locked code is -5
 
 Whole-circuit runs slowed by resistor segments
 ----------------------------------------------
-With gm_fb and gm_q drawn, a calibration at tt took 167 s against 131 s on the schematic cells, with the
-same number of time points, and ``retune`` took 14.5 minutes. ngspice's own timing put two thirds of it in
-loading the matrix. Each sense string is drawn as 20 segments, and the kit's res_high_po_0p35 is two
+With gm_fb and gm_q drawn, a calibration's transient took 197 to 207 s at the four corners run side by
+side, against 131 s at tt on the schematic cells with the same number of time points, and ``retune`` took
+14.5 minutes. ngspice's own timing put two thirds of it in loading the matrix. Each sense string is drawn as 20 segments, and the kit's res_high_po_0p35 is two
 voltage-dependent resistors a segment, so the five transconductors carried 400 of them. The finger merge
 now joins each sense string of the transconductor, the damping cell and the integrator into one device
 of its summed length and shares the inner nodes' capacitance between the string's ends. The joined string
 has one pair of contact heads instead of twenty, about 2.4% less resistance, which only sets the
-followers' load. The same calibration then took 88 s. The ladder and the comparator keep their segments,
-because their heads take part in the ratios and gains.
+followers' load. The same four transients then took 106 to 126 s (R44), with the same codes and f0 within
+0.01 kHz. The ladder and the comparator keep their segments, because their heads take part in the ratios
+and gains.

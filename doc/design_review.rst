@@ -8,8 +8,9 @@ and the model, rows C1 to C3 from the runs that opened the corner work, and rows
 during that work. Each row gives the failing case, its severity, the fix, and the run that covers it with
 the result of the latest run.
 
-Rows DR16 to DR22 come from the review of the plan for the calibration path and the modes, and rows
-DR23 to DR27 from the review of the sixth and seventh steps. The rows name their runs, which are these:
+Rows DR16 to DR22 come from the review of the plan for the calibration path and the modes, rows
+DR23 to DR27 from the review of the sixth and seventh steps, and rows DR28, DR29 and DR31 from the review
+of the seventh and eighth steps. The rows name their runs, which are these:
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +136,18 @@ DR23 to DR27 from the review of the sixth and seventh steps. The rows name their
    * - R43
      - 61b600d
      - ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME
+   * - R44
+     - 4536362
+     - ``signoff run`` on ``signoff/transconductor.toml``, ``signoff/damping.toml``,
+       ``signoff/integrator.toml`` and ``signoff/bias_driver.toml``, ``nodes`` at tt, ``calibrated`` at the
+       four corners, and ``thd`` and ``retune`` at tt, on the drawn transconductors, driver and compact
+       integrator
+   * - R45
+     - 80ac3df
+     - the ``calibrated`` bench of ``benches/crossings.toml`` at its four crossings
+   * - R46
+     - 53f59cb
+     - ``bash .ci/run`` in a clean clone with an empty HOME
 
 Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
 tt / slow / fast / slow_hot unless a corner is named.
@@ -548,14 +561,23 @@ tt / slow / fast / slow_hot unless a corner is named.
      - One drawn transconductor cell under one layout key cannot serve gm_fb (5 fingers) and gm_q
        (7 fingers).
      - high
-     - Belongs to the seventh step.
-     - Not run.
+     - Two parameterless cells, ``transconductor`` and ``damping``, drawn by one script
+       (``layout/damping.tcl`` sets seven fingers and sources ``layout/transconductor.tcl``), each with its
+       configuration of kind analog and its gm-ratio row.
+     - R44: both cells DRC clean and matched by LVS, ``transconductor_range`` 2.04 / 2.10 / 1.98 / 1.97
+       and ``damping_range`` 2.03 / 2.08 / 1.98 / 1.94. R46: gain at f0 -2.73 / -2.80 / -2.63 / -2.78 dB,
+       peaking 0.0015 dB at most, ``loop_stability`` 62.0 / 61.8 / 56.0 / 63.2 degrees with both cells
+       extracted. Fixed.
    * - DR25
      - Benches probe devices inside gm_fb, gm_q and the transconductor by schematic name, which a flat
        extraction renames.
      - high
-     - Belongs to the seventh step.
-     - Not run.
+     - The calibration and response decks tie their draw to three schematic devices (the dummy pairs of
+       the filter and the replica, the bias cell's cascode sink). ``itail_first_ua`` reads the filter's
+       dummy tail, scaled to code 32's units. The ``transconductor`` bench reads its tail as the cell's
+       ground current less its current with the pair cut off.
+     - R46: every whole-circuit row measured at every corner and sample, ``cm_code0`` 1.8 / -3.5 / 9.4 /
+       0.9 mV and ``cm_code63`` -5.3 / -15.4 / 2.7 / -11.8 mV. Fixed.
    * - DR26
      - A sigma of f0 at one operating point says more about where the point sits against a code
        boundary than about the noise.
@@ -579,6 +601,38 @@ tt / slow / fast / slow_hot unless a corner is named.
        -0.02 / +0.08 / -0.17% at tt, slow and fast. ``nodes`` at tt: 7.680 pF on the replica against a
        geometric mean of 7.682 pF. R41: f0 249.7 / 250.6 / 250.7 / 249.9 kHz, 8 mismatch samples 248.3
        to 253.7 kHz, ``comparator_trip`` -0.02 / +0.08 / -0.17%. Fixed.
+   * - DR28
+     - A fault patch to ``cells/transconductor.spice`` alone reaches no extracted cell once the
+       transconductors are drawn, so the CMFB and DAC faults are not caught.
+     - high
+     - Both patches change ``layout/transconductor.tcl``, ``cells/transconductor.spice`` and
+       ``cells/damping.spice`` alike and rebuild with ``make layout extracted``. The MIM fault stays on the
+       integrator's script.
+     - R46: all three whole-circuit faults caught (CMFB swap on ``loop_stability``, bit 5 at half weight
+       on ``model_monotonic``, bisection polarity on ``logic_bench``), and the MIM fault on the
+       integrator's LVS. Fixed.
+   * - DR29
+     - After the range change a fixed reference step moves a fresh calibration by a different number of
+       codes at each corner, so the retune rows can pass with the update broken or fail with it working.
+     - medium
+     - Each corner's step is set from its lock code: 7.2% at tt (code 24, 3.02 codes by the count of
+       units), 3.4% at slow_hot (code 55), where the count of units asks for 4.15% but that step moved the
+       fresh calibration four codes. ``make retune_corners`` takes 8% at slow (code 20) and 7.6% at fast
+       (code 22), by the count of units.
+     - R46: tt moved 3 codes and the slots reached it within 1 LSB. At slow_hot 4.15% moved 4 codes and
+       the slots reached 53 against 51. ``retune`` at slow_hot on commit 53f59cb with 3.1% and 3.4%: both
+       moved 3 codes (55 to 52), the slots reached 53, one LSB a slot. R47: see the README.
+   * - DR31
+     - The seventh step adds three configurations and two more extracted cells to every whole-circuit run,
+       and the two retune runs start last in the queue.
+     - medium
+     - The CMFB sense strings, drawn as 20 segments of the kit's voltage-dependent resistor, are joined in
+       the finger merge, which brought a calibration's transient from 197 to 207 s to 106 to 126 s with
+       the four corners run side by side (R44). The
+       retune rows come first among the project's own rows, and the comparator's trial runs start once
+       the whole circuit has queued its retune runs.
+     - R46: 1999 s and 211.5 CPU minutes, longest run ``comparator_trial`` at slow 840 s, ``thd`` 458 s
+       and ``retune`` 545 s at tt when timed beside four other runs (R44). Over the 25-minute aim, see R47.
    * - DR3b
      - With the comparator's early call gone, the replica's 1.5% of extra node capacitance put f0 0.9% high
        at tt (252.3 kHz).

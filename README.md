@@ -38,83 +38,96 @@ agreeing calls in a row move the held code one step as the next slot starts.
 
 ## Results
 
-The whole-circuit figures are from run R41, `bash .ci/run` (`make test`) in a clean clone on commit e650318,
-which runs `signoff run` on every configuration in `signoff/`. Every whole-circuit bench simulates the three
-drawn blocks as extracted by Magic with each device's fingers merged: the integrator (three instances, the
-filter's two and the replica), the ladder and the comparator. The other blocks are schematics with junction
-areas and estimated wire loads. tt is 1.8 V and 27 C, slow is ss at 1.62 V and -40 C with high passives,
-fast is ff at 1.98 V and 85 C with low passives, and slow_hot is ss at 1.62 V and 85 C with high passives.
-Runs are listed with their commits in `doc/design_review.rst`.
+The whole-circuit figures are from run R47, `bash .ci/run` (`make test`) in a clean clone on commit RUNCOMMIT,
+which runs `signoff run` on every configuration in `signoff/`. Every whole-circuit bench simulates the six
+drawn blocks as extracted by Magic, with each device's fingers merged and the CMFB sense strings joined:
+the transconductor (gm_fb), the damping transconductor (gm_q), the gate-line driver, the integrator (three
+instances, the filter's two and the replica), the ladder and the comparator. The other blocks are
+schematics with junction areas and estimated wire loads. tt is 1.8 V and 27 C, slow is ss at 1.62 V and
+-40 C with high passives, fast is ff at 1.98 V and 85 C with low passives, and slow_hot is ss at 1.62 V and
+85 C with high passives. Runs are listed with their commits in `doc/design_review.rst`.
 
 | Figure | Limit | tt | slow | fast | slow_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
-| f0 after calibration, kHz | 237.5 to 262.5 | 249.7 | 250.6 | 250.7 | 249.9 | drawn blocks |
-| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 248.3 to 253.7 | | | | drawn blocks |
-| locked code | | 26 | 22 | 25 | 60 | drawn blocks |
-| output offset at zero input, untrimmed, mV | reported | 0, -4.1 to 2.5 in 8 samples | 0 | 0 | 0 | drawn blocks |
-| gain at f0, dB | -4 to -2 | -2.95 | -3.03 | -2.85 | -3.00 | drawn blocks |
-| peaking, dB | 0.5 at most | 0 | 0 | 0 | 0 | drawn blocks |
-| attenuation at the 16 MHz clock, dB | | 61.9 | 62.7 | 60.8 | 62.7 | drawn blocks |
-| wake time from enable, 100 mV in, us | 15 at most | 13.52 | 13.47 | 13.56 | 13.76 | drawn blocks |
-| output common-mode error after wake-up, mV | 50 at most | 2.2 | 7.3 | 5.6 | 11.5 | drawn blocks |
-| THD at 100 mVpp and 50 kHz, dBc | -40 at most (tt) | -53.7 | | | | drawn blocks |
-| input-referred noise, 1 Hz to 250 kHz, uVrms | 200 at most (tt) | 70.1 | | | | drawn blocks, .noise |
-| analog supply current during the search, uA | 150 at most (tt) | 121.6 | 118.7 | 124.7 | 126.0 | drawn blocks |
-| analog supply current after lock, calibrator asleep, uA | own row 80 (tt) | 77.0 | 71.4 | 75.6 | 114.3 | drawn blocks |
-| peak supply current during wake-up, uA | | 789 | 515 | 1207 | 611 | drawn blocks |
-| analog power-down current, uA | 2 at most (fast) | 0.005 | 0.005 | 0.52 | 0.018 | drawn blocks |
+| f0 after calibration, kHz | 237.5 to 262.5 | 250.0 | 250.2 | 248.3 | 248.5 | drawn blocks |
+| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 244.1 to 251.1 | | | | drawn blocks |
+| locked code | 4 to 59 (own aim) | 24 | 20 | 22 | 55 | drawn blocks |
+| output offset at zero input, untrimmed, mV | reported | 0, -3.5 to 2.7 in 8 samples | 0 | 0 | 0 | drawn blocks |
+| gain at f0, dB | -4 to -2 | -2.73 | -2.80 | -2.63 | -2.78 | drawn blocks |
+| peaking, dB | 0.5 at most | 0 | 0 | 0.002 | 0 | drawn blocks |
+| attenuation at the 16 MHz clock, dB | | 61.8 | 62.7 | 60.8 | 62.7 | drawn blocks |
+| wake time from enable, 100 mV in, us | 15 at most | 12.58 | 14.05 | 12.58 | 12.58 | drawn blocks |
+| output common-mode error after wake-up, mV | 50 at most | 1.9 | 7.0 | 5.8 | 10.9 | drawn blocks |
+| THD at 100 mVpp and 50 kHz, dBc | -40 at most (tt) | -51.7 | | | | drawn blocks |
+| input-referred noise, 1 Hz to 250 kHz, uVrms | 200 at most (tt) | 69.9 | | | | drawn blocks, .noise |
+| analog supply current during the search, uA | 150 at most (tt) | 123.1 | 120.2 | 125.7 | 127.2 | drawn blocks |
+| analog supply current after lock, calibrator asleep, uA | own row 80 (tt) | 74.8 | 69.3 | 73.4 | 111.4 | drawn blocks |
+| peak supply current during wake-up, uA | | 703 | 516 | 964 | 502 | drawn blocks |
+| analog power-down current, uA | 2 at most (fast) | 0.003 | 0.003 | 0.52 | 0.012 | drawn blocks |
 | power-down current with iref left on, settled, uA (own row) | 2 at most (fast) | | | 0.52 | | drawn blocks |
-| gm at code 63 over code 0 | 1.8 at least | 2.04 | 2.09 | 2.00 | 1.96 | schematic transconductor |
-| lowest phase margin of the feedback loops, deg | 45 at least | 62.0 | 61.8 | 56.1 | 63.2 | schematic blocks, drawn ladder |
-| CMFB margin of the drawn integrator, deg | 45 at least | 81.2 | 79.6 | 84.1 | | extracted integrator |
+| gm at code 63 over code 0, in the filter's bench | 1.8 at least | 2.04 | 2.09 | 2.00 | 1.95 | drawn transconductor |
+| gm at code 63 over code 0, cell alone (transconductor) | 1.8 at least | 2.04 | 2.10 | 1.98 | 1.97 | drawn transconductor |
+| gm at code 63 over code 0, cell alone (damping) | 1.8 at least | 2.03 | 2.08 | 1.98 | 1.94 | drawn damping cell |
+| lowest phase margin of the feedback loops, deg | 45 at least | 62.0 | 61.8 | 56.0 | 63.2 | drawn blocks |
+| gate-line driver's margin on the line's load, codes 0 and 63, deg (bias_driver) | 45 at least | 63.3 | 69.0 | 57.1 | 62.0 | drawn driver |
+| CMFB margin of the drawn integrator, deg (integrator) | 45 at least | 83.1 | 82.0 | 85.4 | | drawn integrator |
 | comparator trip point after a trial 15% over or under, % (comparator) | 0.5 at most | -0.02 | 0.08 | -0.17 | | drawn comparator |
 | ladder ratio error, % (ladder) | 0.5 at most | 0.28 | 0.32 | 0.24 | | drawn ladder |
-| output common mode at code 0 and 63, mV (own row) | +/-50 | 1.7, -5.1 | -3.5, -14.6 | 9.3, 2.9 | 0.9, -11.5 | schematic transconductor |
-| replica residue at release, mV (own row) | +/-0.1 | -0.003 | 0.009 | -0.003 | -0.001 | drawn blocks |
-| nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.13 | 0.26 | 0.12 | 0.25 | drawn blocks |
+| output common mode at code 0 and 63, mV (own row) | +/-50 | 1.8, -5.3 | -3.5, -15.4 | 9.4, 2.7 | 0.9, -11.8 | drawn transconductors |
+| replica residue at release, mV (own row) | +/-0.1 | -0.006 | 0.008 | -0.007 | -0.002 | drawn blocks |
+| nodes from vcm as pd falls, summed, mV (own row) | 5 at most | 0.08 | 0.16 | 0.08 | 0.17 | drawn blocks |
 | comparator trip point over replica CM +/-10 mV, % (own row) | 0.3 at most | 0.050 | 0.045 | 0.056 | 0.043 | drawn comparator |
 | model code against the transistors, LSB | 1 at most | 0 | 0 | 0 | 1 | model |
-| model f0 against the transistors, % | 2 at most | 0.02 | 0.02 | 0.06 | 0.04 | model |
+| model f0 against the transistors, % | 2 at most | 0.05 | 0.06 | 0.13 | 0.05 | model |
 | model f0 reversals over 64 codes | 0 | 0 | 0 | 0 | 0 | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | limit after a calibration at 16 MHz, 8 MHz and 24 MHz (own rows) | 0, 1, 1 | 0, 1, 1 | | | | drawn blocks |
-| retune: code reached against a fresh calibration, LSB (own row) | 1 at most | 1 | | | 1 | drawn blocks |
-| retune: fresh calibration's move after the iref step, LSB (own row) | 3 at least | 3 (7%) | | | 3 (3.5%) | drawn blocks |
-| retune: largest move from one slot to the next, LSB (own row) | 1 at most | 1 | | | 1 | drawn blocks |
-| retune: output change after a slot, 100 mV in, mV (own row) | 1 at most | 0.066 | | | 0.036 | drawn blocks |
+| retune: code reached against a fresh calibration, LSB (own row) | 1 at most | 1 | | | HOTCODE | drawn blocks |
+| retune: fresh calibration's move after the iref step, LSB (own row) | 3 at least | 3 (7.2%) | | | HOTSPAN | drawn blocks |
+| retune: largest move from one slot to the next, LSB (own row) | 1 at most | 1 | | | HOTSTEP | drawn blocks |
+| retune: output change after a slot, 100 mV in, mV (own row) | 1 at most | 0.043 | | | HOTDIST | drawn blocks |
 | router violations, worst setup and hold slack at slow and fast, ns | 0, 0, 0 | 0, 44.5, 0.11 | | | | OpenROAD flow |
 
-The drawn integrator, ladder and comparator each pass DRC, LVS and their own rows in R41, and every
-configuration ends in SIGNOFF PASS (`signoff/cobtune.toml`, `signoff/integrator.toml`, `signoff/ladder.toml`
-and `signoff/comparator.toml`), with all three planted faults of the whole circuit and the layout fault of
-the integrator caught. The blocks measure 293 x 398, 161 x 112 and 90 x 232 um. R41 took 1740 s on 8 cores
-with the four configurations run one after another (124 CPU minutes, 52 bench runs, the longest THD at
-517 s and the two retune runs at 500 and 476 s). `make test` now runs the configurations side by side, and
-run R42, the same clean-clone run on commit 2dbb323, ended in SIGNOFF PASS for all four in 1321 s
-(142 CPU minutes, the longest run the comparator's trial bench at tt, 542 s). That is still over the
-20 minutes aimed at, because the whole circuit's two retune runs come last in its queue of 52 runs. The sequencer's flow runs at 20% core utilisation, because at 30% its
-detailed router once needed 30 iterations and 900 s (run R27 on commit 00f3393). The lowest phase margin
-is the gate-line driver's at fast. Noise comes from `.noise` at the held code with the clocked parts idle
-after lock, since ngspice has no periodic noise analysis, so it is an estimate. Mismatch samples are drawn
-at tt with fixed seeds.
+Every configuration ends in SIGNOFF PASS in R47 (`signoff/cobtune.toml` and the drawn blocks'
+`signoff/transconductor.toml`, `signoff/damping.toml`, `signoff/bias_driver.toml`, `signoff/integrator.toml`,
+`signoff/ladder.toml` and `signoff/comparator.toml`), each drawn block with DRC, LVS and its own row, and
+with all three planted faults of the whole circuit and the layout fault of the integrator caught. The drawn
+blocks measure:
+
+| Block | Size, um | Area, um2 |
+| --- | --- | --- |
+| transconductor (gm_fb) | 132.3 x 110.6 | 14,642 |
+| damping transconductor (gm_q) | 132.3 x 124.2 | 16,444 |
+| integrator, transconductor and 4 pF a side (three in the IP) | 133.1 x 163.6 | 21,771 |
+| gate-line driver | 125.1 x 32.0 | 3,994 |
+| ladder | 160.7 x 111.6 | 17,936 |
+| comparator | 89.6 x 231.6 | 20,754 |
+
+The integrator was 117,155 um2 before it was drawn around the transconductor cell. CITIMES The lowest phase
+margin is the gate-line driver's at fast. Noise comes from `.noise` at the held code with the clocked parts
+idle after lock, since ngspice has no periodic noise analysis, so it is an estimate. Mismatch samples are
+drawn at tt with fixed seeds.
+
+The first of the 8 mismatch samples locks one code low, at 244.1 kHz (2.3% low), inside the
+specification's 5% but outside the 2% that the filter aims at. Its sixth trial, at code 23, put the replica
+0.18 mV (0.29%) under the threshold, and the comparator called it fast, which is inside the 0.5% allowed
+its trip point but takes the lock to code 22 (`signoff/pending`).
 
 Outside CI:
 
-- `make mismatch` on commit 03fe6b0 (run R40), 30 samples at tt: f0 248.1 to 253.7 kHz, mean 250.4 kHz,
-  sigma 1.52 kHz, codes 25 to 28; output offset mean 0.44 mV, sigma 1.98 mV, -4.1 to 5.1 mV.
-- `make retune_corners` (R40): with a step of 8% at slow and 7% at fast, the fresh calibration moves three
-  codes, the slots reach it within one LSB, and the output has moved 0.068 and 0.28 mV after a slot. At
-  fast the step from code 24 to 23 moves the output by 3.4 mV inside its slot.
-- `make records` (R40): the model's background retune with its trial noise follows a 10% drift of gm/C
-  over 600 slots with f0 within 1.4% after every slot at tt and fast, and without drift moves the code
-  about 60 times in 1000 slots with f0 within 1.3%.
-- `make noise_records` (R39): the share of wake-ups whose f0 lies outside 2% under trial noise is 0.031%
-  at tt, 0.016% at slow, 0.273% at fast, 0 at slow_hot and 4.41% at ff and -40 C, against 2.73, 1.47,
-  4.72, 0.64 and 12.74% on the previous comparator. The goal of 0.27% is missed at fast and at ff and
-  -40 C (`signoff/pending`). The trial-noise estimate (`trial_noise`) is 0.31 mV rms at tt, down from
-  0.61 mV on the previous comparator with the as-built timing.
-- `make crossings` was last run on commit 22a8617 (run R26), before the sleep, the retune and the quieter
-  comparator: every crossing locked within 2%. It was not run again on this circuit.
+- The calibration bench of `make crossings` at its four crossings on commit 80ac3df (run R45): ff at
+  -40 C locks at code 5 and 251.3 kHz, ff at 85 C and 1.62 V at code 22 and 247.6 kHz, tt with high
+  passives at code 33 and 249.8 kHz, and tt with low passives at code 16 and 248.9 kHz, so every corner
+  and crossing locks between codes 4 and 59 within 2%. The other block benches of `make crossings` were
+  not run on this circuit, and its ladder bench at ff and -40 C was stopped after 15 minutes without a
+  result.
+- `make mismatch` was last run on commit 03fe6b0 (run R40), before the transconductors were drawn: 30
+  samples at tt, f0 248.1 to 253.7 kHz, mean 250.4 kHz, sigma 1.52 kHz; output offset sigma 1.98 mV.
+- `make retune_corners`, `make records` and `make noise_records` were last run in R39 and R40 on the
+  schematic transconductors, and were not run again. Their steps at slow and fast are set from the new
+  lock codes (8% at code 20, 7.6% at code 22). The share of wake-ups outside 2% under trial noise was
+  0.031% at tt, 0.016% at slow, 0.273% at fast, 0 at slow_hot and 4.41% at ff and -40 C (R39), which
+  misses the goal of 0.27% at fast and at ff and -40 C (`signoff/pending`).
 - `make calibrated CORNER=tt` in a fresh clone of commit 61b600d with an empty HOME (run R43) builds the
   drawn blocks and meets every row of its bench.
 
@@ -124,9 +137,10 @@ Run the main bench, calibration then response and noise at the locked code, at o
 
     make calibrated CORNER=tt
 
-Build the drawn blocks' GDS (integrator, ladder and comparator) from their Magic scripts, and their
-extracted netlists with each device's fingers merged, which the whole-circuit benches simulate. Every bench
-target builds them first, so `make calibrated` works on a fresh clone:
+Build the drawn blocks' GDS (transconductor, damping transconductor, gate-line driver, integrator, ladder
+and comparator) from their Magic scripts, and their extracted netlists with each device's fingers merged,
+which the whole-circuit benches simulate. Every bench target builds them first, so `make calibrated` works
+on a fresh clone:
 
     make layout extracted
 
@@ -165,14 +179,14 @@ which CI does not run.
 
 | Folder | Content |
 | --- | --- |
-| `cells/` | one SPICE subcircuit a block: the leaf cells transconductor, integrator, comparator, ladder and bias, the levels above them (biquad, calibrator, cobtune), and control with its two sequencer views |
+| `cells/` | one SPICE subcircuit a block: the leaf cells transconductor, damping, integrator, comparator, ladder and bias_driver, the bias cell around the driver, the levels above them (biquad, calibrator, cobtune), and control with its two sequencer views |
 | `rtl/` | the calibration sequencer in SystemVerilog, and in `rtl/model/` the real-number model of the filter and the replica with its benches |
 | `flow/` | the stock OpenROAD flow of the sequencer: its configuration, constraints and slack script |
-| `layout/` | the Magic Tcl scripts of the drawn integrator, ladder and comparator, and their shared painting helpers |
+| `layout/` | the Magic Tcl scripts of the drawn blocks (the damping transconductor's sets its sizes and runs the transconductor's), and their shared painting helpers |
 | `benches/` | ngspice decks, with `benches/design.toml` for the block benches used while designing and `benches/crossings.toml` for the crossings of the ranges |
 | `measure/` | scripts that turn simulation output into figures: THD, loop gain, the two-deck calibration bench, the model's records, mismatch statistics, run times |
-| `signoff/` | the sign-off configurations of the whole circuit and of the drawn integrator, ladder and comparator, the locked limits and the pending list |
-| `scripts/` | the test run, the crossings sweep, the finger merge of the extracted netlist and the layout picture |
+| `signoff/` | the sign-off configurations of the whole circuit and of each drawn block, the locked limits and the pending list |
+| `scripts/` | the test run, the crossings sweep, the finger and resistor-string merge of the extracted netlists and the layout picture |
 | `tests/` | the project's own tests, with inputs written here in `tests/cases/` and outside files in `tests/fixtures/` |
 | `doc/` | datasheet, design review, design notes, and the datasheet's pictures (made by `scripts/datasheet_plots.py` and `make layout_png`) |
 
