@@ -472,3 +472,23 @@ has one pair of contact heads instead of twenty, about 2.4% less resistance, whi
 followers' load. The same four transients then took 106 to 126 s (R44), with the same codes and f0 within
 0.01 kHz. The ladder and the comparator keep their segments, because their heads take part in the ratios
 and gains.
+
+Retune step at slow_hot
+-----------------------
+After the range change the retune rows' reference step was set from the count of units, so that a fresh
+calibration would move 3.0 to 3.05 codes: 7.2% at tt from code 24 and 4.15% at slow_hot from code 55.
+At tt the fresh calibration moved three codes. At slow_hot it moved four, from 55 to 51, and the nine
+slots, which make two moves, stopped at 53, two codes from it (run R46). Runs at slow_hot with steps of
+3.1% and 3.4% both moved the fresh calibration three codes, to 52, and the slots reached 53. The slow_hot
+rows take 3.4%, the larger of the two. The count of units is no guide there, and the cause of the extra
+code was not traced.
+
+Queue of the sign-off runs
+--------------------------
+signoff queues a configuration's bench runs in the order of its rows, the locked rows first, so the two
+retune runs of the whole circuit, about 9 minutes each, started 17 minutes into run R46 and ended the
+spec check at 27 minutes, with the three planted faults after it. The comparator's trial runs, started
+at the same time as the whole circuit, ran beside its first calibrations and took up to 14 minutes each.
+The retune rows now come first among the project's own rows, and ``scripts/check.sh`` starts the
+comparator's configuration once the whole circuit has queued its retune runs, so that its trials use the
+cores that the whole circuit's queue leaves idle at its end.
