@@ -104,9 +104,9 @@ are kept. A retune that is already high at lock, or that stays high after its up
 rise. While lock is low, retune is ignored, and en and pd end an update at once, just as they end a search.
 A decided move that no later slot has made is then dropped.
 
-A slot costs 100 pC of supply charge at tt on top of the current asleep (R40), which is 1 uA averaged
-over a slot every 100 us. With 100 mV DC in, the output has moved by at most 0.066 mV at tt and 0.036 mV at
-slow_hot when a slot ends, and by up to 0.71 mV and 0.34 mV inside a slot that makes a move (run R40).
+A slot costs 100 pC of supply charge at tt on top of the current asleep (run R47), which is 1 uA averaged
+over a slot every 100 us. With 100 mV DC in, the output has moved by at most 0.043 mV at tt and 0.026 mV at
+slow_hot when a slot ends, and by up to 0.22 mV and 0.06 mV inside a slot that makes a move (R47).
 A code step changes f0 by about 1.1% at tt and 0.6% at the top codes. The threshold that a slot's trial
 stores lies within 0.03% (tt) and 0.26% (slow_hot) of the settled one, against 0.03% and -0.08% in a
 search's last trial (R40), so a slot at slow_hot reads at most 0.34% slow, under half a code there. Trial noise makes
@@ -131,7 +131,7 @@ It holds with the code while en is low. Check your clock if you see it.
 Electrical characteristics
 --------------------------
 
-Figures come from run R47, ``bash .ci/run`` (``make test``) in a clean clone on commit RUNCOMMIT, which runs
+Figures come from run R47, ``bash .ci/run`` (``make test``) in a clean clone on commit 3755325, which runs
 ``signoff run`` on every configuration in ``signoff/``. "Extracted" means that the six drawn blocks (the
 transconductor as gm_fb, the damping transconductor as gm_q, the gate-line driver, the integrator in its
 three instances, the ladder and the comparator) are simulated as extracted from their layout and the other
@@ -231,12 +231,12 @@ Worst is the worst of the corners that the limit names.
    * - Background retune: code reached against a fresh calibration, LSB
      - 1 at most, own row
      - 1
-     - HOTCODE (slow_hot)
+     - 1 (slow_hot)
      - extracted
    * - Background retune: output change after a slot, 100 mV in, mV
      - 1 at most, own row
      - 0.043
-     - HOTDIST (slow_hot)
+     - 0.026 (slow_hot)
      - extracted
    * - gm at code 63 over code 0
      - 1.8 at least

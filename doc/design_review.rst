@@ -148,6 +148,10 @@ of the seventh and eighth steps. The rows name their runs, which are these:
    * - R46
      - 53f59cb
      - ``bash .ci/run`` in a clean clone with an empty HOME
+   * - R47
+     - 3755325
+     - ``bash .ci/run`` in a clean clone with an empty HOME, the retune step at slow_hot set again and the
+       comparator's configuration started with the whole circuit's retune runs
 
 Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
 tt / slow / fast / slow_hot unless a corner is named.
@@ -621,7 +625,8 @@ tt / slow / fast / slow_hot unless a corner is named.
        (code 22), by the count of units.
      - R46: tt moved 3 codes and the slots reached it within 1 LSB. At slow_hot 4.15% moved 4 codes and
        the slots reached 53 against 51. ``retune`` at slow_hot on commit 53f59cb with 3.1% and 3.4%: both
-       moved 3 codes (55 to 52), the slots reached 53, one LSB a slot. R47: see the README.
+       moved 3 codes (55 to 52), the slots reached 53, one LSB a slot. R47: tt and slow_hot each moved 3
+       codes, the slots reached within 1 LSB, one LSB a slot, 0.043 and 0.026 mV after a slot. Fixed.
    * - DR31
      - The seventh step adds three configurations and two more extracted cells to every whole-circuit run,
        and the two retune runs start last in the queue.
@@ -631,8 +636,10 @@ tt / slow / fast / slow_hot unless a corner is named.
        the four corners run side by side (R44). The
        retune rows come first among the project's own rows, and the comparator's trial runs start once
        the whole circuit has queued its retune runs.
-     - R46: 1999 s and 211.5 CPU minutes, longest run ``comparator_trial`` at slow 840 s, ``thd`` 458 s
-       and ``retune`` 545 s at tt when timed beside four other runs (R44). Over the 25-minute aim, see R47.
+     - R46: 1999 s and 211.5 CPU minutes, longest run ``comparator_trial`` at slow 840 s, with the
+       retune runs started 996 s into the spec check. R47: 1708 s and 153.7 CPU minutes, the retune runs
+       started at 498 s and took 758 and 743 s beside the comparator's trials (``thd`` 640 s). Both aims
+       missed, open in ``signoff/pending``.
    * - DR3b
      - With the comparator's early call gone, the replica's 1.5% of extra node capacitance put f0 0.9% high
        at tt (252.3 kHz).

@@ -97,7 +97,7 @@ def retune(spec, out, run):
     code = np.round(np.interp(middle, table[:, 0], table[:, 2]))
     axis.step(middle * 1e6, code - code[0], where="post", label="held code change")
     axis.set_ylim(-3, 1)
-    label(axis, "time, us", "mV or LSB", "Background retune at tt after a 7% reference step")
+    label(axis, "time, us", "mV or LSB", "Background retune at tt after a 7.2% reference step")
     save(figure, out / "datasheet_retune.png", run)
 
 

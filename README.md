@@ -38,7 +38,7 @@ agreeing calls in a row move the held code one step as the next slot starts.
 
 ## Results
 
-The whole-circuit figures are from run R47, `bash .ci/run` (`make test`) in a clean clone on commit RUNCOMMIT,
+The whole-circuit figures are from run R47, `bash .ci/run` (`make test`) in a clean clone on commit 3755325,
 which runs `signoff run` on every configuration in `signoff/`. Every whole-circuit bench simulates the six
 drawn blocks as extracted by Magic, with each device's fingers merged and the CMFB sense strings joined:
 the transconductor (gm_fb), the damping transconductor (gm_q), the gate-line driver, the integrator (three
@@ -82,10 +82,10 @@ schematics with junction areas and estimated wire loads. tt is 1.8 V and 27 C, s
 | model f0 reversals over 64 codes | 0 | 0 | 0 | 0 | 0 | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | RTL in Icarus |
 | limit after a calibration at 16 MHz, 8 MHz and 24 MHz (own rows) | 0, 1, 1 | 0, 1, 1 | | | | drawn blocks |
-| retune: code reached against a fresh calibration, LSB (own row) | 1 at most | 1 | | | HOTCODE | drawn blocks |
-| retune: fresh calibration's move after the iref step, LSB (own row) | 3 at least | 3 (7.2%) | | | HOTSPAN | drawn blocks |
-| retune: largest move from one slot to the next, LSB (own row) | 1 at most | 1 | | | HOTSTEP | drawn blocks |
-| retune: output change after a slot, 100 mV in, mV (own row) | 1 at most | 0.043 | | | HOTDIST | drawn blocks |
+| retune: code reached against a fresh calibration, LSB (own row) | 1 at most | 1 | | | 1 | drawn blocks |
+| retune: fresh calibration's move after the iref step, LSB (own row) | 3 at least | 3 (7.2%) | | | 3 (3.4%) | drawn blocks |
+| retune: largest move from one slot to the next, LSB (own row) | 1 at most | 1 | | | 1 | drawn blocks |
+| retune: output change after a slot, 100 mV in, mV (own row) | 1 at most | 0.043 | | | 0.026 | drawn blocks |
 | router violations, worst setup and hold slack at slow and fast, ns | 0, 0, 0 | 0, 44.5, 0.11 | | | | OpenROAD flow |
 
 Every configuration ends in SIGNOFF PASS in R47 (`signoff/cobtune.toml` and the drawn blocks'
@@ -103,7 +103,7 @@ blocks measure:
 | ladder | 160.7 x 111.6 | 17,936 |
 | comparator | 89.6 x 231.6 | 20,754 |
 
-The integrator was 117,155 um2 before it was drawn around the transconductor cell. CITIMES The lowest phase
+The integrator was 117,155 um2 before it was drawn around the transconductor cell. R47 took 1708 s on 8 cores (153.7 CPU minutes over 64 bench runs): the whole circuit's spec check took 1290 s and its three planted faults 376 s after it. The longest runs were the two retune runs, 758 s at slow_hot and 743 s at tt, which ran beside the comparator's trials, so the 25 minutes aimed at for the test run and the 10 minutes for one run are both missed (`signoff/pending`). R46, the same run on commit 53f59cb before the changes of its row in the design review's DR31, took 1999 s. The lowest phase
 margin is the gate-line driver's at fast. Noise comes from `.noise` at the held code with the clocked parts
 idle after lock, since ngspice has no periodic noise analysis, so it is an estimate. Mismatch samples are
 drawn at tt with fixed seeds.
