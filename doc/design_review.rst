@@ -152,6 +152,9 @@ of the seventh and eighth steps. The rows name their runs, which are these:
      - 3755325
      - ``bash .ci/run`` in a clean clone with an empty HOME, the retune step at slow_hot set again and the
        comparator's configuration started with the whole circuit's retune runs
+   * - R48
+     - e566881
+     - ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME
 
 Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
 tt / slow / fast / slow_hot unless a corner is named.
