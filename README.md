@@ -103,7 +103,7 @@ blocks measure:
 | ladder | 160.7 x 111.6 | 17,936 |
 | comparator | 89.6 x 231.6 | 20,754 |
 
-The integrator was 117,155 um2 before it was drawn around the transconductor cell. R47 took 1708 s on 8 cores (153.7 CPU minutes over 64 bench runs): the whole circuit's spec check took 1290 s and its three planted faults 376 s after it. The longest runs were the two retune runs, 758 s at slow_hot and 743 s at tt, which ran beside the comparator's trials, so the 25 minutes aimed at for the test run and the 10 minutes for one run are both missed (`signoff/pending`). R46, the same run on commit 53f59cb before the changes of its row in the design review's DR31, took 1999 s. The lowest phase
+The integrator was 117,155 um2 before it was drawn around the transconductor cell. R47 took 1708 s on 8 cores (153.7 CPU minutes over 64 bench runs): the whole circuit's spec check took 1290 s and its three planted faults 376 s after it. The longest runs were the two retune runs, 758 s at slow_hot and 743 s at tt, which ran beside the comparator's trials, and the THD run, 640 s, so the 25 minutes aimed at for the test run and the 10 minutes for one run are both missed (`signoff/pending`). R46, the same run on commit 53f59cb before the changes of its row in the design review's DR31, took 1999 s. The lowest phase
 margin is the gate-line driver's at fast. Noise comes from `.noise` at the held code with the clocked parts
 idle after lock, since ngspice has no periodic noise analysis, so it is an estimate. Mismatch samples are
 drawn at tt with fixed seeds.
