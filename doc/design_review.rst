@@ -155,6 +155,10 @@ of the seventh and eighth steps. The rows name their runs, which are these:
    * - R48
      - e566881
      - ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME
+   * - R49
+     - b92c736
+     - the ``transconductor``, ``bias``, ``stability`` and ``ladder`` benches of ``benches/crossings.toml``
+       at its four crossings, the ladder at ff and -40 C stopped after 10 minutes without a result
 
 Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
 tt / slow / fast / slow_hot unless a corner is named.

@@ -118,9 +118,10 @@ Outside CI:
 - The calibration bench of `make crossings` at its four crossings on commit 80ac3df (run R45): ff at
   -40 C locks at code 5 and 251.3 kHz, ff at 85 C and 1.62 V at code 22 and 247.6 kHz, tt with high
   passives at code 33 and 249.8 kHz, and tt with low passives at code 16 and 248.9 kHz, so every corner
-  and crossing locks between codes 4 and 59 within 2%. The other block benches of `make crossings` were
-  not run on this circuit, and its ladder bench at ff and -40 C was stopped after 15 minutes without a
-  result.
+  and crossing locks between codes 4 and 59 within 2%. The other block benches of `make crossings` on
+  commit b92c736 (run R49): gm at code 63 over code 0 is 1.997 to 2.114, the lowest loop margin 55.9
+  degrees (the gate-line driver at ff, 85 C and 1.62 V), and the ladder's ratio 1.5714 at three crossings.
+  The ladder bench at ff and -40 C did not finish within 10 minutes, twice, and gave no result.
 - `make mismatch` was last run on commit 03fe6b0 (run R40), before the transconductors were drawn: 30
   samples at tt, f0 248.1 to 253.7 kHz, mean 250.4 kHz, sigma 1.52 kHz; output offset sigma 1.98 mV.
 - `make retune_corners`, `make records` and `make noise_records` were last run in R39 and R40 on the
