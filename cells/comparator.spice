@@ -41,9 +41,12 @@ XPRE in1p in1n out1p out1n out2p out2n vgate vdda vssa comparator_preamp
 * StrongARM latch
 .subckt comparator_latch inp inn outa outb strobe vdda vssa
 XTAIL tail strobe vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wide lvt pair, offset divided by the preamp gain
-XIA xa inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XIB xb inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* lvt pair of four fingers at l=1, four times the area of the first cut
+* Its offset, divided by the preamp gain of about 29, was the largest random term of the trip point, about
+* 0.19 mV rms. The larger area halves it, and the gate adds little to the storage capacitors' load while
+* the latch precharges.
+XIA xa inp tail vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+XIB xb inn tail vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
 * cross-coupled pairs
 XNA outa outb xa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -492,3 +492,30 @@ at the same time as the whole circuit, ran beside its first calibrations and too
 The retune rows now come first among the project's own rows, and ``scripts/check.sh`` starts the
 comparator's configuration once the whole circuit has queued its retune runs, so that its trials use the
 cores that the whole circuit's queue leaves idle at its end.
+
+First mismatch sample one code low
+----------------------------------
+Of the 8 mismatch samples at tt, sample 1 locked at code 22 and 244.14 kHz, 2.3% low, while the filter aims
+at 2%. Its sixth trial, at code 23, put the replica 0.18 mV under the threshold and the comparator called it
+fast. Runs on that sample's draw, with device threshold shifts returned to their nominal values in groups
+by ``alter``, split the error into three terms (run folders ``build/m/s1``, ``build/m/fcodes_s1``,
+``build/m/fgroups_s1``, ``build/m/rep23_s1_dac`` and ``build/m/cmp_s1``).
+
+The ladder ratio came out 0.27% under pi/2, against 0.03% over in the nominal draw. At code 23 the replica
+ran 0.75% faster than in the nominal draw and the filter 0.10% slower, so the filter sat 0.85% under what
+the replica read. The DAC units account for 0.80% of it. The replica's 16-unit bit drew 0.95 mV low, 2.6
+sigma for its area, and its DAC alone moved the replica by 0.56%, while the DACs of gm_fb and the output
+integrator moved the filter by 0.25%. The input pairs, the half units and the capacitors add less than 0.05%.
+The comparator tripped between 0.28 and 0.33 mV under the threshold, against about 0.06 mV in the nominal
+draw, and the StrongARM's input pair made 0.37 mV of it. The pair drew 10.9 mV apart, which the preamp's gain
+of about 29 brings to the input. Without that offset the sample would have locked at code 23, 247.0 kHz.
+
+The latch's input pair is now four fingers of w=2 and l=1 a side, four times the area, which halves its
+share of the trip point. The same draw on the new pair trips between 0.08 and 0.15 mV under the threshold and
+locks at code 23 (``build/m/try_latch_vos``, ``build/m/try_latch_free``). On the redrawn comparator, whose
+extraction orders its devices differently and so draws them anew, sample 1 locks at code 23 and 247.05 kHz,
+1.2% low, the other seven at 245.97 to 251.11 kHz, and the nominal draw at code 24 and 250.03 kHz
+(``build/m/a1_s8``). Sample 3 is now the lowest, at code 23. Its trial at code 24 lay 0.32 mV under the
+threshold and was called fast, this time through the latch's small cross-coupled and precharge devices with
+the input pair 5.2 mV apart. The replica's DAC term stays as it was, and a larger unit would load the gate
+line in proportion to its area.

@@ -6,6 +6,7 @@ set far_w 2
 set far_l 0.35
 set pair_w 2
 set pair_l 0.5
+set latch_pair_l 1
 set first_pairs 3
 set tail_l 4
 set first_tail_w 4
@@ -260,7 +261,7 @@ set logic_p_row [flank \
 # StrongARM latch about the axis
 set latch_n_row [symmetric [list \
     [list n 1 $switch_l outa outb xa ddu] {space 0.8} \
-    [list nlvt 2 $pair_l xa lap latch_tail ddu] [list nlvt 2 $pair_l xa lap latch_tail ddu] {space 0.8} \
+    {*}[repeat 4 [list nlvt 2 $latch_pair_l xa lap latch_tail ddu]] {space 0.8} \
     [list n 1 $switch_l latch_tail strobe vssa ddu]]]
 set latch_p_row [symmetric [list \
     [list p 0.5 $switch_l xa strobe vdda uud] [list p 0.5 $switch_l outa strobe vdda uud] [list p 1 $switch_l outa outb vdda uud]]]
