@@ -519,3 +519,5 @@ extraction orders its devices differently and so draws them anew, sample 1 locks
 threshold and was called fast, this time through the latch's small cross-coupled and precharge devices with
 the input pair 5.2 mV apart. The replica's DAC term stays as it was, and a larger unit would load the gate
 line in proportion to its area.
+The comparator's own sign-off passes on the redrawn cell at the same area (``build/m/a1_comparator_signoff``).
+Its trip point in a trial is -0.02% at tt and 0.08% at slow as before, and -0.26% at fast against -0.17%.
