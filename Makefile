@@ -10,6 +10,9 @@ DESIGN_BENCHES := bias biquad ladder control control_sequences nodes wake_early
 
 all: rtl layout extracted
 
+# Build the drawn blocks side by side, since each has its own script, GDS and extraction
+MAKEFLAGS += --jobs=6
+
 # Sequencer for the d_cosim runs
 rtl: build/rtl/cobtune_fsm.vvp
 
@@ -68,8 +71,8 @@ offset: rtl extracted
 # Background retune at slow and fast, outside CI
 # Each step moves a fresh calibration 3.0 to 3.05 codes from that corner's lock code, which nine slots cover.
 retune_corners: rtl extracted
-	signoff sim $(CONFIG) retune --corner slow --at step=1.08 --at slots=9 --out build/retune/slow
-	signoff sim $(CONFIG) retune --corner fast --at step=1.076 --at slots=9 --out build/retune/fast
+	signoff sim signoff/retune.toml retune --corner slow --at step=1.08 --at slots=9 --out build/retune/slow
+	signoff sim signoff/retune.toml retune --corner fast --at step=1.076 --at slots=9 --out build/retune/fast
 
 # Model's retune records at tt and fast, one run at a time, outside CI
 RECORDS := retune_drift_record retune_steady_record

@@ -36,6 +36,9 @@ xadcp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
+* Solve by KLU, on which the extracted cells' transients run about a quarter faster
+.options klu
+
 .control
 save v(lock) v(limit) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(xdut.rst) v(xdut.xcalibrator.cp) v(xdut.xcalibrator.cn) v(vccd)
 save v(xdut.xcalibrator.thp) v(xdut.xcalibrator.thn)

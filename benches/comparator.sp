@@ -50,6 +50,9 @@ crn rep_n 0 6p
 XC rep_p rep_n thp thn az azb strobe cmp vgate vdda 0 comparator
 ccmp cmp 0 5f
 
+* Solve by KLU, on which the extracted cells' transients run about a quarter faster
+.options klu
+
 .control
 * Declare the search state before the first analysis
 let half = 0.9

@@ -13,6 +13,9 @@ xunder vdda vccd 0 trial_rig first=0.85 second={second_under} vth={vth}
 .csparam tfirst={tfirst}
 .csparam tdecide={tdecide}
 
+* Solve by KLU, on which the extracted cells' transients run about a quarter faster
+.options klu
+
 .control
 save v(xover.cp) v(xover.cn) v(xover.thp) v(xover.thn) v(xover.strobe) v(xover.cmp)
 save v(xunder.cp) v(xunder.cn) v(xunder.thp) v(xunder.thn) v(xunder.strobe) v(xunder.cmp)

@@ -42,6 +42,10 @@ cthn2 thn2 0 100f
 cloadp2 sp2 0 0.5p
 cloadn2 sn2 0 0.5p
 
+* Integrate by Gear, because the trapezoidal rule rings on the loop break's 1 kH choke at ff and -40 C
+* and the transient stalls at its first steps
+.options method=gear
+
 .control
 set wr_singlescale
 echo "ladder bench: transient"

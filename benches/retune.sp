@@ -1,21 +1,20 @@
-cobtune background retune after a reference step, then a fresh calibration
+cobtune background retune after a reference step
 .include ../cells/control_logic.spice
 .include ../cells/cobtune.spice
 
-* First calibration from 0.5 us, iref stepped after lock, slots of the minimum length, then en dropped
-* for a fresh calibration at the new current. The step moves the fresh code by three, and nine slots make
-* two moves, the second as the ninth starts. The slots start 4 us after the step, when the output has
-* settled from the lock's code change and the step.
+* First calibration from 0.5 us, iref stepped after lock, then slots of the minimum length. The step
+* moves a fresh calibration's code by three (benches/retune_fresh.sp, run beside this deck), and nine
+* slots make two moves, the second as the ninth starts. The slots start 4 us after the step, when the
+* output has settled from the lock's code change and the step.
 .param step=1.072 slots=9
 .param ten=0.5u tstep=13.2u tslots=17.5u slot_period=3.125u slot_high=3u
-.param tfresh={tslots+slots*slot_period+1u} tend={tfresh+13.2u}
+.param tend={tslots+slots*slot_period+0.1u}
 .csparam step={step}
 .csparam slots={slots}
 .csparam tstep={tstep}
 .csparam tslots={tslots}
 .csparam slot_period={slot_period}
 .csparam slot_high={slot_high}
-.csparam tfresh={tfresh}
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -29,13 +28,12 @@ riref vdda iref 50meg
 * retune rises and falls between clock edges, as an ADC's slot signal from another clock would
 vclk clksrc 0 pulse(0 {vccd} 20n 1n 1n 30.25n 62.5n)
 rclk clksrc clk 1k
-ven ensrc 0 pwl(0 0 {ten} 0 {ten+1n} {vccd} {tfresh} {vccd} {tfresh+1n} 0 {tfresh+0.25u} 0 {tfresh+0.25u+1n} {vccd})
+ven ensrc 0 pwl(0 0 {ten} 0 {ten+1n} {vccd})
 ren ensrc en 1k
 vpd pdsrc 0 pwl(0 {vccd} {ten} {vccd} {ten+1n} 0)
 rpd pdsrc pd 1k
 vslots slotsrc 0 pulse(0 {vccd} {tslots} 1n 1n {slot_high-1n} {slot_period})
-bretune rtsrc 0 v = time < tfresh - 0.1u ? v(slotsrc) : 0
-rretune rtsrc retune 1k
+rretune slotsrc retune 1k
 
 * 100 mV differential DC through 1 kOhm a side
 vinp sp 0 0.95
@@ -49,6 +47,9 @@ xadcp1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* Solve by KLU, on which the extracted cells' transients run about a quarter faster
+.options klu
 
 .tran 1n {tend} 0 4n
 
@@ -162,17 +163,7 @@ echo "wake_error_pct = $&wake_error_pct"
 set wr_singlescale
 wrdata retune_out.txt vout held
 
-* fresh calibration at the new current
-let tend = time[length(time) - 1]
-let tread = tend - 0.1u
-meas tran code_fresh find held at=$&tread
-meas tran limitv find v(limit) at=$&tread
-let limit = limitv gt half
-let fresh_moved_lsb = abs(code_fresh - code_lock)
-let code_error_lsb = abs(code_slots - code_fresh)
-echo "code_fresh = $&code_fresh"
-echo "limit = $&limit"
-echo "fresh_moved_lsb = $&fresh_moved_lsb"
-echo "code_error_lsb = $&code_error_lsb"
+* mismatch draw of schematic devices, compared with the fresh calibration's deck
+print @m.xdut.xfilter.xdummy.xpair1.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xcalibrator.xdummy.xpair2.msky130_fd_pr__nfet_01v8_lvt[delvto] @m.xdut.xbias.xloop.xcassink.msky130_fd_pr__nfet_01v8[delvto]
 .endc
 .end

@@ -34,24 +34,30 @@ xadcp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
+* Solve by KLU, on which the extracted cells' transients run about a quarter faster
+.options klu
+
 .control
 set wr_singlescale
 save v(lock) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vccd) v(outp) v(outn)
-tran 5n 112u 0 20n
+
+* Run to two whole periods from 24 us, 10 us after the sine starts, which is about eleven of the
+* filter's time constants.
+tran 5n 64u 0 20n
 
 * locked code, still held after the record
 let half = v(vccd)/2
 let code = 0
 let weight = 1
 foreach k 0 1 2 3 4 5
-meas tran bitv find v(code$k) at=111u
+meas tran bitv find v(code$k) at=63u
 if bitv gt half[0]
 let code = code + weight
 end
 let weight = 2*weight
 end
 echo "code = $&code"
-meas tran lock_end find v(lock) at=111u
+meas tran lock_end find v(lock) at=63u
 
 * differential output for the distortion script, only once locked
 * A run whose clock stopped before lock writes no record, so the distortion script fails it.

@@ -39,6 +39,9 @@ xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 .ic v(xdut.xcalibrator.cp)=0 v(xdut.xcalibrator.cn)={vdd}
 
 .csparam trefoff={trefoff}
+* Solve by KLU, on which the extracted cells' transients run about a quarter faster
+.options klu
+
 .tran 1n {ten+20u} 0 4n
 
 .control

@@ -41,7 +41,7 @@ XPRE in1p in1n out1p out1n out2p out2n vgate vdda vssa comparator_preamp
 * StrongARM latch
 .subckt comparator_latch inp inn outa outb strobe vdda vssa
 XTAIL tail strobe vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* lvt pair of four fingers at l=1, four times the area of the first cut
+* lvt pair of four fingers at l=1, four times the area of w=4 l=0.5
 * Its offset, divided by the preamp gain of about 29, was the largest random term of the trip point, about
 * 0.19 mV rms. The larger area halves it, and the gate adds little to the storage capacitors' load while
 * the latch precharges.

@@ -357,7 +357,7 @@ picture is made by ``make layout_png``.
 
 .. figure:: datasheet_thd.png
 
-   Output spectrum at tt with 100 mVpp at 50 kHz, over four periods with a Hann window.
+   Output spectrum at tt with 100 mVpp at 50 kHz, over two periods with a Hann window.
 
 .. figure:: datasheet_retune.png
 

@@ -498,8 +498,7 @@ First mismatch sample one code low
 Of the 8 mismatch samples at tt, sample 1 locked at code 22 and 244.14 kHz, 2.3% low, while the filter aims
 at 2%. Its sixth trial, at code 23, put the replica 0.18 mV under the threshold and the comparator called it
 fast. Runs on that sample's draw, with device threshold shifts returned to their nominal values in groups
-by ``alter``, split the error into three terms (run folders ``build/m/s1``, ``build/m/fcodes_s1``,
-``build/m/fgroups_s1``, ``build/m/rep23_s1_dac`` and ``build/m/cmp_s1``).
+by ``alter``, split the error into three terms (run R51).
 
 The ladder ratio came out 0.27% under pi/2, against 0.03% over in the nominal draw. At code 23 the replica
 ran 0.75% faster than in the nominal draw and the filter 0.10% slower, so the filter sat 0.85% under what
@@ -512,12 +511,12 @@ of about 29 brings to the input. Without that offset the sample would have locke
 
 The latch's input pair is now four fingers of w=2 and l=1 a side, four times the area, which halves its
 share of the trip point. The same draw on the new pair trips between 0.08 and 0.15 mV under the threshold and
-locks at code 23 (``build/m/try_latch_vos``, ``build/m/try_latch_free``). On the redrawn comparator, whose
+locks at code 23. On the redrawn comparator, whose
 extraction orders its devices differently and so draws them anew, sample 1 locks at code 23 and 247.05 kHz,
 1.2% low, the other seven at 245.97 to 251.11 kHz, and the nominal draw at code 24 and 250.03 kHz
-(``build/m/a1_s8``). Sample 3 is now the lowest, at code 23. Its trial at code 24 lay 0.32 mV under the
+(R51). Sample 3 is now the lowest, at code 23. Its trial at code 24 lay 0.32 mV under the
 threshold and was called fast, this time through the latch's small cross-coupled and precharge devices with
 the input pair 5.2 mV apart. The replica's DAC term stays as it was, and a larger unit would load the gate
 line in proportion to its area.
-The comparator's own sign-off passes on the redrawn cell at the same area (``build/m/a1_comparator_signoff``).
+The comparator's own sign-off passes on the redrawn cell at the same area (R51).
 Its trip point in a trial is -0.02% at tt and 0.08% at slow as before, and -0.26% at fast against -0.17%.

@@ -528,8 +528,8 @@ tt / slow / fast / slow_hot unless a corner is named.
      - A retune run with a 3% step cannot tell a broken update.
      - medium
      - ``retune`` steps iref after lock by 7% at tt and by 3.5% at slow_hot, so a fresh calibration moves
-       by three codes, runs nine slots, and runs the fresh calibration in the same transient after the
-       slots. Own rows: the codes within one LSB, a fresh move of three or more, one LSB a move, and the
+       by three codes, and runs nine slots. The fresh calibration at the stepped current runs in a deck
+       of its own beside the slots' deck, on the same mismatch draw. Own rows: the codes within one LSB, a fresh move of three or more, one LSB a move, and the
        output's change within 1 mV, 100 mV in, in the microsecond after each slot ends. CI runs it at tt
        and slow_hot, and ``make retune_corners`` at slow (8%) and fast (7%).
      - R40 at tt / slow / fast / slow_hot: the fresh calibration moved three codes at each, the slots

@@ -31,7 +31,7 @@ def deck_lines(path, root, parents=()):
     return lines
 
 
-def compose(bench, header, netlist, folder, root, extra=()):
+def compose(bench, header, netlist, folder, root, extra=(), last=()):
     lines = deck_lines(bench, root)
     if not lines or lines[0].startswith("."):
         raise MeasureError(f"{bench} has no title line")
@@ -46,7 +46,7 @@ def compose(bench, header, netlist, folder, root, extra=()):
         return f"{match[1]}./{target.name}{match[3]}"
 
     body = [COSIM.sub(link, line) for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *extra, *body, ".end", ""])
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *extra, *body, *last, ".end", ""])
 
 
 def figures(text, wanted):
@@ -86,12 +86,31 @@ def signoff_paths():
 
 
 def simulate(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    print(f"Running {name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(text)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode} on {name}; see {folder / (name + '.log')}")
-    return text
+    return simulate_together({name: deck}, folder)[name]
+
+
+def simulate_together(named, folder):
+    """Run the decks at once, one ngspice each, and return each one's output under its name.
+
+    Each stream goes to a file of its own, because ngspice's notes on stderr would otherwise land inside
+    the values printed on stdout, and a full pipe would stall a run until the one before it ends.
+    """
+    runs = {}
+    for name, deck in named.items():
+        (folder / f"{name}.sp").write_text(deck)
+        print(f"Running {name}", flush=True)
+        with open(folder / f"{name}.stdout", "w") as out, open(folder / f"{name}.stderr", "w") as err:
+            runs[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=err)
+    texts, failed = {}, []
+    for name, run in runs.items():
+        run.wait()
+        streams = [folder / f"{name}.{stream}" for stream in ("stdout", "stderr")]
+        texts[name] = "".join(path.read_text(errors="replace") for path in streams)
+        for path in streams:
+            path.unlink()
+        (folder / f"{name}.log").write_text(texts[name])
+        if run.returncode != 0:
+            failed.append(f"ngspice exited with {run.returncode} on {name}; see {folder / (name + '.log')}")
+    if failed:
+        raise MeasureError(failed[0])
+    return texts

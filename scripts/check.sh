@@ -14,38 +14,56 @@ echo "== own tests"
 python3 -m pytest -q tests || status=1
 
 # Run the sign-off, whole, on each configuration
-# The whole circuit starts first with the drawn blocks' short runs beside it. The comparator's three long
-# trial runs start once the whole circuit has queued its retune runs, its last and longest, so that they
-# fill the cores that its queue then leaves idle instead of delaying it.
+# The cores are shared out so that no run waits on an oversubscribed machine. The whole circuit's retune
+# runs, its longest, start first on two cores a run (two decks each), beside the rest of the whole
+# circuit on six. The drawn blocks' short configurations run one after another on one core, and the
+# comparator's three trial runs start on the retune runs' cores once those end.
 folders=()
 pids=()
 logs=()
 mkdir -p build
 start_config() {
-  local config=$1 name
+  local config=$1 cores=$2 name
   name=$(basename "$config" .toml)
-  echo "== starting signoff run $config"
-  signoff run "$config" > "build/signoff_$name.log" 2>&1 &
+  echo "== starting signoff run $config on $cores cores"
+  signoff run -j "$cores" "$config" > "build/signoff_$name.log" 2>&1 &
   pids+=($!)
   logs+=("build/signoff_$name.log")
   folders+=("build/signoff/$name")
 }
-late=signoff/comparator.toml
-rm -rf build/signoff/cobtune
-start_config signoff/cobtune.toml
-whole=${pids[0]}
-for config in signoff/*.toml; do
-  [[ "$config" == *.limits.toml || "$config" == signoff/cobtune.toml || "$config" == "$late" ]] && continue
-  start_config "$config"
+blocks=(signoff/bias_driver.toml signoff/damping.toml signoff/integrator.toml signoff/ladder.toml signoff/transconductor.toml)
+rm -rf build/signoff/cobtune build/signoff/retune
+start_config signoff/retune.toml 2
+retune=${pids[0]}
+start_config signoff/cobtune.toml 6
+(
+  failed=0
+  for config in "${blocks[@]}"; do
+    echo "== starting signoff run $config on 1 core"
+    signoff run -j 1 "$config" > "build/signoff_$(basename "$config" .toml).log" 2>&1 || failed=1
+  done
+  exit $failed
+) &
+chain=$!
+for config in "${blocks[@]}"; do
+  logs+=("build/signoff_$(basename "$config" .toml).log")
+  folders+=("build/signoff/$(basename "$config" .toml)")
 done
-while kill -0 "$whole" 2> /dev/null && [ ! -d build/signoff/cobtune/spec/retune ]; do
+while kill -0 "$retune" 2> /dev/null; do
   sleep 5
 done
-start_config "$late"
-for index in "${!pids[@]}"; do
-  wait "${pids[$index]}" || status=1
-  echo "== ${logs[$index]}"
-  cat "${logs[$index]}"
+start_config signoff/comparator.toml 3
+for pid in "${pids[@]}" "$chain"; do
+  wait "$pid" || status=1
+done
+configs=$(ls signoff/*.toml | grep -vc 'limits\.toml$\|circuit\.toml$')
+if [ "${#logs[@]}" -ne "$configs" ]; then
+  echo "the test run started ${#logs[@]} configurations of $configs"
+  status=1
+fi
+for log in "${logs[@]}"; do
+  echo "== $log"
+  cat "$log" || status=1
 done
 
 # Show what is still open

@@ -85,7 +85,7 @@ def wake(spec, out, run):
 
 
 def retune(spec, out, run):
-    table = load(spec / "retune" / "tt" / "retune_out.txt", 3)
+    table = load(spec / "tt" / "retune_out.txt", 3)
     table = table[(table[:, 0] >= SLOTS_S[0] - 0.5e-6) & (table[:, 0] <= SLOTS_S[1])]
     figure, axis = plt.subplots(figsize=SIZE)
     time_us = table[:, 0] * 1e6
@@ -103,7 +103,7 @@ def retune(spec, out, run):
 
 def spectrum(spec, out, run):
     table = load(spec / "thd" / "tt" / "thd_out.txt", 2)
-    start, frequency, periods = 32e-6, 50e3, 4
+    start, frequency, periods = 24e-6, 50e3, 2
     inside = (table[:, 0] >= start) & (table[:, 0] < start + periods / frequency)
     value = table[inside, 1]
     window = np.hanning(len(value))
@@ -121,13 +121,16 @@ def spectrum(spec, out, run):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="the spec folder of a run, e.g. build/signoff/cobtune/spec")
+    parser.add_argument("--retune", type=Path, default=Path("build/signoff/retune/spec/retune"),
+                        help="the retune bench's folder of the same run")
     parser.add_argument("--run", required=True, help="the run's name, printed on every plot")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args(argv)
     try:
         args.out.mkdir(parents=True, exist_ok=True)
-        for plot in (response, sweep, wake, retune, spectrum):
+        for plot in (response, sweep, wake, spectrum):
             plot(args.spec, args.out, args.run)
+        retune(args.retune, args.out, args.run)
     except (FileNotFoundError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

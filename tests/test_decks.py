@@ -108,3 +108,18 @@ def test_two_decks_on_one_seed_draw_alike(tmp_path):
     first, second = (decks.draws(text) for text in texts)
     assert first == second
     assert any(float(value) != 0 for value in first.values())
+
+
+def test_compose_puts_the_last_lines_after_the_body(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.param step=1.072\n.end\n")
+    lines = decks.compose(tmp_path / "deck.sp", "h", "n", tmp_path, tmp_path, last=[".param step=1.034"]).splitlines()
+    assert lines.index(".param step=1.072") < lines.index(".param step=1.034") < lines.index(".end")
+
+
+def test_decks_run_together_and_a_failed_one_fails(tmp_path):
+    good = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    texts = decks.simulate_together({"one": good, "two": good.replace("r2 b 0 1k", "r2 b 0 3k")}, tmp_path)
+    assert "v(b) = 5.000000e-01" in texts["one"] and "v(b) = 7.500000e-01" in texts["two"]
+    assert (tmp_path / "two.log").read_text() == texts["two"]
+    with pytest.raises(MeasureError, match="exited with"):
+        decks.simulate_together({"one": good, "bad": "broken\n.control\nquit 3\n.endc\n.end\n"}, tmp_path)
