@@ -10,9 +10,6 @@ DESIGN_BENCHES := bias biquad ladder control control_sequences nodes wake_early
 
 all: rtl layout extracted
 
-# Build the drawn blocks side by side, since each has its own script, GDS and extraction
-MAKEFLAGS += --jobs=6
-
 # Sequencer for the d_cosim runs
 rtl: build/rtl/cobtune_fsm.vvp
 

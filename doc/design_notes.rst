@@ -520,3 +520,43 @@ the input pair 5.2 mV apart. The replica's DAC term stays as it was, and a large
 line in proportion to its area.
 The comparator's own sign-off passes on the redrawn cell at the same area (R51).
 Its trip point in a trial is -0.02% at tt and 0.08% at slow as before, and -0.26% at fast against -0.17%.
+
+Ladder bench stalled at ff and -40 C
+------------------------------------
+The ladder bench of ``make crossings`` never ended at ff, 1.98 V and -40 C, while it takes under a minute
+at the other crossings. A 20 ns transient stalled as well, and the same deck without the copy of the
+string and buffer whose loop is opened for the AC run ended in 0.4 s. The trapezoidal rule rang on that
+copy's 1 kH loop-break choke and held the time step at its floor. The bench now integrates by Gear. At tt
+with low passives the two methods give the same figures to five digits, and at ff and -40 C the bench
+gives a ratio of 1.5714, 9.75 ns of settling and 69.9 degrees of buffer margin (run R50).
+
+Run times of the retune and THD benches
+---------------------------------------
+Alone at tt, the one-deck retune run took 510 s and the THD run 481 s (run R50), while the test run aims
+at 10 minutes a run on a loaded machine. A shorter maximum step was not the cause: 10 ns in place of 4 ns
+saved 15 s. The fresh calibration that ended the retune deck now runs in a deck of its own beside the
+slots' deck, on the same mismatch draw, and the pair took 457 s. THD is read over two periods from 24 us in
+place of four from 32 us, which gave -51.685 dBc against -51.684 dBc and took 365 s. The transient decks
+solve by KLU, which ran the fresh calibration in 97 s against 134 s side by side with the same trial
+values to every printed digit. ngspice has no noise analysis with KLU, so the decks with ``.noise`` or
+``.ac`` keep the default solver.
+
+The first cut of the runner that starts the two retune decks together sent ngspice's stderr into the same
+stream as its stdout, and a note of gmin stepping landed inside a printed value (``lag_fb 44``), which
+failed the model's benches. Each stream now goes to a file of its own.
+
+The retune rows moved to a configuration of their own, ``signoff/retune.toml``, because signoff queues a
+configuration's own rows after its locked rows and the retune runs, the longest, started nearly ten
+minutes into the whole circuit's run. ``scripts/check.sh`` now starts them first on two cores a run,
+gives the rest of the whole circuit six cores and the drawn blocks' configurations one, one after
+another, and starts the comparator's trials on three cores once the retune runs end. The range flag's two
+calibrations, the longest of the whole circuit's own rows, now come first among them.
+
+Jobs flag reaching the OpenROAD flow
+------------------------------------
+The Makefile set ``--jobs=6`` for all its targets, so that the six drawn blocks build side by side in the
+test run and in each planted fault's copy. ``make test`` passes its flags to every process below it, and
+the stock OpenROAD flow under the sequencer's ``flow`` bench ran with them and stopped at its floorplan
+for want of a target that an earlier step had not yet written (run R52). The jobs flag is now given only
+to the build in ``scripts/check.sh``, and ``flow/run.sh`` starts the flow's make clear of the flags of any
+make above it.

@@ -159,6 +159,23 @@ of the seventh and eighth steps. The rows name their runs, which are these:
      - b92c736
      - the ``transconductor``, ``bias``, ``stability`` and ``ladder`` benches of ``benches/crossings.toml``
        at its four crossings, the ladder at ff and -40 C stopped after 10 minutes without a result
+   * - R50
+     - 20fd1d1
+     - ``retune`` and ``thd`` at tt run alone, each as one deck on commit 87b5e75 and in the form of
+       commit 20fd1d1 (the retune pair of decks, THD over two periods), the retune deck with a 10 ns
+       maximum step, the fresh calibration's deck with and without KLU, ``calibrated`` at tt with KLU,
+       the ladder bench of ``benches/crossings.toml`` at ff and -40 C and at tt with low passives by the
+       trapezoidal rule and by Gear, and ``scripts/check.sh`` twice while other runs shared the machine
+   * - R51
+     - aa9d441
+     - the first mismatch sample's calibration at tt with device groups returned to their nominal
+       threshold by ``alter``, the replica and filter at forced codes, the comparator with an offset
+       source in series, the 8 samples at tt on the comparator with the larger latch pair, and
+       ``signoff run signoff/comparator.toml`` on it
+   * - R52
+     - 20fd1d1
+     - ``bash .ci/run`` in a clean clone with an empty HOME, where the sequencer's flow failed under the
+       jobs flag that ``make test`` passed down
 
 Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
 tt / slow / fast / slow_hot unless a corner is named.

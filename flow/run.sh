@@ -8,8 +8,9 @@ results="$work/results/sky130hd/cobtune_fsm/base"
 mkdir -p "$work"
 
 # Run the flow from synthesis to the final database
+# The flow's make runs clear of any make that started this script, whose jobs flags it cannot take.
 echo "running the OpenROAD flow in $work"
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" COBTUNE_ROOT="$root" TMPDIR=/tmp \
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" COBTUNE_ROOT="$root" TMPDIR=/tmp \
     > "$work/flow.log" 2>&1; then
   tail -n 20 "$work/flow.log"
   echo "the flow failed; see $work/flow.log"

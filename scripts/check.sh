@@ -5,9 +5,9 @@ cd "$(dirname "${BASH_SOURCE[0]}")/.."
 start=$(date +%s)
 status=0
 
-# Build the sequencer and the drawn blocks
+# Build the sequencer and the drawn blocks, side by side
 echo "== building the sequencer and the drawn blocks"
-make -s rtl layout extracted || exit 1
+make -s -j 6 rtl layout extracted || exit 1
 
 # Run the project's own tests
 echo "== own tests"
