@@ -104,9 +104,9 @@ are kept. A retune that is already high at lock, or that stays high after its up
 rise. While lock is low, retune is ignored, and en and pd end an update at once, just as they end a search.
 A decided move that no later slot has made is then dropped.
 
-A slot costs 100 pC of supply charge at tt on top of the current asleep (run R47), which is 1 uA averaged
+A slot costs 100 pC of supply charge at tt on top of the current asleep (run R53), which is 1 uA averaged
 over a slot every 100 us. With 100 mV DC in, the output has moved by at most 0.043 mV at tt and 0.026 mV at
-slow_hot when a slot ends, and by up to 0.22 mV and 0.06 mV inside a slot that makes a move (R47).
+slow_hot when a slot ends, and by up to 0.22 mV and 0.06 mV inside a slot that makes a move (R53).
 A code step changes f0 by about 1.1% at tt and 0.6% at the top codes. The threshold that a slot's trial
 stores lies within 0.03% (tt) and 0.26% (slow_hot) of the settled one, against 0.03% and -0.08% in a
 search's last trial (R40), so a slot at slow_hot reads at most 0.34% slow, under half a code there. Trial noise makes
@@ -131,7 +131,7 @@ It holds with the code while en is low. Check your clock if you see it.
 Electrical characteristics
 --------------------------
 
-Figures come from run R47, ``bash .ci/run`` (``make test``) in a clean clone on commit 3755325, which runs
+Figures come from run R53, ``bash .ci/run`` (``make test``) in a clean clone on commit 3e30a98, which runs
 ``signoff run`` on every configuration in ``signoff/``. "Extracted" means that the six drawn blocks (the
 transconductor as gm_fb, the damping transconductor as gm_q, the gate-line driver, the integrator in its
 three instances, the ladder and the comparator) are simulated as extracted from their layout and the other
@@ -155,8 +155,8 @@ Worst is the worst of the corners that the limit names.
      - extracted
    * - f0, 8 mismatch samples at tt, kHz
      - 237.5 to 262.5
-     - 244.1 to 251.1
-     - 244.1
+     - 246.0 to 251.1
+     - 246.0
      - extracted
    * - Locked code
      - 4 to 59 at every corner and crossing
@@ -205,7 +205,7 @@ Worst is the worst of the corners that the limit names.
      - extracted, .noise estimate
    * - Analog supply current during the search, uA
      - 150 at most (tt), the larger of the two
-     - 123.1
+     - 123.2
      - 127.2 (slow_hot)
      - extracted
    * - Analog supply current after lock, calibrator asleep, uA
@@ -215,8 +215,8 @@ Worst is the worst of the corners that the limit names.
      - extracted
    * - Peak supply current during wake-up, uA
      -
-     - 703
-     - 964 (fast)
+     - 706
+     - 995 (fast)
      - extracted
    * - Analog power-down current, uA
      - 2 at most (fast)
@@ -284,9 +284,10 @@ Worst is the worst of the corners that the limit names.
      - 0, 44.5, 0.11
      - OpenROAD flow, slow and fast
 
-The first of the 8 mismatch samples locks one code low, at 244.1 kHz. It meets the specification's 5% but
-not the 2% that the filter aims at. In its last trial the replica lay 0.18 mV (0.29%) under the threshold
-and the comparator called the trial fast, which is inside the 0.5% allowed its trip point. At the four crossings of the ranges
+The lowest of the 8 mismatch samples locks at code 23 and 246.0 kHz, 1.6% low. The largest random term left
+is the mismatch between the replica's DAC and the filter's, about 0.8% of f0 in the first sample, while the
+comparator's latch pair, four times larger in area than before, holds the trip point within about 0.15 mV in
+that sample (run R51). At the four crossings of the ranges
 (run R45) the filter locks at codes 5 (ff, -40 C), 22 (ff, 85 C, 1.62 V), 33 (tt, high passives) and 16
 (tt, low passives), within 2% of 250 kHz at each.
 
@@ -299,7 +300,7 @@ not touch it. Over the 30 samples of ``make mismatch`` (run R40) it has a mean o
 Blocks
 ------
 
-The drawn blocks are made by the Magic scripts in ``layout/`` and pass DRC and LVS (run R47). The rest of
+The drawn blocks are made by the Magic scripts in ``layout/`` and pass DRC and LVS (run R53). The rest of
 the IP (the bias cell around the driver, the balance capacitors and dummy pairs, the calibrator's switches
 and line, and the control cell) is still schematic.
 
@@ -339,7 +340,7 @@ and line, and the control cell) is still schematic.
 Main curves
 -----------
 
-The curves are made by ``scripts/datasheet_plots.py`` from run R47, and each plot names its run. The layout
+The curves are made by ``scripts/datasheet_plots.py`` from run R53, and each plot names its run. The layout
 picture is made by ``make layout_png``.
 
 .. figure:: datasheet_response.png

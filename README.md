@@ -38,19 +38,19 @@ agreeing calls in a row move the held code one step as the next slot starts.
 
 ## Results
 
-The whole-circuit figures are from run R47, `bash .ci/run` (`make test`) in a clean clone on commit 3755325,
+The whole-circuit figures are from run R53, `bash .ci/run` (`make test`) in a clean clone on commit 3e30a98,
 which runs `signoff run` on every configuration in `signoff/`. Every whole-circuit bench simulates the six
 drawn blocks as extracted by Magic, with each device's fingers merged and the CMFB sense strings joined:
 the transconductor (gm_fb), the damping transconductor (gm_q), the gate-line driver, the integrator (three
 instances, the filter's two and the replica), the ladder and the comparator. The other blocks are
 schematics with junction areas and estimated wire loads. tt is 1.8 V and 27 C, slow is ss at 1.62 V and
 -40 C with high passives, fast is ff at 1.98 V and 85 C with low passives, and slow_hot is ss at 1.62 V and
-85 C with high passives. Runs are listed with their commits in `doc/design_review.rst`.
+85 C with high passives. Runs are listed with their commits in the design review's table of runs.
 
 | Figure | Limit | tt | slow | fast | slow_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
 | f0 after calibration, kHz | 237.5 to 262.5 | 250.0 | 250.2 | 248.3 | 248.5 | drawn blocks |
-| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 244.1 to 251.1 | | | | drawn blocks |
+| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 246.0 to 251.1 | | | | drawn blocks |
 | locked code | 4 to 59 (own aim) | 24 | 20 | 22 | 55 | drawn blocks |
 | output offset at zero input, untrimmed, mV | reported | 0, -3.5 to 2.7 in 8 samples | 0 | 0 | 0 | drawn blocks |
 | gain at f0, dB | -4 to -2 | -2.73 | -2.80 | -2.63 | -2.78 | drawn blocks |
@@ -60,9 +60,9 @@ schematics with junction areas and estimated wire loads. tt is 1.8 V and 27 C, s
 | output common-mode error after wake-up, mV | 50 at most | 1.9 | 7.0 | 5.8 | 10.9 | drawn blocks |
 | THD at 100 mVpp and 50 kHz, dBc | -40 at most (tt) | -51.7 | | | | drawn blocks |
 | input-referred noise, 1 Hz to 250 kHz, uVrms | 200 at most (tt) | 69.9 | | | | drawn blocks, .noise |
-| analog supply current during the search, uA | 150 at most (tt) | 123.1 | 120.2 | 125.7 | 127.2 | drawn blocks |
+| analog supply current during the search, uA | 150 at most (tt) | 123.2 | 120.2 | 125.7 | 127.2 | drawn blocks |
 | analog supply current after lock, calibrator asleep, uA | own row 80 (tt) | 74.8 | 69.3 | 73.4 | 111.4 | drawn blocks |
-| peak supply current during wake-up, uA | | 703 | 516 | 964 | 502 | drawn blocks |
+| peak supply current during wake-up, uA | | 706 | 516 | 995 | 508 | drawn blocks |
 | analog power-down current, uA | 2 at most (fast) | 0.003 | 0.003 | 0.52 | 0.012 | drawn blocks |
 | power-down current with iref left on, settled, uA (own row) | 2 at most (fast) | | | 0.52 | | drawn blocks |
 | gm at code 63 over code 0, in the filter's bench | 1.8 at least | 2.04 | 2.09 | 2.00 | 1.95 | drawn transconductor |
@@ -71,7 +71,7 @@ schematics with junction areas and estimated wire loads. tt is 1.8 V and 27 C, s
 | lowest phase margin of the feedback loops, deg | 45 at least | 62.0 | 61.8 | 56.0 | 63.2 | drawn blocks |
 | gate-line driver's margin on the line's load, codes 0 and 63, deg (bias_driver) | 45 at least | 63.3 | 69.0 | 57.1 | 62.0 | drawn driver |
 | CMFB margin of the drawn integrator, deg (integrator) | 45 at least | 83.1 | 82.0 | 85.4 | | drawn integrator |
-| comparator trip point after a trial 15% over or under, % (comparator) | 0.5 at most | -0.02 | 0.08 | -0.17 | | drawn comparator |
+| comparator trip point after a trial 15% over or under, % (comparator) | 0.5 at most | -0.11 | 0.08 | -0.26 | | drawn comparator |
 | ladder ratio error, % (ladder) | 0.5 at most | 0.28 | 0.32 | 0.24 | | drawn ladder |
 | output common mode at code 0 and 63, mV (own row) | +/-50 | 1.8, -5.3 | -3.5, -15.4 | 9.4, 2.7 | 0.9, -11.8 | drawn transconductors |
 | replica residue at release, mV (own row) | +/-0.1 | -0.006 | 0.008 | -0.007 | -0.002 | drawn blocks |
@@ -88,7 +88,7 @@ schematics with junction areas and estimated wire loads. tt is 1.8 V and 27 C, s
 | retune: output change after a slot, 100 mV in, mV (own row) | 1 at most | 0.043 | | | 0.026 | drawn blocks |
 | router violations, worst setup and hold slack at slow and fast, ns | 0, 0, 0 | 0, 44.5, 0.11 | | | | OpenROAD flow |
 
-Every configuration ends in SIGNOFF PASS in R47 (`signoff/cobtune.toml` and the drawn blocks'
+Every configuration ends in SIGNOFF PASS in R53 (`signoff/cobtune.toml`, its retune rows in `signoff/retune.toml`, and the drawn blocks'
 `signoff/transconductor.toml`, `signoff/damping.toml`, `signoff/bias_driver.toml`, `signoff/integrator.toml`,
 `signoff/ladder.toml` and `signoff/comparator.toml`), each drawn block with DRC, LVS and its own row, and
 with all three planted faults of the whole circuit and the layout fault of the integrator caught. The drawn
@@ -108,10 +108,12 @@ margin is the gate-line driver's at fast. Noise comes from `.noise` at the held 
 idle after lock, since ngspice has no periodic noise analysis, so it is an estimate. Mismatch samples are
 drawn at tt with fixed seeds.
 
-The first of the 8 mismatch samples locks one code low, at 244.1 kHz (2.3% low), inside the
-specification's 5% but outside the 2% that the filter aims at. Its sixth trial, at code 23, put the replica
-0.18 mV (0.29%) under the threshold, and the comparator called it fast, which is inside the 0.5% allowed
-its trip point but takes the lock to code 22 (`signoff/pending`).
+The lowest of the 8 mismatch samples, the third, locks at code 23 and 246.0 kHz (1.6% low), inside the
+2% that the filter aims at. The first sample locked one code low at 244.1 kHz until the comparator's latch
+pair was given four times its area, because that pair's offset, divided by the preamp's gain, made the
+comparator call a trial 0.18 mV under the threshold fast (run R51, and the design notes, "First mismatch
+sample one code low"). The largest
+term left is the mismatch between the replica's DAC and the filter's, about 0.8% of f0 in that sample.
 
 Outside CI:
 
@@ -121,7 +123,8 @@ Outside CI:
   and crossing locks between codes 4 and 59 within 2%. The other block benches of `make crossings` on
   commit b92c736 (run R49): gm at code 63 over code 0 is 1.997 to 2.114, the lowest loop margin 55.9
   degrees (the gate-line driver at ff, 85 C and 1.62 V), and the ladder's ratio 1.5714 at three crossings.
-  The ladder bench at ff and -40 C did not finish within 10 minutes, twice, and gave no result.
+  The ladder bench at ff and -40 C stalled under the trapezoidal rule and now integrates by Gear, which
+  gives a ratio of 1.5714 there and the same figures as before at tt with low passives (run R50).
 - `make mismatch` was last run on commit 03fe6b0 (run R40), before the transconductors were drawn: 30
   samples at tt, f0 248.1 to 253.7 kHz, mean 250.4 kHz, sigma 1.52 kHz; output offset sigma 1.98 mV.
 - `make retune_corners`, `make records` and `make noise_records` were last run in R39 and R40 on the
