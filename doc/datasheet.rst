@@ -104,9 +104,9 @@ are kept. A retune that is already high at lock, or that stays high after its up
 rise. While lock is low, retune is ignored, and en and pd end an update at once, just as they end a search.
 A decided move that no later slot has made is then dropped.
 
-A slot costs 100 pC of supply charge at tt on top of the current asleep (run R53), which is 1 uA averaged
+A slot costs 100 pC of supply charge at tt on top of the current asleep (run R54), which is 1 uA averaged
 over a slot every 100 us. With 100 mV DC in, the output has moved by at most 0.043 mV at tt and 0.026 mV at
-slow_hot when a slot ends, and by up to 0.22 mV and 0.06 mV inside a slot that makes a move (R53).
+slow_hot when a slot ends, and by up to 0.22 mV and 0.06 mV inside a slot that makes a move (R54).
 A code step changes f0 by about 1.1% at tt and 0.6% at the top codes. The threshold that a slot's trial
 stores lies within 0.03% (tt) and 0.26% (slow_hot) of the settled one, against 0.03% and -0.08% in a
 search's last trial (R40), so a slot at slow_hot reads at most 0.34% slow, under half a code there. Trial noise makes
@@ -131,7 +131,7 @@ It holds with the code while en is low. Check your clock if you see it.
 Electrical characteristics
 --------------------------
 
-Figures come from run R53, ``bash .ci/run`` (``make test``) in a clean clone on commit 3e30a98, which runs
+Figures come from run R54, ``bash .ci/run`` (``make test``) in a clean clone on commit e4e09ba, which runs
 ``signoff run`` on every configuration in ``signoff/``. "Extracted" means that the six drawn blocks (the
 transconductor as gm_fb, the damping transconductor as gm_q, the gate-line driver, the integrator in its
 three instances, the ladder and the comparator) are simulated as extracted from their layout and the other
@@ -288,7 +288,7 @@ The lowest of the 8 mismatch samples locks at code 23 and 246.0 kHz, 1.6% low. T
 is the mismatch between the replica's DAC and the filter's, about 0.8% of f0 in the first sample, while the
 comparator's latch pair, four times larger in area than before, holds the trip point within about 0.15 mV in
 that sample (run R51). At the four crossings of the ranges
-(run R45) the filter locks at codes 5 (ff, -40 C), 22 (ff, 85 C, 1.62 V), 33 (tt, high passives) and 16
+(runs R45 and R55) the filter locks at codes 5 (ff, -40 C), 22 (ff, 85 C, 1.62 V), 33 (tt, high passives) and 16
 (tt, low passives), within 2% of 250 kHz at each.
 
 The noise figure comes from ``.noise`` at the held code with the clocked parts idle, since ngspice has no
@@ -300,7 +300,7 @@ not touch it. Over the 30 samples of ``make mismatch`` (run R40) it has a mean o
 Blocks
 ------
 
-The drawn blocks are made by the Magic scripts in ``layout/`` and pass DRC and LVS (run R53). The rest of
+The drawn blocks are made by the Magic scripts in ``layout/`` and pass DRC and LVS (run R54). The rest of
 the IP (the bias cell around the driver, the balance capacitors and dummy pairs, the calibrator's switches
 and line, and the control cell) is still schematic.
 
@@ -340,7 +340,7 @@ and line, and the control cell) is still schematic.
 Main curves
 -----------
 
-The curves are made by ``scripts/datasheet_plots.py`` from run R53, and each plot names its run. The layout
+The curves are made by ``scripts/datasheet_plots.py`` from run R54, and each plot names its run. The layout
 picture is made by ``make layout_png``.
 
 .. figure:: datasheet_response.png

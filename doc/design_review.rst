@@ -165,7 +165,8 @@ of the seventh and eighth steps. The rows name their runs, which are these:
        commit 20fd1d1 (the retune pair of decks, THD over two periods), the retune deck with a 10 ns
        maximum step, the fresh calibration's deck with and without KLU, ``calibrated`` at tt with KLU,
        the ladder bench of ``benches/crossings.toml`` at ff and -40 C and at tt with low passives by the
-       trapezoidal rule and by Gear, and ``scripts/check.sh`` twice while other runs shared the machine
+       trapezoidal rule and by Gear, ``scripts/check.sh`` twice while other runs shared the machine, and
+       ``sweep`` at tt and slow with the tables deck in four shares (commit e4e09ba)
    * - R51
      - aa9d441
      - the first mismatch sample's calibration at tt with device groups returned to their nominal
@@ -176,6 +177,15 @@ of the seventh and eighth steps. The rows name their runs, which are these:
      - 20fd1d1
      - ``bash .ci/run`` in a clean clone with an empty HOME, where the sequencer's flow failed under the
        jobs flag that ``make test`` passed down
+   * - R53
+     - 3e30a98
+     - ``bash .ci/run`` in a clean clone with an empty HOME
+   * - R54
+     - e4e09ba
+     - ``bash .ci/run`` in a clean clone with an empty HOME, the model's tables in four shares
+   * - R55
+     - e4e09ba
+     - the ``calibrated`` bench of ``benches/crossings.toml`` at its four crossings
 
 Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
 tt / slow / fast / slow_hot unless a corner is named.
@@ -660,10 +670,16 @@ tt / slow / fast / slow_hot unless a corner is named.
        the four corners run side by side (R44). The
        retune rows come first among the project's own rows, and the comparator's trial runs start once
        the whole circuit has queued its retune runs.
+       The retune runs then moved to a configuration of their own, started first, with the fresh
+       calibration in a deck beside the slots' deck. THD is read over two periods from 24 us, the
+       transient decks solve by KLU, the model's tables run in four shares side by side, and
+       ``scripts/check.sh`` shares the cores out between the configurations.
      - R46: 1999 s and 211.5 CPU minutes, longest run ``comparator_trial`` at slow 840 s, with the
        retune runs started 996 s into the spec check. R47: 1708 s and 153.7 CPU minutes, the retune runs
-       started at 498 s and took 758 and 743 s beside the comparator's trials (``thd`` 640 s). Both aims
-       missed, open in ``signoff/pending``.
+       started at 498 s and took 758 and 743 s beside the comparator's trials (``thd`` 640 s). R53:
+       1499 s, longest run 496 s (retune at slow_hot). R54: 1277 s and 150.7 CPU minutes, longest run
+       ``comparator_trial`` at fast 576 s, the faults 135 s after the spec check. Fixed for the 25
+       minutes aimed at in this step.
    * - DR3b
      - With the comparator's early call gone, the replica's 1.5% of extra node capacitance put f0 0.9% high
        at tt (252.3 kHz).

@@ -38,7 +38,7 @@ agreeing calls in a row move the held code one step as the next slot starts.
 
 ## Results
 
-The whole-circuit figures are from run R53, `bash .ci/run` (`make test`) in a clean clone on commit 3e30a98,
+The whole-circuit figures are from run R54, `bash .ci/run` (`make test`) in a clean clone on commit e4e09ba,
 which runs `signoff run` on every configuration in `signoff/`. Every whole-circuit bench simulates the six
 drawn blocks as extracted by Magic, with each device's fingers merged and the CMFB sense strings joined:
 the transconductor (gm_fb), the damping transconductor (gm_q), the gate-line driver, the integrator (three
@@ -88,7 +88,7 @@ schematics with junction areas and estimated wire loads. tt is 1.8 V and 27 C, s
 | retune: output change after a slot, 100 mV in, mV (own row) | 1 at most | 0.043 | | | 0.026 | drawn blocks |
 | router violations, worst setup and hold slack at slow and fast, ns | 0, 0, 0 | 0, 44.5, 0.11 | | | | OpenROAD flow |
 
-Every configuration ends in SIGNOFF PASS in R53 (`signoff/cobtune.toml`, its retune rows in `signoff/retune.toml`, and the drawn blocks'
+Every configuration ends in SIGNOFF PASS in R54 (`signoff/cobtune.toml`, its retune rows in `signoff/retune.toml`, and the drawn blocks'
 `signoff/transconductor.toml`, `signoff/damping.toml`, `signoff/bias_driver.toml`, `signoff/integrator.toml`,
 `signoff/ladder.toml` and `signoff/comparator.toml`), each drawn block with DRC, LVS and its own row, and
 with all three planted faults of the whole circuit and the layout fault of the integrator caught. The drawn
@@ -103,7 +103,7 @@ blocks measure:
 | ladder | 160.7 x 111.6 | 17,936 |
 | comparator | 89.6 x 231.6 | 20,754 |
 
-The integrator was 117,155 um2 before it was drawn around the transconductor cell. R47 took 1708 s on 8 cores (153.7 CPU minutes over 64 bench runs): the whole circuit's spec check took 1290 s and its three planted faults 376 s after it. The longest runs were the two retune runs, 758 s at slow_hot and 743 s at tt, which ran beside the comparator's trials, and the THD run, 640 s, so the 25 minutes aimed at for the test run and the 10 minutes for one run are both missed (`signoff/pending`). R46, the same run on commit 53f59cb before the changes of its row in the design review's DR31, took 1999 s. The lowest phase
+The integrator was 117,155 um2 before it was drawn around the transconductor cell. R54 took 1277 s on 8 cores (150.7 CPU minutes over 64 bench runs), within the 25 minutes aimed at. The whole circuit's spec check took 1117 s and its three planted faults 135 s after it, and the longest run was the comparator's trial at fast, 576 s, within the 10 minutes aimed at for one run. The retune runs, in a configuration of their own, took 462 s at tt and 473 s at slow_hot from the start. R47, before the changes of the design notes' "Run times of the retune and THD benches" and "Model tables at the end of the whole circuit's run", took 1708 s. The lowest phase
 margin is the gate-line driver's at fast. Noise comes from `.noise` at the held code with the clocked parts
 idle after lock, since ngspice has no periodic noise analysis, so it is an estimate. Mismatch samples are
 drawn at tt with fixed seeds.
@@ -117,7 +117,8 @@ term left is the mismatch between the replica's DAC and the filter's, about 0.8%
 
 Outside CI:
 
-- The calibration bench of `make crossings` at its four crossings on commit 80ac3df (run R45): ff at
+- The calibration bench of `make crossings` at its four crossings on commit 80ac3df (run R45), and again
+  with the same codes and f0 on commit e4e09ba with the larger latch pair (run R55): ff at
   -40 C locks at code 5 and 251.3 kHz, ff at 85 C and 1.62 V at code 22 and 247.6 kHz, tt with high
   passives at code 33 and 249.8 kHz, and tt with low passives at code 16 and 248.9 kHz, so every corner
   and crossing locks between codes 4 and 59 within 2%. The other block benches of `make crossings` on
