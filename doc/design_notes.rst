@@ -539,7 +539,9 @@ slots' deck, on the same mismatch draw, and the pair took 457 s. THD is read ove
 place of four from 32 us, which gave -51.685 dBc against -51.684 dBc and took 365 s. The transient decks
 solve by KLU, which ran the fresh calibration in 97 s against 134 s side by side with the same trial
 values to every printed digit. ngspice has no noise analysis with KLU, so the decks with ``.noise`` or
-``.ac`` keep the default solver.
+``.ac`` keep the default solver. The comparator's trip point in a trial at tt moved by one step of its
+bisection under KLU, from -0.02% (run R51) to -0.11% (run R54), which is the bisection's resolution of
+0.094%.
 
 The first cut of the runner that starts the two retune decks together sent ngspice's stderr into the same
 stream as its stdout, and a note of gmin stepping landed inside a printed value (``lag_fb 44``), which

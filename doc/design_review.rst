@@ -145,6 +145,9 @@ of the seventh and eighth steps. The rows name their runs, which are these:
    * - R45
      - 80ac3df
      - the ``calibrated`` bench of ``benches/crossings.toml`` at its four crossings
+   * - R56
+     - 92c8391
+     - ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME
    * - R46
      - 53f59cb
      - ``bash .ci/run`` in a clean clone with an empty HOME
@@ -186,6 +189,9 @@ of the seventh and eighth steps. The rows name their runs, which are these:
    * - R55
      - e4e09ba
      - the ``calibrated`` bench of ``benches/crossings.toml`` at its four crossings
+   * - R56
+     - 92c8391
+     - ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME
 
 Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
 tt / slow / fast / slow_hot unless a corner is named.

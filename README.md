@@ -133,8 +133,9 @@ Outside CI:
   lock codes (8% at code 20, 7.6% at code 22). The share of wake-ups outside 2% under trial noise was
   0.031% at tt, 0.016% at slow, 0.273% at fast, 0 at slow_hot and 4.41% at ff and -40 C (R39), which
   misses the goal of 0.27% at fast and at ff and -40 C (`signoff/pending`).
-- `make calibrated CORNER=tt` in a fresh clone of commit e566881 with an empty HOME (run R48) builds the
-  six drawn blocks and their extractions and meets every row of its bench, with the same figures as R47.
+- `make calibrated CORNER=tt` in a fresh clone of commit 92c8391 with an empty HOME (run R56) builds the
+  six drawn blocks and their extractions in 5.3 minutes and meets every row of its bench, with the same
+  figures as R54.
 
 ## Using it
 
