@@ -144,6 +144,9 @@ let gm = abs(($plus - (i(vrepop) - i(vrepon)))/(2*$v_step))
 echo "figure gm_rep $code $&gm"
 alter vrepp dc = 0.9
 alter vrepn dc = 0.9
+
+* Free this code's plots, because ngspice slows as a session's plots pile up
+destroy all
 end
 .endc
 .end

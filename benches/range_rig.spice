@@ -25,10 +25,10 @@ xadcp2 outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn1 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xadcn2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* a search that ends at code 0 takes 226 cycles, one at code 63 takes 201
 * Solve by KLU, on which the extracted cells' transients run about a quarter faster
 .options klu
 
+* a search that ends at code 0 takes 226 cycles, one at code 63 takes 201
 .tran 1n {0.5u+226*period+2u} 0 4n
 
 .control

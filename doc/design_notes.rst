@@ -567,8 +567,8 @@ Model tables at the end of the whole circuit's run
 --------------------------------------------------
 In run R53 the test run took 1499 s, and the whole circuit's run ended with the dac_bit5_half fault's
 ``sweep`` runs, 293 s after its spec check. The model's tables deck, which steps all 64 codes through
-two AC points each in one ngspice session, took 177 s of the 195 s of ``sweep`` at slow. The command now
-shares the code list out over four copies of the deck run side by side, and the same deck at tt took
-12 s in all (run R50), with the tables and the f0 of every code at tt and slow equal to R53's to every
-printed digit. A share of 16 codes runs much faster than a quarter of the whole list, which points at the
-growing store of AC results in one session, but that cause was not traced.
+three AC points and two operating points each in one ngspice session, took 177 s of the 195 s of
+``sweep`` at slow, and its codes ran slower the later they came. ngspice kept every analysis's plot, and
+its work per analysis grew with their number. The deck now destroys each code's plots before the next,
+and the same deck at tt took 26.6 s in place of more than 150 s, with every table value equal to R53's
+(run R57). Run R54 shared the code list out over four copies of the deck instead, which hid the cause.

@@ -9,8 +9,8 @@ during that work. Each row gives the failing case, its severity, the fix, and th
 the result of the latest run.
 
 Rows DR16 to DR22 come from the review of the plan for the calibration path and the modes, rows
-DR23 to DR27 from the review of the sixth and seventh steps, and rows DR28, DR29 and DR31 from the review
-of the seventh and eighth steps. The rows name their runs, which are these:
+DR23 to DR27 from the review of the sixth and seventh steps, and rows DR28 to DR31 from the review
+of the seventh and eighth steps, DR30 still open. The rows name their runs, which are these:
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +148,10 @@ of the seventh and eighth steps. The rows name their runs, which are these:
    * - R56
      - 92c8391
      - ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME
+   * - R57
+     - the commit after d12d6ec
+     - the model's tables deck at tt in one session with and without freeing each code's plots, then
+       ``bash .ci/run`` in a clean clone with an empty HOME on the retune rig and the freed plots
    * - R46
      - 53f59cb
      - ``bash .ci/run`` in a clean clone with an empty HOME
@@ -169,7 +173,7 @@ of the seventh and eighth steps. The rows name their runs, which are these:
        maximum step, the fresh calibration's deck with and without KLU, ``calibrated`` at tt with KLU,
        the ladder bench of ``benches/crossings.toml`` at ff and -40 C and at tt with low passives by the
        trapezoidal rule and by Gear, ``scripts/check.sh`` twice while other runs shared the machine, and
-       ``sweep`` at tt and slow with the tables deck in four shares (commit e4e09ba)
+       ``sweep`` at tt and slow with the tables deck in four shares (the form of commit e4e09ba)
    * - R51
      - aa9d441
      - the first mismatch sample's calibration at tt with device groups returned to their nominal
@@ -185,13 +189,18 @@ of the seventh and eighth steps. The rows name their runs, which are these:
      - ``bash .ci/run`` in a clean clone with an empty HOME
    * - R54
      - e4e09ba
-     - ``bash .ci/run`` in a clean clone with an empty HOME, the model's tables in four shares
+     - ``bash .ci/run`` in a clean clone with an empty HOME, the model's tables deck shared out over four
+       copies run side by side
    * - R55
      - e4e09ba
      - the ``calibrated`` bench of ``benches/crossings.toml`` at its four crossings
    * - R56
      - 92c8391
      - ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME
+   * - R57
+     - the commit after d12d6ec
+     - the model's tables deck at tt in one session with and without freeing each code's plots, then
+       ``bash .ci/run`` in a clean clone with an empty HOME on the retune rig and the freed plots
 
 Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
 tt / slow / fast / slow_hot unless a corner is named.
@@ -667,6 +676,14 @@ tt / slow / fast / slow_hot unless a corner is named.
        the slots reached 53 against 51. ``retune`` at slow_hot on commit 53f59cb with 3.1% and 3.4%: both
        moved 3 codes (55 to 52), the slots reached 53, one LSB a slot. R47: tt and slow_hot each moved 3
        codes, the slots reached within 1 LSB, one LSB a slot, 0.043 and 0.026 mV after a slot. Fixed.
+   * - DR30
+     - At ff and -40 C a code is 2.1% of f0, 1.3 mV at the comparator, against 0.31 mV rms of trial noise,
+       so even a centred span puts about 0.5% of wake-ups outside 2%, and a quarter code off centre about
+       2.6%.
+     - medium
+     - Not built yet. The plan centres the lock code's span within 0.2% of 250 kHz at every CI corner and
+       crossing, and holds the share outside 2% to 0.27% at the CI corners.
+     - R39: 4.41% outside 2% at ff and -40 C, open in ``signoff/pending`` as ``trial_noise_f0``.
    * - DR31
      - The seventh step adds three configurations and two more extracted cells to every whole-circuit run,
        and the two retune runs start last in the queue.
@@ -678,7 +695,7 @@ tt / slow / fast / slow_hot unless a corner is named.
        the whole circuit has queued its retune runs.
        The retune runs then moved to a configuration of their own, started first, with the fresh
        calibration in a deck beside the slots' deck. THD is read over two periods from 24 us, the
-       transient decks solve by KLU, the model's tables run in four shares side by side, and
+       transient decks solve by KLU, the model's tables deck frees each code's plots, and
        ``scripts/check.sh`` shares the cores out between the configurations.
      - R46: 1999 s and 211.5 CPU minutes, longest run ``comparator_trial`` at slow 840 s, with the
        retune runs started 996 s into the spec check. R47: 1708 s and 153.7 CPU minutes, the retune runs

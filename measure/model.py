@@ -16,20 +16,7 @@ SCALARS = ("c_node1", "c_node2", "c_rep", "c_swap", "c_ramp", "v_step", "v_drive
 NODE_CODE = 32
 NODE_HZ = 250e3
 FIGURE = re.compile(r"^figure (\w+) (\d+) (\S+)\s*$")
-CODE_SWEEP = re.compile(r"(?m)^foreach code((?: \d+)+)$")
-TABLE_PARTS = 4
 MODEL = ["rtl/model/cobtune_model.sv"]
-
-
-def split_codes(deck, parts):
-    """The deck once for each share of its code sweep, to run side by side."""
-    found = CODE_SWEEP.findall(deck)
-    if len(found) != 1:
-        raise MeasureError("the tables deck has no single code sweep to share out")
-    codes = found[0].split()
-    size = -(-len(codes) // parts)
-    shares = [codes[start:start + size] for start in range(0, len(codes), size)]
-    return [CODE_SWEEP.sub(f"foreach code {' '.join(share)}", deck) for share in shares]
 
 
 def figure_lines(text):
@@ -413,10 +400,8 @@ def main(argv=None):
         text = decks.simulate(decks.compose(args.nodes, header, netlist, folder, root), folder, "nodes")
         decks.figures(text, [])
         step = figure_lines(text)[("v_step", 0)]
-        tables = decks.compose(args.tables, header, netlist, folder, root, [f".param stepv={step:.6e}"])
-        shares = decks.simulate_together({f"tables{index}": deck for index, deck in
-                                          enumerate(split_codes(tables, TABLE_PARTS))}, folder)
-        more = "\n".join(shares.values())
+        more = decks.simulate(decks.compose(args.tables, header, netlist, folder, root, [f".param stepv={step:.6e}"]),
+                                   folder, "tables")
         decks.figures(more, [])
         charge = decks.simulate(decks.compose(args.charge, header, netlist, folder, root), folder, "charge")
         decks.figures(charge, [])

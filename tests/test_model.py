@@ -210,13 +210,3 @@ def test_noise_figures_without_wakes_fail():
         model.noise_figures({})
     with pytest.raises(MeasureError, match="no wake-ups"):
         model.noise_figures({1: {"positions": [{"quiet_code": 26, "wakes": []}]}})
-
-
-def test_code_sweep_shared_out_in_order():
-    deck = "title\nop\nforeach code 0 1 2 3 4 5 6 7 8 9\necho $code\nend\n"
-    shares = model.split_codes(deck, 4)
-    assert [share.splitlines()[2] for share in shares] == [
-        "foreach code 0 1 2", "foreach code 3 4 5", "foreach code 6 7 8", "foreach code 9"]
-    assert all(share.endswith("echo $code\nend\n") for share in shares)
-    with pytest.raises(MeasureError):
-        model.split_codes("title\nop\n", 4)
