@@ -149,7 +149,7 @@ of the seventh and eighth steps, DR30 still open. The rows name their runs, whic
      - 92c8391
      - ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME
    * - R57
-     - the commit after d12d6ec
+     - 175de88
      - the model's tables deck at tt in one session with and without freeing each code's plots, then
        ``bash .ci/run`` in a clean clone with an empty HOME on the retune rig and the freed plots
    * - R46
@@ -198,7 +198,7 @@ of the seventh and eighth steps, DR30 still open. The rows name their runs, whic
      - 92c8391
      - ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME
    * - R57
-     - the commit after d12d6ec
+     - 175de88
      - the model's tables deck at tt in one session with and without freeing each code's plots, then
        ``bash .ci/run`` in a clean clone with an empty HOME on the retune rig and the freed plots
 
@@ -701,8 +701,9 @@ tt / slow / fast / slow_hot unless a corner is named.
        retune runs started 996 s into the spec check. R47: 1708 s and 153.7 CPU minutes, the retune runs
        started at 498 s and took 758 and 743 s beside the comparator's trials (``thd`` 640 s). R53:
        1499 s, longest run 496 s (retune at slow_hot). R54: 1277 s and 150.7 CPU minutes, longest run
-       ``comparator_trial`` at fast 576 s, the faults 135 s after the spec check. Fixed for the 25
-       minutes aimed at in this step.
+       ``comparator_trial`` at fast 576 s, the faults 135 s after the spec check. R57: 1162 s and
+       127.7 CPU minutes, longest run 513 s (retune at slow_hot). Fixed for the 25 minutes aimed at in
+       this step.
    * - DR3b
      - With the comparator's early call gone, the replica's 1.5% of extra node capacitance put f0 0.9% high
        at tt (252.3 kHz).

@@ -103,7 +103,7 @@ blocks measure:
 | ladder | 160.7 x 111.6 | 17,936 |
 | comparator | 89.6 x 231.6 | 20,754 |
 
-The integrator was 117,155 um2 before it was drawn around the transconductor cell. R54 took 1277 s on 8 cores (150.7 CPU minutes over 64 bench runs), within the 25 minutes aimed at. The whole circuit's spec check took 1117 s and its three planted faults 135 s after it, and the longest run was the comparator's trial at fast, 576 s, within the 10 minutes aimed at for one run. The retune runs, in a configuration of their own, took 462 s at tt and 473 s at slow_hot from the start. R47, before the changes of the design notes' "Run times of the retune and THD benches" and "Model tables at the end of the whole circuit's run", took 1708 s. The lowest phase
+The integrator was 117,155 um2 before it was drawn around the transconductor cell. R57, the same clean-clone run on commit 175de88 with the same figures, took 1162 s on 8 cores (127.7 CPU minutes over 64 bench runs), within the 25 minutes aimed at. The whole circuit's spec check took 991 s and its three planted faults 145 s after it, and the longest run was the retune run at slow_hot, 513 s, within the 10 minutes aimed at for one run. R54 took 1277 s. R47, before the changes of the design notes' "Run times of the retune and THD benches" and "Model tables at the end of the whole circuit's run", took 1708 s. The lowest phase
 margin is the gate-line driver's at fast. Noise comes from `.noise` at the held code with the clocked parts
 idle after lock, since ngspice has no periodic noise analysis, so it is an estimate. Mismatch samples are
 drawn at tt with fixed seeds.
