@@ -17,7 +17,7 @@ python3 -m pytest -q tests || status=1
 # The cores are shared out so that no run waits on an oversubscribed machine. The whole circuit's retune
 # runs, its longest, start first on two cores a run (two decks each), beside the rest of the whole
 # circuit on six. The drawn blocks' short configurations run one after another on one core, and the
-# comparator's three trial runs start on the retune runs' cores once those end.
+# comparator's three trial runs and the three cold wake-ups start on the retune runs' cores once those end.
 folders=()
 pids=()
 logs=()
@@ -32,7 +32,7 @@ start_config() {
   folders+=("build/signoff/$name")
 }
 blocks=(signoff/bias_driver.toml signoff/damping.toml signoff/integrator.toml signoff/ladder.toml signoff/transconductor.toml)
-rm -rf build/signoff/cobtune build/signoff/retune
+rm -rf build/signoff/cobtune build/signoff/retune build/signoff/cold
 start_config signoff/retune.toml 2
 retune=${pids[0]}
 start_config signoff/cobtune.toml 6
@@ -53,6 +53,7 @@ while kill -0 "$retune" 2> /dev/null; do
   sleep 5
 done
 start_config signoff/comparator.toml 3
+start_config signoff/cold.toml 2
 for pid in "${pids[@]}" "$chain"; do
   wait "$pid" || status=1
 done
