@@ -278,12 +278,18 @@ module cobtune_fsm (
 
   // Load the main code
   // Only pd resets the main code and its flag, so that en low leaves the filter at its calibrated code.
+  // The filter follows the search, because node 1's DC level depends on the code, and a step at lock from
+  // code 32 to a code far below it moves the output by several percent. Each trial's code reaches the filter
+  // on the replica's edge, so that the kick of both DACs on the gate line settles during the reset.
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
       code_main <= MID_CODE;
       limit <= 1'b0;
     end else if (ready) begin
-      code_main <= locked ? result : MID_CODE;
+      if (locked) code_main <= result;
+      else if (phase_next == TRIAL) code_main <= trial_next;
+      else if (phase_next == FLOOR) code_main <= 6'd0;
+      else if (phase_next == WAKE) code_main <= MID_CODE;
       limit <= locked && beyond;
     end
   end

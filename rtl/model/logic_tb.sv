@@ -44,6 +44,8 @@ module logic_tb;
   int sleep_faults = 0;
   int slot_faults = 0;
   int park_faults = 0;
+  int follow_faults = 0;
+  int search_trials = 0;
   int wake_edge = 0;
   bit slot_open = 1'b0;
   logic [3:0] retune_seen = '0;
@@ -164,6 +166,27 @@ module logic_tb;
     replica_was = code_rep;
     #1;
     if (lock && sleep_was && replica_was != code_main) park_faults = park_faults + 1;
+  end
+
+  // Check that the filter runs at each search trial's code, switched with the replica
+  // Before lock it moves only on the replica's edge, or to code 32 with the replica parked as a search wakes.
+  always @(posedge strobe) begin
+    #1;
+    if (!lock) begin
+      search_trials = search_trials + 1;
+      if (code_main != code_rep) follow_faults = follow_faults + 1;
+    end
+  end
+
+  always @(posedge clk) begin : follow_watch
+    logic [5:0] filter_was, replica_was;
+
+    filter_was = code_main;
+    replica_was = code_rep;
+    #1;
+    if (!lock && !pd && code_main != filter_was && !(code_main == code_rep && code_rep != replica_was)
+        && !(rst && code_main == 6'd32))
+      follow_faults = follow_faults + 1;
   end
 
   // Record the held code's moves and the trial codes after lock
@@ -743,6 +766,8 @@ module logic_tb;
     check(overlaps == 0, $sformatf("ina and inb high together %0d times", overlaps));
     check(sleep_faults == 0, $sformatf("%0d cycles of a trial with the calibrator asleep, within its 48-cycle wake or a slot's settling", sleep_faults));
     check(slot_faults == 0, $sformatf("%0d cycles with the calibrator awake after lock outside a slot, or a slot of the wrong length", slot_faults));
+    check(search_trials > 0 && follow_faults == 0,
+          $sformatf("%0d trials or moves of %0d search trials with the filter off the trial code or moving apart from the replica", follow_faults, search_trials));
     check(park_faults == 0, $sformatf("%0d cycles with the replica not parked at the held code after lock", park_faults));
     check(windows > 0 && parks >= windows && window_faults == 0,
           $sformatf("%0d faults in %0d windows with %0d parks: auto-zero ending two cycles before the short, halves of 8 cycles, one parked cycle, shared edges", window_faults, windows, parks));
