@@ -4,8 +4,8 @@ cobtune datasheet
 cobtune is a fully differential second-order Gm-C low-pass filter for the input of a SAR ADC, on SKY130
 1.8 V devices. Its Butterworth natural frequency is 250 kHz. Each time you enable it, a replica integrator
 timed by your 16 MHz clock sets a 6-bit tail-current code by bisection, so f0 stays within 5% over process,
-supply, temperature and mismatch. The code is locked 201 clock cycles (12.58 us) after enable, and the output
-has settled to 1% by about 13.5 to 14 us.
+supply, temperature and mismatch. The code is locked 201 clock cycles (12.58 us) after enable, and by then
+the output has settled to within 1%.
 
 The filter drives the ADC's sampling capacitors (2 pF a side) directly. Its output common mode is held at
 vcm by the filter's own feedback loops.
@@ -48,7 +48,8 @@ Ports
        cycles. It is ignored while lock is low.
    * - code[5:0]
      - out
-     - The filter's code: 32 during wake-up, the locked code after.
+     - The filter's code: 32 during the wake phase, each trial's code during the search, the locked code
+       after.
    * - lock
      - out
      - High once the calibration has finished.
@@ -71,10 +72,11 @@ iref on that edge too, because the 48-cycle wake phase is sized for the gate lin
 power-down. Keep vcm valid throughout power-down, because the clamps hold every integrating node at vcm
 so that the first trials start from the operating point.
 
-Wait for lock before you sample. The sequencer first runs the filter at code 32, then makes six trials on
-the replica and loads the locked code into the filter. The DC gain and the DC state do not depend on the
-code, so the output has been settling since the wake phase, and the code change at lock disturbs it by
-about 1%. Once the code is locked, and whenever en is low, the calibrator's ladder, comparator and dummy
+Wait for lock before you sample. The sequencer runs the filter at code 32 through the wake phase, then
+makes six trials on the replica, and the filter runs at each trial's code. The DC gain does not depend on
+the code, but node 1's DC level does, mostly at the low codes. Because the filter follows the search, the
+code change at lock is one code at most, and the output is within 1% of its final value as lock rises.
+Once the code is locked, and whenever en is low, the calibrator's ladder, comparator and dummy
 load sleep on a gate line of their own, which a copy of the filter's line feeds, and the replica stays
 biased with its nodes shorted. The filter's own line never sees them switch.
 

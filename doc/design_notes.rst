@@ -572,3 +572,37 @@ three AC points and two operating points each in one ngspice session, took 177 s
 its work per analysis grew with their number. The deck now destroys each code's plots before the next,
 and the same deck at tt took 26.6 s in place of more than 150 s, with every table value equal to R53's
 (run R57). Run R54 shared the code list out over four copies of the deck instead, which hid the cause.
+
+Code step at lock when cold
+---------------------------
+At -40 C with fast and typical transistors the output was still outside 1% of its final value 15 us after
+enable: 16.10 us at ff and 1.98 V with low passives, 16.08 us at ff and 1.62 V, and 15.08 us at tt and
+1.62 V (``signoff/cold.toml``, run R58). These corners lock at codes 5, 5 and 12. The filter ran at code 32
+until lock, and the DC level that node 1 needs for the same output depends on the code, because gm_2
+compresses more than gm_q at the low tail currents of the bottom codes. At ff, 1.98 V and -40 C with
+100 mV in, node 1 sat at 147.9 mV at code 32 and needs 160.3 mV at code 5, so the step at lock dipped the
+output by 4% and it took 3.5 us to come back within 1%. The four sign-off corners lock at codes 20 to 24
+and 55, where the dip stayed near 1%, so the wake row held there.
+
+The filter now runs at each trial's code during the search, switched on the same clock edge as the
+replica, and takes the result with lock, at most one code below the last trial's. The filter's DAC then
+kicks the gate line as each trial starts, on top of the replica's own step. The kick has not quite settled
+when the threshold is stored and the window opens, and it moves a trial by up to about 0.03% per code of
+the filter's step, against the direction of the step. At tt the trial after the 16-code step reads 0.35%
+faster than with the filter held at code 32, the trial after the 8-code step 0.24% slower, and the last
+two trials differ by 0.05% and 0.02% (``calibrated``, runs R59 and R61).
+A code boundary that the third trial tests (a multiple of eight) so moves by about a fifth of a code,
+within the comparator's share of the f0 budget. The four sign-off corners and both ff corners at -40 C
+lock at the same codes as before. Four of the 8 mismatch samples at tt lock one code higher, each closer
+to 250 kHz, and the lowest sample is now 247.1 kHz in place of 246.0 kHz. The replica runs about 1% faster
+than the filter at the same code, and the kick at the third trial offsets part of that. At tt, 1.62 V and -40 C, where the trial at code 12 lay 0.2% under the
+threshold, the lock moved from code 12 and 252.1 kHz to code 11 and 247.9 kHz. Every corner now settles as
+lock rises, 12.58 us after enable (R59).
+
+The first form of the fix moved the filter to each trial's code as the replica's hold began, 62.5 ns
+before the strobe, so that the kick would land after the threshold was stored and the inputs parked. The
+kick moved the threshold taps by up to 1.3% at the strobe and the comparator's calls with them: fast
+locked at code 24 and 253.6 kHz, and slow at code 19 and 246.8 kHz (run R60). It was dropped.
+
+The model's noise record reads only the code at lock, which the change leaves as it was, and its output at
+fast is the same to the last digit on both forms of the sequencer (R61).

@@ -201,6 +201,25 @@ of the seventh and eighth steps, DR30 still open. The rows name their runs, whic
      - 175de88
      - the model's tables deck at tt in one session with and without freeing each code's plots, then
        ``bash .ci/run`` in a clean clone with an empty HOME on the retune rig and the freed plots
+   * - R58
+     - 8595ba1
+     - ``wake`` of ``signoff/cold.toml`` at its three corners, with the filter at code 32 until lock
+   * - R59
+     - 53685c7
+     - ``wake`` and ``calibrated`` at the four corners and the three cold corners, with 8 mismatch samples
+       at each of the four corners, on the sequencer whose filter follows the trial code
+   * - R60
+     - 8595ba1
+     - ``wake`` and ``calibrated`` at the same seven corners with the filter taking each trial's code as
+       the replica's hold starts, a form that was not kept
+   * - R61
+     - 8595ba1
+     - ``calibrated`` at the seven corners with the 8 samples at tt, on the sequencer that holds the filter
+       at code 32, and the design bench ``noise_record`` at fast on both sequencers
+   * - R62
+     - 53685c7
+     - the design bench ``noise_record`` at tt, slow and slow_hot, and that of ``benches/crossings.toml``
+       at ff and -40 C, then ``signoff run signoff/retune.toml``
 
 Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
 tt / slow / fast / slow_hot unless a corner is named.
@@ -525,6 +544,11 @@ tt / slow / fast / slow_hot unless a corner is named.
        took 14 minutes").
      - R28: routed in 24 s, no violations, slack 47.4 ns for setup and 0.10 ns for hold. R29: the whole
        ``make test`` in 992 s. Fixed.
+   * - F15
+     - Cold with ff or tt transistors, the code step from 32 at lock dips the output 4%.
+     - high
+     - The filter follows each trial's code.
+     - ``signoff/cold.toml``, R58: 16.1 us. R59: 12.58 us. Met.
    * - DR17
      - Sleep of the calibrator switches mirror units on the filter's gate line.
      - high

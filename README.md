@@ -128,11 +128,14 @@ Outside CI:
   gives a ratio of 1.5714 there and the same figures as before at tt with low passives (run R50).
 - `make mismatch` was last run on commit 03fe6b0 (run R40), before the transconductors were drawn: 30
   samples at tt, f0 248.1 to 253.7 kHz, mean 250.4 kHz, sigma 1.52 kHz; output offset sigma 1.98 mV.
-- `make retune_corners`, `make records` and `make noise_records` were last run in R39 and R40 on the
-  schematic transconductors, and were not run again. Their steps at slow and fast are set from the new
-  lock codes (8% at code 20, 7.6% at code 22). The share of wake-ups outside 2% under trial noise was
-  0.031% at tt, 0.016% at slow, 0.273% at fast, 0 at slow_hot and 4.41% at ff and -40 C (R39), which
-  misses the goal of 0.27% at fast and at ff and -40 C (`signoff/pending`).
+- `make retune_corners` and `make records` were last run in R39 and R40 on the schematic
+  transconductors, and were not run again. Their steps at slow and fast are set from the new lock codes
+  (8% at code 20, 7.6% at code 22).
+- The noise records of `make noise_records` on the drawn blocks (runs R61 and R62, each corner run on
+  its own) put 0.195% of wake-ups outside 2% under trial noise at tt, 0.023% at slow, 2.61% at fast,
+  0.102% at slow_hot and 1.41% at ff and -40 C, which misses the goal of 0.27% at fast and at ff and
+  -40 C (`signoff/pending`). On the schematic transconductors (R39) fast gave 0.273% and ff at -40 C
+  4.41%.
 - `make calibrated CORNER=tt` in a fresh clone of commit 92c8391 with an empty HOME (run R56) builds the
   six drawn blocks and their extractions in 5.3 minutes and meets every row of its bench, with the same
   figures as R54.
@@ -175,7 +178,7 @@ which CI does not run.
 | en | in | high starts a fresh calibration, low returns the sequencer to idle with lock low and the code held |
 | pd | in | high cuts every analog current, clamps the integrating nodes to vcm and counts as en low |
 | retune | in | each rise while lock is high asks for one background update in an ADC idle slot. Keep it high for at least 45 clock cycles, until the trial's decision. A move that four agreeing trials decide is made 4 cycles after the next rise, so the filter settles from it within an idle slot. A fall before the decision ends the update without a move. Ignored while lock is low |
-| code[5:0] | out | code of the filter, 32 during wake-up, the locked code after |
+| code[5:0] | out | code of the filter, 32 during the wake phase, each trial's code during the search, the locked code after |
 | lock | out | calibration finished |
 | limit | out | the target lies outside the range: high after a search that ends at code 63, or at code 0 with code 0's own trial still fast, and after background updates that ask to go past either end. It falls when a later update's trial at the end code calls toward the range or moves the code, as the next search starts, and when pd rises |
 | vdda, vssa | supply | analog, 1.62 to 1.98 V |
