@@ -707,7 +707,8 @@ tt / slow / fast / slow_hot unless a corner is named.
      - medium
      - Not built yet. The plan centres the lock code's span within 0.2% of 250 kHz at every CI corner and
        crossing, and holds the share outside 2% to 0.27% at the CI corners.
-     - R39: 4.41% outside 2% at ff and -40 C, open in ``signoff/pending`` as ``trial_noise_f0``.
+     - R39: 4.41% outside 2% at ff and -40 C. On the drawn blocks 1.41% there (R62) and 2.61% at fast
+       (R61), open in ``signoff/pending`` as ``trial_noise_f0``.
    * - DR31
      - The seventh step adds three configurations and two more extracted cells to every whole-circuit run,
        and the two retune runs start last in the queue.
