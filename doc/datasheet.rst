@@ -25,7 +25,9 @@ Ports
      - Differential input. Drive it from a source of about 1 kOhm with a common mode of 0.85 to 0.95 V.
    * - outp, outn
      - out
-     - Differential output. Connect the ADC's sampling capacitors here, 2 pF a side.
+     - Differential output. Connect the ADC's sampling capacitors here, 2 pF a side. The figures hold
+       with the 2 pF connected at all times. A sampling capacitor that is disconnected while the ADC
+       converts leaves f0 well above 250 kHz meanwhile.
    * - vcm
      - in
      - 0.9 V common-mode reference. It loads only gates, and it must stay valid while pd is high.
@@ -39,6 +41,8 @@ Ports
    * - en
      - in
      - High starts a calibration. Low returns the sequencer to idle with lock low and the code held.
+       Keep pd high or en low until the supplies are up. The sequencer has no power-on reset, and a
+       calibration starts only when en rises with pd low or pd falls with en high.
    * - pd
      - in
      - High cuts every analog current and holds the integrating nodes at vcm. It counts as en low.

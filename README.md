@@ -171,11 +171,11 @@ which CI does not run.
 | Port | Direction | Description |
 | --- | --- | --- |
 | inp, inn | in | differential input, common mode 0.9 V |
-| outp, outn | out | differential output to the ADC sampling capacitors (2 pF each) |
+| outp, outn | out | differential output to the ADC sampling capacitors (2 pF each). The figures hold with the 2 pF connected at all times. A sampling capacitor that is disconnected while the ADC converts leaves f0 well above 250 kHz meanwhile |
 | vcm | in | 0.9 V common-mode reference, gate load only. It must stay valid while pd is high, because the clamps hold every integrating node at vcm during power-down |
 | iref | in | 2 uA into the pin, starting as pd falls. It may stay on while pd is high, when the pin is disconnected and draws no current. The pin sits at 1.21 V at the fast corner and 1.48 V at the slow one (`bias` bench, run R39), so at 1.62 V the source has 0.14 V of headroom |
 | clk | in | 16 MHz clock |
-| en | in | high starts a fresh calibration, low returns the sequencer to idle with lock low and the code held |
+| en | in | high starts a fresh calibration, low returns the sequencer to idle with lock low and the code held. Keep pd high or en low until the supplies are up. The sequencer has no power-on reset, and a calibration starts only when en rises with pd low or pd falls with en high |
 | pd | in | high cuts every analog current, clamps the integrating nodes to vcm and counts as en low |
 | retune | in | each rise while lock is high asks for one background update in an ADC idle slot. Keep it high for at least 45 clock cycles, until the trial's decision. A move that four agreeing trials decide is made 4 cycles after the next rise, so the filter settles from it within an idle slot. A fall before the decision ends the update without a move. Ignored while lock is low |
 | code[5:0] | out | code of the filter, 32 during the wake phase, each trial's code during the search, the locked code after |
