@@ -110,9 +110,9 @@ are kept. A retune that is already high at lock, or that stays high after its up
 rise. While lock is low, retune is ignored, and en and pd end an update at once, just as they end a search.
 A decided move that no later slot has made is then dropped.
 
-A slot costs 100 pC of supply charge at tt on top of the current asleep (run R54), which is 1 uA averaged
-over a slot every 100 us. With 100 mV DC in, the output has moved by at most 0.043 mV at tt and 0.026 mV at
-slow_hot when a slot ends, and by up to 0.22 mV and 0.06 mV inside a slot that makes a move (R54).
+A slot costs 100 pC of supply charge at tt on top of the current asleep (run R63), which is 1 uA averaged
+over a slot every 100 us. With 100 mV DC in, the output has moved by at most 0.032 mV at tt and 0.034 mV at
+slow_hot when a slot ends, and by up to 0.23 mV and 0.08 mV inside a slot that makes a move (R63).
 A code step changes f0 by about 1.1% at tt and 0.6% at the top codes. The threshold that a slot's trial
 stores lies within 0.03% (tt) and 0.26% (slow_hot) of the settled one, against 0.03% and -0.08% in a
 search's last trial (R40), so a slot at slow_hot reads at most 0.34% slow, under half a code there. Trial noise makes
@@ -137,7 +137,7 @@ It holds with the code while en is low. Check your clock if you see it.
 Electrical characteristics
 --------------------------
 
-Figures come from run R54, ``bash .ci/run`` (``make test``) in a clean clone on commit e4e09ba, which runs
+Figures come from run R63, ``bash .ci/run`` (``make test``) in a clean clone on commit cd1b388, which runs
 ``signoff run`` on every configuration in ``signoff/``. "Extracted" means that the six drawn blocks (the
 transconductor as gm_fb, the damping transconductor as gm_q, the gate-line driver, the integrator in its
 three instances, the ladder and the comparator) are simulated as extracted from their layout and the other
@@ -161,8 +161,8 @@ Worst is the worst of the corners that the limit names.
      - extracted
    * - f0, 8 mismatch samples at tt, kHz
      - 237.5 to 262.5
-     - 246.0 to 251.1
-     - 246.0
+     - 247.1 to 251.1
+     - 247.1
      - extracted
    * - Locked code
      - 4 to 59 at every corner and crossing
@@ -192,12 +192,12 @@ Worst is the worst of the corners that the limit names.
    * - Wake time from enable, 100 mV in, us
      - 15 at most
      - 12.6
-     - 14.1 (slow)
+     - 12.6 at every corner, and at -40 C with ff at 1.98 and 1.62 V and with tt at 1.62 V
      - extracted
    * - Output common-mode error after wake-up, mV
      - 50 at most
      - 1.9
-     - 10.9 (slow_hot)
+     - 11.1 (slow_hot)
      - extracted
    * - THD at 100 mVpp and 50 kHz, dBc
      - -40 at most (tt)
@@ -211,18 +211,18 @@ Worst is the worst of the corners that the limit names.
      - extracted, .noise estimate
    * - Analog supply current during the search, uA
      - 150 at most (tt), the larger of the two
-     - 123.2
-     - 127.2 (slow_hot)
+     - 116.3
+     - 146.3 (slow_hot)
      - extracted
    * - Analog supply current after lock, calibrator asleep, uA
      - 80 at most (tt), own row
      - 74.8
-     - 111.4 (slow_hot)
+     - 112.6 (slow_hot)
      - extracted
    * - Peak supply current during wake-up, uA
      -
-     - 706
-     - 995 (fast)
+     - 700
+     - 1006 (fast)
      - extracted
    * - Analog power-down current, uA
      - 2 at most (fast)
@@ -241,8 +241,8 @@ Worst is the worst of the corners that the limit names.
      - extracted
    * - Background retune: output change after a slot, 100 mV in, mV
      - 1 at most, own row
-     - 0.043
-     - 0.026 (slow_hot)
+     - 0.032
+     - 0.034 (slow_hot)
      - extracted
    * - gm at code 63 over code 0
      - 1.8 at least
@@ -290,7 +290,7 @@ Worst is the worst of the corners that the limit names.
      - 0, 44.5, 0.11
      - OpenROAD flow, slow and fast
 
-The lowest of the 8 mismatch samples locks at code 23 and 246.0 kHz, 1.6% low. The largest random term left
+The lowest of the 8 mismatch samples locks at code 23 and 247.1 kHz, 1.2% low. The largest random term left
 is the mismatch between the replica's DAC and the filter's, about 0.8% of f0 in the first sample, while the
 comparator's latch pair, four times larger in area than before, holds the trip point within about 0.15 mV in
 that sample (run R51). At the four crossings of the ranges
@@ -306,7 +306,7 @@ not touch it. Over the 30 samples of ``make mismatch`` (run R40) it has a mean o
 Blocks
 ------
 
-The drawn blocks are made by the Magic scripts in ``layout/`` and pass DRC and LVS (run R54). The rest of
+The drawn blocks are made by the Magic scripts in ``layout/`` and pass DRC and LVS (run R63). The rest of
 the IP (the bias cell around the driver, the balance capacitors and dummy pairs, the calibrator's switches
 and line, and the control cell) is still schematic.
 
@@ -346,7 +346,7 @@ and line, and the control cell) is still schematic.
 Main curves
 -----------
 
-The curves are made by ``scripts/datasheet_plots.py`` from run R54, and each plot names its run. The layout
+The curves are made by ``scripts/datasheet_plots.py`` from run R63, and each plot names its run. The layout
 picture is made by ``make layout_png``.
 
 .. figure:: datasheet_response.png

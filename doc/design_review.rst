@@ -220,6 +220,9 @@ of the seventh and eighth steps, DR30 still open. The rows name their runs, whic
      - 53685c7
      - the design bench ``noise_record`` at tt, slow and slow_hot, and that of ``benches/crossings.toml``
        at ff and -40 C, then ``signoff run signoff/retune.toml``
+   * - R63
+     - cd1b388
+     - ``bash .ci/run`` in a clean clone with an empty HOME, with ``signoff/cold.toml``
 
 Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
 tt / slow / fast / slow_hot unless a corner is named.
@@ -727,8 +730,8 @@ tt / slow / fast / slow_hot unless a corner is named.
        started at 498 s and took 758 and 743 s beside the comparator's trials (``thd`` 640 s). R53:
        1499 s, longest run 496 s (retune at slow_hot). R54: 1277 s and 150.7 CPU minutes, longest run
        ``comparator_trial`` at fast 576 s, the faults 135 s after the spec check. R57: 1162 s and
-       127.7 CPU minutes, longest run 513 s (retune at slow_hot). Fixed for the 25 minutes aimed at in
-       this step.
+       127.7 CPU minutes, longest run 513 s (retune at slow_hot). R63, with the cold corners' wake runs:
+       1214 s and 162.8 CPU minutes, longest run 546 s. Fixed for the 25 minutes aimed at in this step.
    * - DR3b
      - With the comparator's early call gone, the replica's 1.5% of extra node capacitance put f0 0.9% high
        at tt (252.3 kHz).

@@ -38,7 +38,7 @@ agreeing calls in a row move the held code one step as the next slot starts.
 
 ## Results
 
-The whole-circuit figures are from run R54, `bash .ci/run` (`make test`) in a clean clone on commit e4e09ba,
+The whole-circuit figures are from run R63, `bash .ci/run` (`make test`) in a clean clone on commit cd1b388,
 which runs `signoff run` on every configuration in `signoff/`. Every whole-circuit bench simulates the six
 drawn blocks as extracted by Magic, with each device's fingers merged and the CMFB sense strings joined:
 the transconductor (gm_fb), the damping transconductor (gm_q), the gate-line driver, the integrator (three
@@ -50,19 +50,20 @@ schematics with junction areas and estimated wire loads. tt is 1.8 V and 27 C, s
 | Figure | Limit | tt | slow | fast | slow_hot | Source |
 | --- | --- | --- | --- | --- | --- | --- |
 | f0 after calibration, kHz | 237.5 to 262.5 | 250.0 | 250.2 | 248.3 | 248.5 | drawn blocks |
-| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 246.0 to 251.1 | | | | drawn blocks |
+| f0, 8 mismatch samples at tt, kHz | 237.5 to 262.5 | 247.1 to 251.1 | | | | drawn blocks |
 | locked code | 4 to 59 (own aim) | 24 | 20 | 22 | 55 | drawn blocks |
 | output offset at zero input, untrimmed, mV | reported | 0, -3.5 to 2.7 in 8 samples | 0 | 0 | 0 | drawn blocks |
 | gain at f0, dB | -4 to -2 | -2.73 | -2.80 | -2.63 | -2.78 | drawn blocks |
 | peaking, dB | 0.5 at most | 0 | 0 | 0.002 | 0 | drawn blocks |
 | attenuation at the 16 MHz clock, dB | | 61.8 | 62.7 | 60.8 | 62.7 | drawn blocks |
-| wake time from enable, 100 mV in, us | 15 at most | 12.58 | 14.05 | 12.58 | 12.58 | drawn blocks |
-| output common-mode error after wake-up, mV | 50 at most | 1.9 | 7.0 | 5.8 | 10.9 | drawn blocks |
+| wake time from enable, 100 mV in, us | 15 at most | 12.58 | 12.58 | 12.58 | 12.58 | drawn blocks |
+| wake time at -40 C: ff at 1.98 V and at 1.62 V with low passives, tt at 1.62 V, us (`signoff/cold.toml`) | 15 at most | 12.58, 12.58, 12.58 at codes 5, 5 and 11 | | | | drawn blocks |
+| output common-mode error after wake-up, mV | 50 at most | 1.9 | 7.0 | 5.8 | 11.1 | drawn blocks |
 | THD at 100 mVpp and 50 kHz, dBc | -40 at most (tt) | -51.7 | | | | drawn blocks |
 | input-referred noise, 1 Hz to 250 kHz, uVrms | 200 at most (tt) | 69.9 | | | | drawn blocks, .noise |
-| analog supply current during the search, uA | 150 at most (tt) | 123.2 | 120.2 | 125.7 | 127.2 | drawn blocks |
-| analog supply current after lock, calibrator asleep, uA | own row 80 (tt) | 74.8 | 69.3 | 73.4 | 111.4 | drawn blocks |
-| peak supply current during wake-up, uA | | 706 | 516 | 995 | 508 | drawn blocks |
+| analog supply current during the search, uA | 150 at most (tt) | 116.3 | 110.6 | 116.5 | 146.3 | drawn blocks |
+| analog supply current after lock, calibrator asleep, uA | own row 80 (tt) | 74.8 | 69.3 | 73.4 | 112.6 | drawn blocks |
+| peak supply current during wake-up, uA | | 700 | 505 | 1006 | 526 | drawn blocks |
 | analog power-down current, uA | 2 at most (fast) | 0.003 | 0.003 | 0.52 | 0.012 | drawn blocks |
 | power-down current with iref left on, settled, uA (own row) | 2 at most (fast) | | | 0.52 | | drawn blocks |
 | gm at code 63 over code 0, in the filter's bench | 1.8 at least | 2.04 | 2.09 | 2.00 | 1.95 | drawn transconductor |
@@ -85,10 +86,11 @@ schematics with junction areas and estimated wire loads. tt is 1.8 V and 27 C, s
 | retune: code reached against a fresh calibration, LSB (own row) | 1 at most | 1 | | | 1 | drawn blocks |
 | retune: fresh calibration's move after the iref step, LSB (own row) | 3 at least | 3 (7.2%) | | | 3 (3.4%) | drawn blocks |
 | retune: largest move from one slot to the next, LSB (own row) | 1 at most | 1 | | | 1 | drawn blocks |
-| retune: output change after a slot, 100 mV in, mV (own row) | 1 at most | 0.043 | | | 0.026 | drawn blocks |
+| retune: output change after a slot, 100 mV in, mV (own row) | 1 at most | 0.032 | | | 0.034 | drawn blocks |
 | router violations, worst setup and hold slack at slow and fast, ns | 0, 0, 0 | 0, 44.5, 0.11 | | | | OpenROAD flow |
 
-Every configuration ends in SIGNOFF PASS in R54 (`signoff/cobtune.toml`, its retune rows in `signoff/retune.toml`, and the drawn blocks'
+Every configuration ends in SIGNOFF PASS in R63 (`signoff/cobtune.toml`, its retune rows in `signoff/retune.toml`, its wake row at the
+cold corners in `signoff/cold.toml`, and the drawn blocks'
 `signoff/transconductor.toml`, `signoff/damping.toml`, `signoff/bias_driver.toml`, `signoff/integrator.toml`,
 `signoff/ladder.toml` and `signoff/comparator.toml`), each drawn block with DRC, LVS and its own row, and
 with all three planted faults of the whole circuit and the layout fault of the integrator caught. The drawn
@@ -103,13 +105,14 @@ blocks measure:
 | ladder | 160.7 x 111.6 | 17,936 |
 | comparator | 89.6 x 231.6 | 20,754 |
 
-The integrator was 117,155 um2 before it was drawn around the transconductor cell. R57, the same clean-clone run on commit 175de88 with the same figures, took 1162 s on 8 cores (127.7 CPU minutes over 64 bench runs), within the 25 minutes aimed at. The whole circuit's spec check took 991 s and its three planted faults 145 s after it, and the longest run was the retune run at slow_hot, 513 s, within the 10 minutes aimed at for one run. R54 took 1277 s. R47, before the changes of the design notes' "Run times of the retune and THD benches" and "Model tables at the end of the whole circuit's run", took 1708 s. The lowest phase
+The integrator was 117,155 um2 before it was drawn around the transconductor cell. R63 took 1214 s on 8 cores (162.8 CPU minutes over 67 bench runs), within the 25 minutes aimed at. The whole circuit's spec check took 1078 s and its three planted faults 119 s after it, and the longest run was the comparator's trial at tt, 546 s, within the 10 minutes aimed at for one run. R57, on commit 175de88 before the cold configuration, took 1162 s, and R54 1277 s. R47, before the changes of the design notes' "Run times of the retune and THD benches" and "Model tables at the end of the whole circuit's run", took 1708 s. The lowest phase
 margin is the gate-line driver's at fast. Noise comes from `.noise` at the held code with the clocked parts
 idle after lock, since ngspice has no periodic noise analysis, so it is an estimate. Mismatch samples are
 drawn at tt with fixed seeds.
 
-The lowest of the 8 mismatch samples, the third, locks at code 23 and 246.0 kHz (1.6% low), inside the
-2% that the filter aims at. The first sample locked one code low at 244.1 kHz until the comparator's latch
+The lowest of the 8 mismatch samples, the first, locks at code 23 and 247.1 kHz (1.2% low), inside the
+2% that the filter aims at. Four samples lock a code higher, closer to 250 kHz, than when the filter was
+held at code 32 during the search (design notes, "Code step at lock when cold"). The first sample locked one code low at 244.1 kHz until the comparator's latch
 pair was given four times its area, because that pair's offset, divided by the preamp's gain, made the
 comparator call a trial 0.18 mV under the threshold fast (run R51, and the design notes, "First mismatch
 sample one code low"). The largest
