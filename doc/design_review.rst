@@ -223,6 +223,9 @@ of the seventh and eighth steps, DR30 still open. The rows name their runs, whic
    * - R63
      - cd1b388
      - ``bash .ci/run`` in a clean clone with an empty HOME, with ``signoff/cold.toml``
+   * - R64
+     - fd2050e
+     - ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME
 
 Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
 tt / slow / fast / slow_hot unless a corner is named.

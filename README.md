@@ -139,9 +139,9 @@ Outside CI:
   0.102% at slow_hot and 1.41% at ff and -40 C, which misses the goal of 0.27% at fast and at ff and
   -40 C (`signoff/pending`). On the schematic transconductors (R39) fast gave 0.273% and ff at -40 C
   4.41%.
-- `make calibrated CORNER=tt` in a fresh clone of commit 92c8391 with an empty HOME (run R56) builds the
-  six drawn blocks and their extractions in 5.3 minutes and meets every row of its bench, with the same
-  figures as R54.
+- `make calibrated CORNER=tt` in a fresh clone of commit fd2050e with an empty HOME (run R64) builds the
+  six drawn blocks and their extractions and runs its bench in 4.5 minutes, and meets every row of it with
+  the same figures as R63.
 
 ## Using it
 
