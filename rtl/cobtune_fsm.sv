@@ -49,6 +49,7 @@ module cobtune_fsm (
   logic [2:0] bit_index, bit_index_next;
   logic [5:0] result, result_next;
   logic [5:0] trial_next;
+  logic [5:0] search_code;
   logic       beyond, beyond_next;
   logic       locked;
 
@@ -83,6 +84,9 @@ module cobtune_fsm (
   // Trial code of an update, alternately the held code and the next one up
   // At code 63 both trials run at 63, so that a run of slow calls holds the code there and flags it.
   assign update_code = upper_next && result_next != 6'd63 ? result_next + 6'd1 : result_next;
+
+  // Code of a search trial, on the replica and on the filter
+  assign search_code = phase_next == FLOOR ? 6'd0 : trial_next;
 
   // Step the sequence
   always_comb begin
@@ -245,7 +249,7 @@ module cobtune_fsm (
       // The comparator's far plates then move onto the shorted replica, which takes most of a cycle
       // on the drawn comparator at the slow corner, and the step taps' kick as the inputs move
       // comes after the preamp has stored its offset.
-      code_rep <= phase_next == FLOOR ? 6'd0 : phase_next == UPDATE ? update_code : trial_next;
+      code_rep <= phase_next == UPDATE ? update_code : search_code;
       az <= count_next < 6'(AZ_END);
       rst <= count_next < 6'(PHASE_A_START);
       hold <= count_next < 6'(PHASE_A_START) || count_next == 6'(PARK_CYCLE) || count_next >= 6'(HOLD_START);
@@ -287,8 +291,7 @@ module cobtune_fsm (
       limit <= 1'b0;
     end else if (ready) begin
       if (locked) code_main <= result;
-      else if (phase_next == TRIAL) code_main <= trial_next;
-      else if (phase_next == FLOOR) code_main <= 6'd0;
+      else if (phase_next == TRIAL || phase_next == FLOOR) code_main <= search_code;
       else if (phase_next == WAKE) code_main <= MID_CODE;
       limit <= locked && beyond;
     end

@@ -45,6 +45,7 @@ module logic_tb;
   int slot_faults = 0;
   int park_faults = 0;
   int follow_faults = 0;
+  int move_faults = 0;
   int search_trials = 0;
   int wake_edge = 0;
   bit slot_open = 1'b0;
@@ -168,8 +169,7 @@ module logic_tb;
     if (lock && sleep_was && replica_was != code_main) park_faults = park_faults + 1;
   end
 
-  // Check that the filter runs at each search trial's code, switched with the replica
-  // Before lock it moves only on the replica's edge, or to code 32 with the replica parked as a search wakes.
+  // Check that the filter runs at each search trial's code
   always @(posedge strobe) begin
     #1;
     if (!lock) begin
@@ -178,15 +178,18 @@ module logic_tb;
     end
   end
 
-  always @(posedge clk) begin : follow_watch
+  // Check that the filter's code moves before lock only on the replica's edge
+  // The exception is the load of code 32 with the replica parked, as a search wakes.
+  always @(posedge clk) begin : move_watch_search
     logic [5:0] filter_was, replica_was;
+    bit with_replica, to_wake;
 
     filter_was = code_main;
     replica_was = code_rep;
     #1;
-    if (!lock && !pd && code_main != filter_was && !(code_main == code_rep && code_rep != replica_was)
-        && !(rst && code_main == 6'd32))
-      follow_faults = follow_faults + 1;
+    with_replica = code_main == code_rep && code_rep != replica_was;
+    to_wake = rst && code_main == 6'd32;
+    if (!lock && !pd && code_main != filter_was && !with_replica && !to_wake) move_faults = move_faults + 1;
   end
 
   // Record the held code's moves and the trial codes after lock
@@ -767,7 +770,8 @@ module logic_tb;
     check(sleep_faults == 0, $sformatf("%0d cycles of a trial with the calibrator asleep, within its 48-cycle wake or a slot's settling", sleep_faults));
     check(slot_faults == 0, $sformatf("%0d cycles with the calibrator awake after lock outside a slot, or a slot of the wrong length", slot_faults));
     check(search_trials > 0 && follow_faults == 0,
-          $sformatf("%0d trials or moves of %0d search trials with the filter off the trial code or moving apart from the replica", follow_faults, search_trials));
+          $sformatf("%0d of %0d search trials with the filter off the trial code", follow_faults, search_trials));
+    check(move_faults == 0, $sformatf("%0d moves of the filter's code before lock apart from the replica's", move_faults));
     check(park_faults == 0, $sformatf("%0d cycles with the replica not parked at the held code after lock", park_faults));
     check(windows > 0 && parks >= windows && window_faults == 0,
           $sformatf("%0d faults in %0d windows with %0d parks: auto-zero ending two cycles before the short, halves of 8 cycles, one parked cycle, shared edges", window_faults, windows, parks));
