@@ -14,9 +14,9 @@ Xrefcas iref vcm refd vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=5 nf=1 ad=0.435 a
 Xhelper vdda iref line vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32
 Xhelpsink line line vssa vssa sky130_fd_pr__nfet_01v8 w=100 l=4 nf=100 ad=29 as=29 pd=258 ps=258
 
-* lead-lag on the reference node
+* series RC on the reference node, for a zero
 * without it the two poles leave the loop below zero degrees of margin
 Xlag iref lag sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-Xlead lag vssa vssa sky130_fd_pr__res_high_po w=0.35 l=86
+Xzero lag vssa vssa sky130_fd_pr__res_high_po w=0.35 l=86
 
 .ends bias_driver

@@ -388,7 +388,7 @@ picture is made by ``make layout_png``.
 
 .. figure:: bias_driver_layout.png
 
-   The drawn gate-line driver, 125 x 32 um: the lead-lag MIM and resistor at the left, the reference
+   The drawn gate-line driver, 125 x 32 um: the compensation MIM and resistor at the left, the reference
    diode's 31 fingers between dummies, the pair copy, the helper and its 100-finger sink.
 
 .. figure:: ladder_layout.png

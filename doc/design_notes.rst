@@ -433,7 +433,7 @@ Rows of unequal length that shared a guard ring drew overlapping tap contacts on
 (licon.2, 442 errors), so only the helper's sink rows, which have the same extent, share rings, and the
 reference diode has a ring of its own. The sink's gate-to-drain ties on the end strips left 0.05 um gaps to
 the gate bar (m1.2), so the line runs on the odd, inner strips, where the ties merge with the bar. The vssa
-track under the lead-lag MIM sat 0.53 um from its bottom plate, where 1.2 um is needed (capm.2b), and the
+track under the compensation MIM sat 0.53 um from its bottom plate, where 1.2 um is needed (capm.2b), and the
 MIM was raised by 1 um.
 
 The reference diode was first one 31-finger device with shared diffusion, which differs from the DAC's lone
@@ -596,8 +596,10 @@ within the comparator's share of the f0 budget. The four sign-off corners and bo
 lock at the same codes as before. Four of the 8 mismatch samples at tt lock one code higher, each closer
 to 250 kHz, and the lowest sample is now 247.1 kHz in place of 246.0 kHz. The replica runs about 1% faster
 than the filter at the same code, and the kick at the third trial offsets part of that. At tt, 1.62 V and -40 C, where the trial at code 12 lay 0.2% under the
-threshold, the lock moved from code 12 and 252.1 kHz to code 11 and 247.9 kHz. Every corner now settles as
-lock rises, 12.58 us after enable (R59).
+threshold, the lock moved from code 12 and 252.1 kHz to code 11 and 247.9 kHz. At slow_hot the wake bench
+locks at code 56, one above the calibration bench, whose last trial at code 55 lay 0.05% under the
+threshold, so the wake bench's current after lock and common-mode error there are read at code 56 (R63).
+Every corner now settles as lock rises, 12.58 us after enable (R59).
 
 The first form of the fix moved the filter to each trial's code as the replica's hold began, 62.5 ns
 before the strobe, so that the kick would land after the threshold was stored and the inputs parked. The

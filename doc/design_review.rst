@@ -9,8 +9,9 @@ during that work. Each row gives the failing case, its severity, the fix, and th
 the result of the latest run.
 
 Rows DR16 to DR22 come from the review of the plan for the calibration path and the modes, rows
-DR23 to DR27 from the review of the sixth and seventh steps, and rows DR28 to DR31 from the review
-of the seventh and eighth steps, DR30 still open. The rows name their runs, which are these:
+DR23 to DR27 from the review of the sixth and seventh steps, rows DR28 to DR31 from the review
+of the seventh and eighth steps, DR30 still open, and rows DR32 to DR36 from the review of the output
+driver mode and the SAR sampling bench, which are not built. The rows name their runs, which are these:
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +346,7 @@ tt / slow / fast / slow_hot unless a corner is named.
    * - F1
      - The gate-line driver rang after pd fell (-6 degrees of margin).
      - high
-     - Helper bias of 100 units and a lead-lag at the reference node.
+     - Helper bias of 100 units and a series RC at the reference node.
      - ``stability`` (R4): ``driver_pm_deg`` 64.1 / 71.4 / 56.1 / 66.6. Fixed.
    * - F2
      - The output chopper's phases overlapped and shorted the replica capacitors at the chop.
@@ -735,6 +736,36 @@ tt / slow / fast / slow_hot unless a corner is named.
        ``comparator_trial`` at fast 576 s, the faults 135 s after the spec check. R57: 1162 s and
        127.7 CPU minutes, longest run 513 s (retune at slow_hot). R63, with the cold corners' wake runs:
        1214 s and 162.8 CPU minutes, longest run 546 s. Fixed for the 25 minutes aimed at in this step.
+   * - DR32
+     - With the output driver on, its lag at 250 kHz moves the 90-degree point at the pins 3.5 to 4.5% low,
+       failing the 2% stretch and the model's agreement.
+     - high
+     - Not built. The IP has no driver mode, and f0 is read at the filter's output with the 2 pF connected.
+     - No run.
+   * - DR33
+     - A source-follower driver shifts the output common mode by 0.45 to 0.75 V, failing the 50 mV row.
+     - high
+     - Not built, as DR32.
+     - No run.
+   * - DR34
+     - A settled-error row read before sampling starts measures against a reference that is still
+       settling, at a tolerance near the error it reads.
+     - high
+     - Not built. No sampling row is written.
+     - No run.
+   * - DR35
+     - A drawn inner 2 pF MIM, the driver's input and the mode switches change node 2's capacitance
+       across modes and move f0 by 0.3 to 1.4%.
+     - medium
+     - Not built, as DR32.
+     - No run.
+   * - DR36
+     - A sampling bench with one reset scheme misses the kick of an array that keeps its last sample,
+       and of one reset to the ADC's mid-supply.
+     - medium
+     - Not built. The datasheet states that the figures hold with the 2 pF connected at all times, and
+       that f0 runs well above 250 kHz while a sampling capacitor is disconnected.
+     - No run.
    * - DR3b
      - With the comparator's early call gone, the replica's 1.5% of extra node capacitance put f0 0.9% high
        at tt (252.3 kHz).

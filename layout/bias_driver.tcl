@@ -9,8 +9,8 @@ set cascode_w 1.5
 set cascode_l 5
 set helper_w 2
 set helper_l 0.5
-set lead_segments 4
-set lead_l 21.5
+set rc_segments 4
+set rc_l 21.5
 set mim_side 22.4
 
 # Reference diode rows, 16 and 15 units between dummies, 18 slots each
@@ -153,11 +153,11 @@ foreach {name net} {vssa_unit vssa refd_unit refd mirror mirror refd refd iref i
 set top_ring [expr {$band + ($k - 1) * $track_pitch + 0.8}]
 
 # Set the horizontal positions, resistor and MIM left of the spines
-set lead_x 2.1
-set mim_x [expr {$lead_x + 2.07 + 0.7 + 12.13}]
+set rc_x 2.1
+set mim_x [expr {$rc_x + 2.07 + 0.7 + 12.13}]
 # The vssa track passes under the MIM, whose bottom plate wants 1.2 um to other met3.
 set mim_y 13.6
-set lead_y [expr {$mim_y + 1.0}]
+set rc_y [expr {$mim_y + 1.0}]
 set spine_nets {iref vssa line mirror vcm vdda refd}
 set k 0
 foreach net $spine_nets {
@@ -167,7 +167,7 @@ foreach net $spine_nets {
 set strip0 [expr {$spine_x(refd) + 2.2}]
 set sink_x [expr {$strip0 + $sink_fingers / 2.0 * [pitch $sink_l]}]
 
-puts "bias_driver: drawing the reference, the sink and the lead-lag"
+puts "bias_driver: drawing the reference, the sink and the compensation RC"
 
 # Draw the sink rows, line on odd strips and vssa on even ones
 foreach y $sink_y {
@@ -243,24 +243,24 @@ rect m4 [expr {$mim_x + 11}] [expr {$mim_y - 0.5}] [expr {$spine_x(iref) + 0.2}]
 lappend spine_points(iref) $mim_y
 
 # Join the resistor's segments, ends alternating top and bottom
-place res 0.35 $lead_l $lead_segments $lead_x $lead_y
+place res 0.35 $rc_l $rc_segments $rc_x $rc_y
 set res_pitch 0.83
-set res_end [expr {$lead_l / 2.0 + 1.0}]
-for {set k 0} {$k < $lead_segments - 1} {incr k} {
-    set x1 [expr {$lead_x + ($k - ($lead_segments - 1) / 2.0) * $res_pitch - 0.125}]
-    if {$k % 2 == 0} {set ty [expr {$lead_y + $res_end}]} else {set ty [expr {$lead_y - $res_end}]}
+set res_end [expr {$rc_l / 2.0 + 1.0}]
+for {set k 0} {$k < $rc_segments - 1} {incr k} {
+    set x1 [expr {$rc_x + ($k - ($rc_segments - 1) / 2.0) * $res_pitch - 0.125}]
+    if {$k % 2 == 0} {set ty [expr {$rc_y + $res_end}]} else {set ty [expr {$rc_y - $res_end}]}
     rect m1 $x1 [expr {$ty - 0.25}] [expr {$x1 + $res_pitch + 0.25}] [expr {$ty + 0.25}]
 }
-set res_dx [expr {($lead_segments - 1) * $res_pitch / 2.0}]
-set res_foot [expr {$lead_y - $res_end}]
+set res_dx [expr {($rc_segments - 1) * $res_pitch / 2.0}]
+set res_foot [expr {$rc_y - $res_end}]
 
 # Tie the resistor's vssa end and its ring
-drop [expr {$lead_x - $res_dx}] [expr {$res_foot - 0.4}] vssa_low
-pad mcon [expr {$lead_x - 1.985}] [expr {$res_foot + 0.4}] 0.085 0.085
-rect m1 [expr {$lead_x - 2.115}] [expr {$res_foot + 0.24}] [expr {$lead_x - $res_dx + 0.125}] [expr {$res_foot + 0.56}]
+drop [expr {$rc_x - $res_dx}] [expr {$res_foot - 0.4}] vssa_low
+pad mcon [expr {$rc_x - 1.985}] [expr {$res_foot + 0.4}] 0.085 0.085
+rect m1 [expr {$rc_x - 2.115}] [expr {$res_foot + 0.24}] [expr {$rc_x - $res_dx + 0.125}] [expr {$res_foot + 0.56}]
 
-# Take the lag end to the bottom plate
-set lx [expr {$lead_x + $res_dx}]
+# Take the resistor's top end to the bottom plate
+set lx [expr {$rc_x + $res_dx}]
 via 1 $lx [expr {$res_foot - 0.4}]
 rect m2 [expr {$lx - 0.13}] [expr {$res_foot - 0.4}] [expr {$lx + 0.13}] [expr {$res_foot + 0.4}]
 via 2 $lx [expr {$res_foot + 0.4}]
