@@ -287,8 +287,8 @@ Worst is the worst of the corners that the limit names.
    * - Router violations, setup and hold slack, ns
      - 0, 0, 0
      -
-     - 0, 44.5, 0.11
-     - OpenROAD flow, slow and fast
+     - 0, 44.6, 0.10
+     - OpenROAD flow, slow and fast (R65)
 
 The lowest of the 8 mismatch samples locks at code 23 and 247.1 kHz, 1.2% low. The largest random term left
 is the mismatch between the replica's DAC and the filter's, about 0.8% of f0 in the first sample, while the

@@ -227,6 +227,9 @@ driver mode and the SAR sampling bench, which are not built. The rows name their
    * - R64
      - fd2050e
      - ``make calibrated CORNER=tt`` in a fresh clone with an empty HOME
+   * - R65
+     - 7177695
+     - ``bash .ci/run`` in a clean clone with an empty HOME
 
 Bench names refer to ``signoff/cobtune.toml`` and ``benches/design.toml``. Figures are given as
 tt / slow / fast / slow_hot unless a corner is named.

@@ -87,7 +87,7 @@ schematics with junction areas and estimated wire loads. tt is 1.8 V and 27 C, s
 | retune: fresh calibration's move after the iref step, LSB (own row) | 3 at least | 3 (7.2%) | | | 3 (3.4%) | drawn blocks |
 | retune: largest move from one slot to the next, LSB (own row) | 1 at most | 1 | | | 1 | drawn blocks |
 | retune: output change after a slot, 100 mV in, mV (own row) | 1 at most | 0.032 | | | 0.034 | drawn blocks |
-| router violations, worst setup and hold slack at slow and fast, ns | 0, 0, 0 | 0, 44.5, 0.11 | | | | OpenROAD flow |
+| router violations, worst setup and hold slack at slow and fast, ns | 0, 0, 0 | 0, 44.6, 0.10 (R65) | | | | OpenROAD flow |
 
 Every configuration ends in SIGNOFF PASS in R63 (`signoff/cobtune.toml`, its retune rows in `signoff/retune.toml`, its wake row at the
 cold corners in `signoff/cold.toml`, and the drawn blocks'
@@ -105,7 +105,7 @@ blocks measure:
 | ladder | 160.7 x 111.6 | 17,936 |
 | comparator | 89.6 x 231.6 | 20,754 |
 
-The integrator was 117,155 um2 before it was drawn around the transconductor cell. R63 took 1214 s on 8 cores (162.8 CPU minutes over 67 bench runs), within the 25 minutes aimed at. The whole circuit's spec check took 1078 s and its three planted faults 119 s after it, and the longest run was the comparator's trial at tt, 546 s, within the 10 minutes aimed at for one run. R57, on commit 175de88 before the cold configuration, took 1162 s, and R54 1277 s. R47, before the changes of the design notes' "Run times of the retune and THD benches" and "Model tables at the end of the whole circuit's run", took 1708 s. The lowest phase
+The integrator was 117,155 um2 before it was drawn around the transconductor cell. R63 took 1214 s on 8 cores (162.8 CPU minutes over 67 bench runs), within the 25 minutes aimed at. The whole circuit's spec check took 1078 s and its three planted faults 119 s after it, and the longest run was the comparator's trial at tt, 546 s, within the 10 minutes aimed at for one run. R65, the same run on commit 7177695, where the sequencer's trial code is written once in a form proven equal, gave the same figures but the sequencer's slack and took 989 s (128.3 CPU minutes, longest run 468 s). R57, on commit 175de88 before the cold configuration, took 1162 s, and R54 1277 s. R47, before the changes of the design notes' "Run times of the retune and THD benches" and "Model tables at the end of the whole circuit's run", took 1708 s. The lowest phase
 margin is the gate-line driver's at fast. Noise comes from `.noise` at the held code with the clocked parts
 idle after lock, since ngspice has no periodic noise analysis, so it is an estimate. Mismatch samples are
 drawn at tt with fixed seeds.
